@@ -8,5 +8,7 @@ set num_threads=1
 set filetype=binary
 tran 10p 2n
 write rc_bin.raw v(a) i(vsrc)
+set filetype=ascii
+write rc_asc.raw v(a) i(vsrc)
 .endc
 .end
