@@ -6,11 +6,10 @@ import pytest
 from isaro.raw import RawFileError, read_raw
 from rawwriter import write_raw
 
-CASES = Path(__file__).parent / "cases"
 
 
-def test_real_ngspice_file():
-    vectors = read_raw(CASES / "rc_bin.raw", ["time", "v(a)", "i(vsrc)"])
+def test_real_ngspice_file(rc_raw):
+    vectors = read_raw(rc_raw / "rc_bin.raw", ["time", "v(a)", "i(vsrc)"])
     assert vectors["time"][-1] == pytest.approx(2e-9)
     assert len(vectors["v(a)"]) == len(vectors["time"])
 
@@ -30,15 +29,15 @@ def test_fewer_points_than_header(tmp_path):
         read_raw(tmp_path / "x.raw")
 
 
-def test_cut_final_record(tmp_path):
-    data = (CASES / "rc_bin.raw").read_bytes()
+def test_cut_final_record(tmp_path, rc_raw):
+    data = (rc_raw / "rc_bin.raw").read_bytes()
     (tmp_path / "x.raw").write_bytes(data[:-5])
     with pytest.raises(RawFileError, match="promises"):
         read_raw(tmp_path / "x.raw")
 
 
-def test_garbled_header(tmp_path):
-    data = (CASES / "rc_bin.raw").read_bytes()
+def test_garbled_header(tmp_path, rc_raw):
+    data = (rc_raw / "rc_bin.raw").read_bytes()
     (tmp_path / "x.raw").write_bytes(data.replace(b"No. Points:", b"No. Pints:", 1))
     with pytest.raises(RawFileError):
         read_raw(tmp_path / "x.raw")
@@ -47,14 +46,14 @@ def test_garbled_header(tmp_path):
         read_raw(tmp_path / "y.raw")
 
 
-def test_missing_vector():
+def test_missing_vector(rc_raw):
     with pytest.raises(RawFileError, match="missing"):
-        read_raw(CASES / "rc_bin.raw", ["time", "v(port)"])
+        read_raw(rc_raw / "rc_bin.raw", ["time", "v(port)"])
 
 
-def test_ascii_matches_binary():
-    binary = read_raw(CASES / "rc_bin.raw")
-    ascii_ = read_raw(CASES / "rc_asc.raw")
+def test_ascii_matches_binary(rc_raw):
+    binary = read_raw(rc_raw / "rc_bin.raw")
+    ascii_ = read_raw(rc_raw / "rc_asc.raw")
     assert set(binary) == set(ascii_)
     for name in binary:
         np.testing.assert_allclose(ascii_[name], binary[name], rtol=1e-12, atol=1e-24)

@@ -1,4 +1,4 @@
-RC deck that generates rc_bin.raw and rc_asc.raw for the raw reader tests
+RC deck whose binary and ascii raw files the raw reader tests read
 vsrc in 0 sin(0 1 820meg)
 r1 in a 50
 c1 a 0 1p
