@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: test pytest signoff gmid clean
+.PHONY: test pytest signoff gmid sizing clean
 
 test: pytest signoff
 
@@ -14,6 +14,12 @@ signoff:
 	@cat signoff/pending
 
 gmid:
+	$(PYTHON) sizing/gmid.py
+
+sizing: build/gmid/tt_nmos.csv
+	$(PYTHON) sizing/size.py
+
+build/gmid/tt_nmos.csv:
 	$(PYTHON) sizing/gmid.py
 
 clean:

@@ -2,26 +2,29 @@
 
 .subckt lnta rf_in rf_mix ib vdd vss
 
-* input coupling, one cap a gate
-XCINN rf_in gn cap_cmim w=36u l=36u          ; 1.9 pF, well below 50 ohm at 800 MHz
-XCINP rf_in gp cap_cmim w=36u l=36u          ; 1.9 pF
+* pMOS gate coupling
+* The nMOS gate sits on rf_in itself. A series cap there is 105 ohm at 800 MHz
+* in the 50 ohm path, so the application's DC block is placed off chip.
+XCINP rf_in gp cap_cmim w=36u l=36u          ; 1.9 pF against about 0.3 pF of pMOS gate
 
-* pMOS mirror master, 100 uA from bias
-XMPB ib ib vdd vdd sg13_lv_pmos w=4.2u l=0.13u ng=1 ad=1.43p as=1.43p pd=9.08u ps=9.08u   ; 1/50 of the main pMOS
-XRBP ib gp vss rsil w=0.5u l=178u b=7         ; ~20 kohm gate feed, 1.9 pF gives a 4 MHz corner
+* pMOS mirror
+XMPB ib ib vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u   ; 1/100 of the main pMOS, 50 uA
+XRBP ib gp vss rppd w=0.5u l=38u b=0          ; about 20 kohm feed, 4 MHz with XCINP
 
 * main inverter, 5 mA
-XMN out gn vss vss sg13_lv_nmos w=108u l=0.13u ng=36 ad=12.9p as=14.4p pd=146u ps=154u    ; gm/ID 8 at 46.7 uA/um
-XMP out gp vdd vdd sg13_lv_pmos w=210u l=0.13u ng=70 ad=25.0p as=25.8p pd=282u ps=290u     ; ratio 50 to XMPB
+XMN out rf_in vss vss sg13_lv_nmos w=200u l=0.13u ng=40 ad=34p as=35.7p pd=213.6u ps=224.3u   ; gm/ID 10, 25 uA/um, 50 mS
+XMP out gp vdd vdd sg13_lv_pmos w=500u l=0.13u ng=100 ad=85p as=86.7p pd=534u ps=544.7u     ; gm/ID 10, 10 uA/um, 50 mS
 
-* shunt feedback, sets Rin with the inverter gm
-XRSH gn out vss rsil w=4u l=35u b=3           ; ~250 ohm
+* shunt feedback
+* rsil so that Rin tracks the reference: Rin = (rsh + RL)/(1 + gm RL), 50 ohm at
+* gm 100 mS and RL 50 ohm, gain 1 - rsh/Rs = -4 at match
+XRSH rf_in out vss rsil w=4u l=35u b=3        ; about 250 ohm
 
 * output coupling to the mixer
-XCC out rf_mix cap_cmim w=82u l=82u           ; 10 pF
+XCC out rf_mix cap_cmim w=82u l=82u           ; 10 pF, 20 ohm at 800 MHz
 
 * wire estimates
-Cw_gn gn vss 15f
+Cw_in rf_in vss 30f
 Cw_gp gp vss 15f
 Cw_out out vss 40f
 Cw_mix rf_mix vss 30f

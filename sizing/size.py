@@ -1,0 +1,159 @@
+"""Device widths of ISARO from the gm/ID tables, with their figures at the three corners."""
+
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+TABLES = ROOT / "build" / "gmid"
+CORNERS = ("tt", "slow", "fast")
+
+# Amplifying devices: width for a target gm/ID at a given current
+# (cell, instance, device, L in um, gm/ID in 1/V, drain current in A)
+AMPLIFIERS = [
+    ("lnta", "XMN", "nmos", 0.13, 10.0, 5.0e-3),
+    ("lnta", "XMP", "pmos", 0.13, 10.0, 5.0e-3),
+]
+
+# Switches: width for a target on resistance at a given gate overdrive
+# (cell, instance, device, L in um, Ron in ohm, Vgs when on in V)
+SWITCHES = []
+
+# Mirror masters: same current density as the device they feed
+# (cell, instance, cell of the fed device, fed instance, ratio of fed to master)
+MIRRORS = [
+    ("lnta", "XMPB", "lnta", "XMP", 100.0),
+]
+
+# A netlist width may differ from the table's by finger rounding
+TOLERANCE = 0.06
+
+
+class SizingError(Exception):
+    """A table is missing or a target lies outside it."""
+
+
+def load_table(corner, device):
+    path = TABLES / f"{corner}_{device}.csv"
+    if not path.exists():
+        raise SizingError(f"{path} is missing; run make gmid first")
+    return np.genfromtxt(path, delimiter=",", names=True)
+
+
+def curve(table, length):
+    rows = table[np.isclose(table["l_um"], length)]
+    if len(rows) == 0:
+        raise SizingError(f"no rows at L = {length} um")
+    return rows[np.argsort(rows["vgs"])]
+
+
+def density_at_gm_id(table, length, gm_id):
+    """Drain current per um of width where the curve reaches gm/ID (strong side)."""
+    rows = curve(table, length)
+    ratio, density = rows["gm_id"], rows["id_per_um"]
+    if not ratio.min() <= gm_id <= ratio.max():
+        raise SizingError(f"gm/ID {gm_id} outside {ratio.min():.1f} to {ratio.max():.1f} at L = {length} um")
+    # gm/ID falls with vgs above weak inversion, so interpolate on the reversed curve
+    peak = int(np.argmax(ratio))
+    falling_ratio, falling_density = ratio[peak:][::-1], density[peak:][::-1]
+    return float(np.interp(gm_id, falling_ratio, falling_density))
+
+
+def operating_point(table, length, density):
+    """gm/ID, intrinsic gain and vgs at a current density."""
+    rows = curve(table, length)
+    order = np.argsort(rows["id_per_um"])
+    x = rows["id_per_um"][order]
+    if not x.min() <= density <= x.max():
+        raise SizingError(f"{density:.3g} A/um outside the table at L = {length} um")
+    return tuple(float(np.interp(density, x, rows[key][order])) for key in ("gm_id", "gm_gds", "vgs"))
+
+
+def conductance_at_vgs(table, length, vgs):
+    rows = curve(table, length)
+    return float(np.interp(vgs, rows["vgs"], rows["gds0_per_um"]))
+
+
+def amplifier_widths():
+    result = {}
+    for cell, instance, device, length, gm_id, current in AMPLIFIERS:
+        typical = load_table("tt", device)
+        width = current / density_at_gm_id(typical, length, gm_id)
+        corners = {}
+        for corner in CORNERS:
+            table = load_table(corner, device)
+            corners[corner] = operating_point(table, length, current / width)
+        result[(cell, instance)] = (device, length, width, gm_id, current, corners)
+    return result
+
+
+def switch_widths():
+    result = {}
+    for cell, instance, device, length, ron, vgs in SWITCHES:
+        width = 1.0 / (ron * conductance_at_vgs(load_table("tt", device), length, vgs))
+        corners = {corner: 1.0 / (width * conductance_at_vgs(load_table(corner, device), length, vgs))
+                   for corner in CORNERS}
+        result[(cell, instance)] = (device, length, width, ron, vgs, corners)
+    return result
+
+
+def mirror_widths(widths):
+    result = {}
+    for cell, instance, fed_cell, fed_instance, ratio in MIRRORS:
+        result[(cell, instance)] = widths[(fed_cell, fed_instance)] / ratio
+    return result
+
+
+def all_widths():
+    amplifiers = amplifier_widths()
+    switches = switch_widths()
+    widths = {key: value[2] for key, value in amplifiers.items()}
+    widths.update({key: value[2] for key, value in switches.items()})
+    netlist = netlist_widths()
+    widths.update(mirror_widths({**widths, **netlist}))
+    return amplifiers, switches, widths
+
+
+def netlist_widths():
+    """Width in um of every MOS instance in spice/, keyed by (cell, instance)."""
+    widths = {}
+    pattern = re.compile(r"^(X\S+)\s.*sg13_lv_[np]mos\b.*?\bw=([0-9.]+)u", re.IGNORECASE)
+    for path in sorted((ROOT / "spice").glob("*.spice")):
+        for line in path.read_text().splitlines():
+            match = pattern.match(line)
+            if match:
+                widths[(path.stem, match.group(1))] = float(match.group(2))
+    return widths
+
+
+def main():
+    try:
+        amplifiers, switches, widths = all_widths()
+    except SizingError as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    netlist = netlist_widths()
+
+    print("amplifiers: W from gm/ID at tt, then gm/ID, gm/gds and vgs at the same current density")
+    for (cell, instance), (device, length, width, gm_id, current, corners) in amplifiers.items():
+        figures = "  ".join(f"{corner} {g:5.1f} {a:5.1f} {v:5.3f}" for corner, (g, a, v) in corners.items())
+        print(f"  {cell:8s} {instance:10s} {device} L={length:.2f} gm/ID={gm_id:4.1f} I={current * 1e3:6.3f} mA "
+              f"W={width:7.2f} um (netlist {netlist.get((cell, instance), float('nan')):7.2f})  {figures}")
+
+    print("switches: W from Ron at tt, then Ron at each corner for the same vgs")
+    for (cell, instance), (device, length, width, ron, vgs, corners) in switches.items():
+        figures = "  ".join(f"{corner} {value:5.1f} ohm" for corner, value in corners.items())
+        print(f"  {cell:8s} {instance:10s} {device} L={length:.2f} Ron={ron:4.1f} vgs={vgs:4.2f} "
+              f"W={width:7.2f} um (netlist {netlist.get((cell, instance), float('nan')):7.2f})  {figures}")
+
+    print("mirror masters: W from the fed device and the ratio")
+    for cell, instance, fed_cell, fed_instance, ratio in MIRRORS:
+        print(f"  {cell:8s} {instance:10s} 1/{ratio:g} of {fed_cell}.{fed_instance} "
+              f"W={widths[(cell, instance)]:7.2f} um (netlist {netlist.get((cell, instance), float('nan')):7.2f})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
