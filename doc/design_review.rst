@@ -1,7 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any design work. The table keeps each failing case, its severity, the fix, and the test or run that covers it. None of the covering benches exists yet, so each one is marked planned.
+The plan was reviewed before any design work, a second time before the first transistors, and once more after the first LNTA landed. Each table keeps the failing case, its severity, the fix, and the test or run that covers it. The last column says whether that test exists now.
+
+First review
+------------
 
 .. list-table::
    :header-rows: 1
@@ -14,38 +17,38 @@ The plan was reviewed before any design work. The table keeps each failing case,
    * - R1
      - Mixer switch gates driven only to vdd have no overdrive at slow (Vgs 0.54 V against a threshold near 0.67 V), so Ron is kilohms.
      - blocks binding rows
-     - Gates AC-coupled through cap_cmim and biased at the TIA input level plus a switch threshold.
-     - lo bench switch Ron at slow and at ss, 1.08 V, 85 °C; rx at slow (planned)
+     - Gates AC-coupled through cap_cmim and biased from vsw, a replica of the TIA input level plus a switch threshold.
+     - lo bench ron_ohm and vox_max_v at every corner; rx at slow (both exist)
    * - R2
      - The cross-connected aux path is positive feedback for each TIA pair's common mode and oscillates near 135 MHz without control.
      - blocks binding rows
-     - Common-mode control inverters (two self-connected, two cross-coupled) on each TIA pair, common-mode loop gain at most 0.5 where its phase crosses 0°.
-     - stab bench cm_loop_gain_db and aux_pm_deg; startup bench output common mode (planned)
+     - Common-mode control inverters (two self-connected, two cross-coupled) on each TIA pair.
+     - stab bench cm_loop_gain_db and aux_pm_deg; startup bench settle_ns on each pair's output common mode (both exist)
    * - R3
      - With a loop gain of 1.5 the cancellation misses 6 dB even at tt once the high-pass phase, CF, finite TIA gain and the mixer admittance are counted.
      - blocks binding rows
      - L(80 MHz) of 3 to 3.5 at tt from the full expression.
-     - loop bench loop_gain_80 and suppression_db; rx cancel_db (planned)
+     - loop bench loop_gain_80 and suppression_db; rx cancel_db (both exist)
    * - R4
      - Self-biased inverters lose most of their current at slow, so the LNTA's Rin and every gm collapse.
      - blocks binding rows
      - A constant-gm reference sets each amplifying inverter through a split gate.
-     - operating-point print at every corner; startup (planned). The LNTA first cut already takes its pMOS gate from a mirror.
+     - bias bench gmr and iref_ua at every corner; rx s11 and gain at slow (both exist)
    * - R5
      - CI corners that paired the passives with temperature hid the high-pass corner's spread.
      - risks binding rows
      - Slow takes bcs passives and fast wcs, giving RC of 0.66 and 1.48 of typical.
-     - every CI run of rx and loop (planned)
+     - every CI run of rx and loop (exists)
    * - R6
      - A static divider cannot toggle at 3.2 GHz at ss.
      - risks binding rows
      - Johnson counter of TSPC flip-flops.
-     - lo bench at slow and at ss, 1.08 V, 85 °C (planned)
+     - lo bench at slow (exists); ss, 1.08 V, 85 °C is a crossing run outside CI, not run yet
    * - R7
      - High-pass code switches at half-supply channel are off at slow.
      - risks binding rows
      - First shunt resistor to vss, so the code switches see 0 V.
-     - loop bench at each cap_code at slow (planned)
+     - loop bench at each cap_code at slow, not built yet
    * - R8
      - compression_db and inband_loss_db go negative when the gain rises, and i(vdd) is negative.
      - false fail of a binding row
@@ -55,31 +58,63 @@ The plan was reviewed before any design work. The table keeps each failing case,
      - bb_qp on y1 puts the wanted tone at −20 MHz.
      - minor
      - bb_qp is y3 and bb_qn is y1.
-     - pytest with a swapped I/Q sign (exists); rx gain at tt (planned)
+     - pytest with a swapped I/Q sign (exists); rx gain at tt (exists)
    * - R10
      - The startup bench, not rx, is the longest run.
      - minor
      - None needed.
-     - CI wall time at each landing (not recorded yet)
+     - CI wall time in the design notes
 
-A second reading of the plan found three more cases. None has been simulated yet, and each stands on the pending list.
+Second review
+-------------
 
 .. list-table::
    :header-rows: 1
 
-   * - case
+   * - id
      - failing case
-     - rule for the part
-     - state
-   * - C1
-     - Plain self-connected common-mode control inverters sit below threshold at slow and lose about ten times their gm, while the reference raises the aux gm.
-     - Build the control inverters as split-gate stages biased from the constant-gm reference.
-     - not built yet
-   * - C2
-     - With AC-coupled gates a switch conducts from about a quarter of the swing, so a zero gap at half supply still overlaps at the gates.
-     - The lo bench also measures the gap between the switch-gate threshold crossings and prints the smaller gap as gap_ps.
-     - not built yet
-   * - C3
-     - A fast supply ramp with the clock running can start a reference whose start-up circuit does not work from a slow ramp.
-     - Add a run of the bias block alone from a slow ramp with no clock at each corner, with bands around the correct operating point.
-     - not built yet
+     - severity
+     - fix
+     - test or run
+   * - R11
+     - A plain self-connected common-mode control inverter splits the supply between its two Vgs. At ss, 1.08 V and −20 °C each device sits below threshold and its gm drops about tenfold, while the reference raises the aux gm, so the common-mode loop gain rises well above 1.
+     - blocks binding rows
+     - The four control inverters of each TIA are split-gate stages whose pMOS current is mirrored from the reference, like the amplifiers.
+     - stab bench cm_loop_gain_db and aux_pm_deg at slow (exists); ff, 1.32 V, −20 °C is a crossing run outside CI, not run yet
+   * - R12
+     - An AC-coupled switch gate biased near the channel level plus a threshold conducts from about a quarter of its driver's swing. A zero gap at half supply then still lets two switches conduct together.
+     - false pass of a binding row
+     - The lo bench also measures the gap between successive switch gates at their turn-on level, overlap negative, and prints the smaller gap as gap_ps.
+     - lo bench gap_ps at every corner (exists); the planted decoder fault is not built yet
+   * - R13
+     - A 100 ns supply ramp injects enough current through supply capacitance to start the reference by itself, so the start-up bench can pass with a start-up circuit that does not work from a real, slow supply.
+     - false pass of a binding row
+     - The bias block alone is ramped over 1 ms with no clock from zero current, and its current is held to the correct operating point by a row of our own.
+     - bias bench iref_ua, row bias_slow_ramp (exists)
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R14
+     - The LNTA's 1.9 pF input coupling cap is 105 Ω at 800 MHz in series with the 50 Ω match, so S11 stayed near −5.6 dB.
+     - blocks binding rows
+     - rf_in is DC-coupled to the nMOS gate and the application places the DC block. The inverter was widened to gm/ID 10 for about 100 mS.
+     - rx s11_820_db, s11_880_db and gain_db at every corner (exists)
+   * - R15
+     - The 20 kΩ pMOS gate feed was drawn in rsil, 1.4 mm of it.
+     - minor
+     - Feeds and bias resistors use rppd or rhigh; rsil stays where gm·R tracking matters.
+     - netlist reading (done for every file in spice/)
+   * - R16
+     - The README's figures came from a hand run that the project did not hold.
+     - minor
+     - Every README figure comes from a bench in the project and names it.
+     - README table against the benches

@@ -1,0 +1,87 @@
+ISARO aux loop: TIA pair and core in .ac, aux on against aux off
+
+.include ../spice/core.spice
+.include ../spice/tia.spice
+
+
+vdd vdd 0 {vdd}
+
+* receiver baseband
+xcore rf_mix vss vss vss vss x0 x1 x2 x3 y0 y1 y2 y3 vss ib_aux aux_en
++ gm_code0 gm_code1 cap_code0 cap_code1 vdd 0 core
+xtiai x0 x2 y0 y2 ib_tiai vdd 0 tia
+xtiaq x1 x3 y1 y3 ib_tiaq vdd 0 tia
+vss vss 0 0
+
+* switches held off, rf_mix parked
+rmix rf_mix 0 1meg
+
+* bias currents standing for the bias block
+iaux ib_aux 0 50u
+itiai ib_tiai 0 50u
+itiaq ib_tiaq 0 50u
+
+* static pins at the default codes
+valen aux_en 0 {vdd}
+vg0 gm_code0 0 0
+vg1 gm_code1 0 {vdd}
+vc0 cap_code0 0 0
+vc1 cap_code1 0 {vdd}
+
+* baseband sources, differential in each pair
+* The shunt is the mixer's baseband source impedance, 4 (Ron + R_out,LNTA).
+rs0 x0 m0 300
+rs1 x1 m1 300
+rs2 x2 m2 300
+rs3 x3 m3 300
+cs0 m0 0 10u
+cs1 m1 0 10u
+cs2 m2 0 10u
+cs3 m3 0 10u
+iin0 0 x0 dc 0 ac 0.5
+iin2 0 x2 dc 0 ac 0.5 180
+iin1 0 x1 dc 0 ac 0.5
+iin3 0 x3 dc 0 ac 0.5 180
+
+* next-stage loads
+cl0 y0 0 1p
+cl1 y1 0 1p
+cl2 y2 0 1p
+cl3 y3 0 1p
+
+.control
+set num_threads=1
+
+* aux on, then off; points at 20, 50 and 80 MHz
+ac lin 3 20e6 80e6
+let zi = v(y0) - v(y2)
+let zq = v(y1) - v(y3)
+alter valen dc=0
+ac lin 3 20e6 80e6
+let ri = (v(y0) - v(y2)) / ac1.zi
+let rq = (v(y1) - v(y3)) / ac1.zq
+
+* off over on is 1 + L
+let sup_i = db(ri[2])
+let sup_q = db(rq[2])
+let lg_i = mag(ri[2] - 1)
+let lg_q = mag(rq[2] - 1)
+let sup = sup_i
+let lg = lg_i
+if sup_q < sup_i
+  let sup = sup_q
+  let lg = lg_q
+end
+let inb = db(ri[0])
+if db(rq[0]) > inb
+  let inb = db(rq[0])
+end
+let zt_off = mag(v(y0) - v(y2))
+let zt20 = zt_off[0]
+echo "suppression_db = $&sup"
+echo "loop_gain_80 = $&lg"
+echo "inband_change_db = $&inb"
+echo "zt_off_20_ohm = $&zt20"
+.endc
+
+.end

@@ -1,0 +1,32 @@
+* ISARO high-pass: two-pole C-R-C-R ahead of one aux Gm stage
+
+.subckt hpf in out vb c0 c1 vss
+
+* first series cap, 1.5 pF at code 2
+XC1 in a cap_cmim w=17.3u l=17.3u                ; 0.45 pF always in
+XCU0 in s0 cap_cmim w=18.7u l=18.7u              ; 0.53 pF, code bit 0
+XCU1 in s1 cap_cmim w=26.5u l=26.5u              ; 1.05 pF, code bit 1
+
+* code switches
+* The first shunt returns to vss, so these switches see 0 V and the full gate drive.
+XSW0 s0 c0 a vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u    ; ~150 ohm against 3.8 kohm at 80 MHz
+XSW1 s1 c1 a vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u    ; ~76 ohm against 1.9 kohm
+
+* bleeds hold an unselected code node near 0 V
+XRB0 s0 vss vss rhigh w=0.5u l=16.4u b=3         ; ~200 kohm
+XRB1 s1 vss vss rhigh w=0.5u l=16.4u b=3
+
+* first shunt to vss
+XR1 a vss vss rsil w=1u l=33.2u b=9              ; ~2.4 kohm
+
+* second section, returns to the aux gate bias
+* C2 is large against the aux gate load (about 0.18 pF), which would otherwise cut |H|.
+XC2 a out cap_cmim w=36.5u l=36.5u               ; 2 pF
+XR2 out vb vss rsil w=1u l=30.5u b=9             ; ~2.2 kohm
+
+* wire estimates
+Cw_in in vss 20f
+Cw_a a vss 10f
+Cw_out out vss 10f
+
+.ends hpf

@@ -1,0 +1,52 @@
+* ISARO TIA pair: split-gate inverter amplifiers with common-mode control
+
+.subckt tia xp xn yp yn ib vdd vss
+
+* local mirror master, fed by the bias block
+XMB ib ib vdd vdd sg13_lv_pmos w=16u l=0.25u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u   ; 50 uA, gm/ID 12
+
+* amplifier p, xp to yp
+XMNP yp xp vss vss sg13_lv_nmos w=27.5u l=0.25u ng=10 ad=5.22p as=6.05p pd=31.3u ps=37.4u         ; 0.58 mA at 21 uA/um, gm/ID 9.4
+XMPP yp gpp vdd vdd sg13_lv_pmos w=176u l=0.25u ng=44 ad=33.4p as=34.6p pd=193u ps=201u      ; 11x mirror, gm/ID 12
+XCPP xp gpp cap_cmim w=37u l=37u                ; 2 pF, large against the pMOS Cgd
+XRPP ib gpp vss rhigh w=0.5u l=17u b=0          ; 50 kohm feed
+XRFP xp yp vss rsil w=1u l=35u b=5              ; 1.5 kohm
+XCFP xp yp cap_cmim w=17u l=17u                 ; 0.44 pF, RF CF corner 240 MHz
+
+* amplifier n, xn to yn
+XMNN yn xn vss vss sg13_lv_nmos w=27.5u l=0.25u ng=10 ad=5.22p as=6.05p pd=31.3u ps=37.4u
+XMPN yn gpn vdd vdd sg13_lv_pmos w=176u l=0.25u ng=44 ad=33.4p as=34.6p pd=193u ps=201u
+XCPN xn gpn cap_cmim w=37u l=37u
+XRPN ib gpn vss rhigh w=0.5u l=17u b=0
+XRFN xn yn vss rsil w=1u l=35u b=5
+XCFN xn yn cap_cmim w=17u l=17u
+
+* common-mode control, self-connected
+* Each stage sits at the amplifier's nMOS current density, so its Vgs equals the output level.
+XMNSP yp yp vss vss sg13_lv_nmos w=13.75u l=0.25u ng=5 ad=3.02p as=3.02p pd=18.7u ps=18.7u       ; 0.29 mA
+XMPSP yp gsp vdd vdd sg13_lv_pmos w=88u l=0.25u ng=22 ad=16.7p as=17.9p pd=96.4u ps=105u      ; 5.5x mirror
+XCSP yp gsp cap_cmim w=32u l=32u                ; 1.5 pF
+XRSP ib gsp vss rhigh w=0.5u l=17u b=0
+XMNSN yn yn vss vss sg13_lv_nmos w=13.75u l=0.25u ng=5 ad=3.02p as=3.02p pd=18.7u ps=18.7u
+XMPSN yn gsn vdd vdd sg13_lv_pmos w=88u l=0.25u ng=22 ad=16.7p as=17.9p pd=96.4u ps=105u
+XCSN yn gsn cap_cmim w=32u l=32u
+XRSN ib gsn vss rhigh w=0.5u l=17u b=0
+
+* common-mode control, cross-coupled
+XMNCP yn yp vss vss sg13_lv_nmos w=13.75u l=0.25u ng=5 ad=3.02p as=3.02p pd=18.7u ps=18.7u
+XMPCP yn gcp vdd vdd sg13_lv_pmos w=88u l=0.25u ng=22 ad=16.7p as=17.9p pd=96.4u ps=105u
+XCCP yp gcp cap_cmim w=32u l=32u
+XRCP ib gcp vss rhigh w=0.5u l=17u b=0
+XMNCN yp yn vss vss sg13_lv_nmos w=13.75u l=0.25u ng=5 ad=3.02p as=3.02p pd=18.7u ps=18.7u
+XMPCN yp gcn vdd vdd sg13_lv_pmos w=88u l=0.25u ng=22 ad=16.7p as=17.9p pd=96.4u ps=105u
+XCCN yn gcn cap_cmim w=32u l=32u
+XRCN ib gcn vss rhigh w=0.5u l=17u b=0
+
+* wire estimates
+Cw_xp xp vss 20f
+Cw_xn xn vss 20f
+Cw_yp yp vss 40f
+Cw_yn yn vss 40f
+Cw_ib ib vss 20f
+
+.ends tia

@@ -1,15 +1,50 @@
 # Design notes
 
-## LNTA, first cut
+These notes keep each design failure met on the way, with its cause and fix, and the run times that plan CI. Figures name the bench and corner that made them.
 
-The LNTA (spice/lnta.spice) was sized for 5 mA and an inverter gm of 73 mS with gm/ID of 8 on each device at L = 0.13 µm. A hand ngspice run of the LNTA alone at tt, with 100 µA into its mirror, a 50 Ω source and a 70 Ω load through cc standing in for the mixer, gave 4.8 mA, a summed gm of 70 mS (37 mS nMOS, 33 mS pMOS), but an input impedance of 88 Ω (S11 about −5.6 dB at 800 MHz) and 2.1 from port to output instead of 4.
+## LNTA
 
-Two faults were met. The shunt resistor was first written with a segment length of 141 µm and three bends, taken as the whole length, so it came out near 1 kΩ and Rin was 184 Ω. The kit's rsil length is per segment, so the total is (b + 1) l; it is now 35 µm a segment. The remaining miss is open: with 70 mS and a 250 Ω shunt, the loaded gain still falls short, which points at the output conductance (4.3 mS from the two devices) and the gate capacitance (130 fF plus Miller) at 800 MHz. The next cut takes a longer pMOS or a lower rsh, chosen from an .ac run with the real mixer load.
+The first cut had a 1.9 pF cap between rf_in and the nMOS gate. At 800 MHz it is 105 Ω in series with the 50 Ω match, so the input came out at 88 Ω and −48° (S11 about −5.6 dB) and the output only 2.0 times the port voltage. rf_in now drives the nMOS gate directly and the application places the DC block (1 nF in every bench). Only the pMOS gate keeps its coupling cap, which drives a gate alone.
 
-## Raw files in the tests
+The inverter was then widened to gm/ID 10 on each side at 5 mA (nMOS 200 µm, pMOS 500 µm, about 100 mS together), so that Rin = (rsh + RL)/(1 + gm RL) lands near 50 Ω with the 250 Ω shunt. The pMOS gate feed moved from rsil to rppd, because its value need not track the high-pass. In the receiver at tt the port sees 52 Ω (rx bench, S11 −31 dB at 820 MHz).
 
-The raw reader's real-file case first used raw files committed under tests/cases/. Raw files are waveforms, which the project does not commit, so the test now runs the RC case deck in ngspice at test time and reads its binary and ascii output.
+An earlier slip is kept here because it is easy to repeat. The shunt resistor was first written with a segment length of 141 µm and three bends, taken as the whole length, so it came out near 1 kΩ and Rin was 184 Ω. The kit's rsil length is per segment and the drawn length is (b + 1) l.
+
+## Bias reference
+
+- The gm·R product spread by about ±11% over the corners with the gm device in moderate inversion. A longer channel changed nothing, so the cause was the moving inversion level. In strong inversion at 6 µA/µm the spread is −10% at slow and +8% at fast (bias bench). Weak inversion broke the start-up, because the fixed sense device then saw too little current.
+- The output mirrors gave 55 µA from a 2:1 ratio, because they sit at a higher Vds than the diode. They were narrowed from 8 to 7.25 µm for 49.4 µA.
+- With the start-up kicker removed, the reference still left its zero state on the 1 ms ramp at every corner, because the zero-current state of this loop is unstable in ngspice (weak-inversion loop gain of 4). So the slow-ramp row shows that the reference reaches its operating point, not that the kicker is needed. The kicker does shorten the 100 ns-ramp settling at slow from 893 ns to 101 ns.
+- At slow vsw clamps at 1.03 V, just under vdd, because the TIA level (0.59 V) plus a switch threshold would sit above the supply. The switch still reaches 15.8 Ω there (lo bench), since the gate is lifted above vdd by its coupling cap.
+
+## TIA
+
+- The x inputs went to 0.095 V on the first bench run. The bench's 300 Ω shunt standing for the mixer returned to ground at DC and pulled x down through RF. The real mixer gives x no DC path, so the bench shunt now returns through 1 µF.
+- A pair drew 2.55 mA against 2.5 mA, because the output pMOS sit at a higher Vsd than their mirror diode. The mirror ratios went from 12 and 6 to 11 and 5.5.
+- The amplifier gain came out lower than the devices' gm/gds. The pMOS Cgd couples the output into its own AC-coupled gate. Coupling caps of 2 pF on the amplifiers and 1.5 pF on the control inverters lifted the open-loop gain from 8 to 9.
+- The open-loop gain of about 9 (5.5 with RF loading) is well short of the 20 the budget assumed. The control inverters must have 2 gm_c near gm to hold the common-mode transimpedance down, and their output conductance adds to the amplifier's in differential mode. The input impedance is then about 170 Ω and only about 57% of the mixer current enters the TIA.
+
+## High-pass and aux Gm
+
+- The first loop gain at 80 MHz was 1.1 (6.3 dB of suppression at tt), because the TIA's input swing is a fifth of its output. The aux stages went to 0.5 mA each (nMOS at gm/ID 12, pMOS at 8) and the high-pass to a lower impedance.
+- |H(80 MHz)| stuck at 0.72, because the aux gates and coupling cap put about 0.2 pF on a 1 pF second capacitor. C2 is now 2 pF with R2 2.2 kΩ.
+- The nMOS side of each stage carried 19 µA more than the pMOS side (29 mV between y and x), because the replica nMOS sits at Vds = vb while the stage sits at the TIA input level. The replica nMOS is 4% wider, which brings the shift to 3.4 mV.
+- The four second shunts share vb, whose diode alone is about 3 kΩ, so vb has a 10 pF decap.
+- The stability bench cannot reach the amplifier loops from the subcircuit pins, because they close inside tia and lnta. benches/tian_probe.py writes probe-ready copies of those two subcircuits from the run's cells.spice, with the amplifier gate uses moved onto a new pin, and the bench sources that copy for its second pass.
+
+## LO generator
+
+- The first interlock was taken from the lo outputs with small gates. The gap came out at 105 to 160 ps and lo1 peaked at 1.05 V, because a fan-out-of-4 inverter delay is about 80 ps here and a three-stage loop took most of the 312 ps phase. The interlock now closes one stage before the driver.
+- The divider counted by five or six at slow. The second flip-flop's data went through two inverters (190 ps from clock to q2) and the first stage charged too slowly. Flip-flop 1 now samples f2o directly and flip-flop 2 takes its data from an inverter of its own.
+- A hold failure at slow followed from skewing the q1b inverter while it also fed the second flip-flop's data. The dedicated data inverter fixed it.
+- lo3 was squeezed to 118 to 143 ps at slow, because phases ending through one inverter and through two ended at different times. The first state inverter now falls slowly and the output loads are equal. The shortest phase at ss, 1.08 V, 85 °C is 192 ps.
+- The phases are 75 to 84% of a full quarter period at tt, which costs some conversion gain against ideal 25% phases.
+
+## Receiver
+
+- The rx bench's first record was 3 × 10⁻¹³ s short of its 100 ns window, because ngspice's first stored point lies just after tstart. The record now starts at 49.9 ns.
+- The operating point of the whole receiver failed at slow, while every block alone converged. The TSPC nodes of the divider have no DC solution of their own with the clock static, and gmin and source stepping both failed. The rx bench now sets the Johnson counter's state with .nodeset on its two flip-flops and the four interlock nodes.
 
 ## Time
 
-No CI wall time or rx transient CPU time is recorded yet, because no rx bench exists.
+No CI wall time is recorded yet. One rx transient of 150 ns took about 2 minutes of CPU time at tt with the whole receiver (about 170 MOS), so the three runs of one corner take about 6 minutes, and up to 9 when the machine is shared.
