@@ -54,19 +54,17 @@ let source_psd = 4 * boltzmann * kelvin * 50
 * RF transfer into the frozen switch
 ac lin 1 820meg 820meg
 let yt = mag(i(vsense))
-let yt_ms = yt[0] * 1000
+let yt_ms = yt * 1000
 echo "yt_ms = $&yt_ms"
 
 * RF side
 noise v(rf_mix) vsrc lin 1 820meg 820meg
-setplot noise1
-let f_rf = inoise_spectrum[0]^2 / op1.source_psd
+let f_rf = inoise_spectrum^2 / op1.source_psd
 
 * baseband side
 noise v(y0, y2) iinj lin 1 20meg 20meg
-setplot noise3
-let s_bb = inoise_spectrum[0]^2
-let f_total = noise1.f_rf + s_bb / (2 * 0.225^2 * op1.source_psd * ac1.yt[0]^2)
+let s_bb = inoise_spectrum^2
+let f_total = noise1.f_rf + s_bb / (2 * 0.225^2 * op1.source_psd * ac1.yt^2)
 let nf_rf_db = 10 * log10(noise1.f_rf)
 let nf_db = 10 * log10(f_total)
 echo "nf_rf_db = $&nf_rf_db"

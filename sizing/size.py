@@ -15,16 +15,47 @@ CORNERS = ("tt", "slow", "fast")
 AMPLIFIERS = [
     ("lnta", "XMN", "nmos", 0.13, 10.0, 5.0e-3),
     ("lnta", "XMP", "pmos", 0.13, 10.0, 5.0e-3),
+    ("aux_gm", "XNB", "nmos", 0.25, 12.0, 300e-6),
+    ("aux_gm", "XPB", "pmos", 0.25, 8.0, 300e-6),
+    ("aux_gm", "XN1", "nmos", 0.25, 12.0, 200e-6),
+    ("aux_gm", "XP1", "pmos", 0.25, 8.0, 200e-6),
+    ("aux_gm", "XN0", "nmos", 0.25, 12.0, 100e-6),
+    ("aux_gm", "XP0", "pmos", 0.25, 8.0, 100e-6),
+    ("core", "XPD", "pmos", 0.25, 8.0, 50e-6),
+    ("core", "XPM", "pmos", 0.25, 8.0, 25e-6),
+    ("core", "XND", "nmos", 0.25, 12.0, 25e-6),
+    ("bias", "XM1", "nmos", 1.0, 9.5, 25e-6),
+    ("bias", "XM3", "pmos", 1.0, 8.4, 25e-6),
+    ("bias", "XMR", "nmos", 0.25, 9.3, 58e-6),
 ]
 
 # Switches: width for a target on resistance at a given gate overdrive
 # (cell, instance, device, L in um, Ron in ohm, Vgs when on in V)
-SWITCHES = []
+SWITCHES = [
+    ("mixer", "XSW0", "nmos", 0.13, 15.0, 1.2),
+    ("mixer", "XSW1", "nmos", 0.13, 15.0, 1.2),
+    ("mixer", "XSW2", "nmos", 0.13, 15.0, 1.2),
+    ("mixer", "XSW3", "nmos", 0.13, 15.0, 1.2),
+    ("hpf", "XSW0", "nmos", 0.13, 150.0, 1.2),
+    ("hpf", "XSW1", "nmos", 0.13, 76.0, 1.2),
+    ("aux_gm", "XHEN", "pmos", 0.13, 21.0, 1.2),
+    ("aux_gm", "XFEN", "nmos", 0.13, 15.0, 1.2),
+    ("aux_gm", "XH1", "pmos", 0.13, 43.0, 1.2),
+    ("aux_gm", "XF1", "nmos", 0.13, 38.0, 1.2),
+    ("aux_gm", "XH0", "pmos", 0.13, 86.0, 1.2),
+    ("aux_gm", "XF0", "nmos", 0.13, 76.0, 1.2),
+]
 
 # Mirror masters: same current density as the device they feed
 # (cell, instance, cell of the fed device, fed instance, ratio of fed to master)
 MIRRORS = [
     ("lnta", "XMPB", "lnta", "XMP", 100.0),
+    ("bias", "XM2", "bias", "XM1", 0.25),
+    ("bias", "XM4", "bias", "XM3", 1.0),
+    ("bias", "XMOL", "bias", "XM1", 0.552),
+    ("bias", "XMOI", "bias", "XM1", 0.552),
+    ("bias", "XMOQ", "bias", "XM1", 0.552),
+    ("bias", "XMOA", "bias", "XM1", 0.552),
 ]
 
 # A netlist width may differ from the table's by finger rounding
@@ -150,7 +181,7 @@ def main():
 
     print("mirror masters: W from the fed device and the ratio")
     for cell, instance, fed_cell, fed_instance, ratio in MIRRORS:
-        print(f"  {cell:8s} {instance:10s} 1/{ratio:g} of {fed_cell}.{fed_instance} "
+        print(f"  {cell:8s} {instance:10s} {1 / ratio:.4g} times {fed_cell}.{fed_instance} "
               f"W={widths[(cell, instance)]:7.2f} um (netlist {netlist.get((cell, instance), float('nan')):7.2f})")
     return 0
 

@@ -42,6 +42,26 @@ XMPCN yp gcn vdd vdd sg13_lv_pmos w=88u l=0.25u ng=22 ad=16.7p as=17.9p pd=96.4u
 XCCN yn gcn cap_cmim w=32u l=32u
 XRCN ib gcn vss rhigh w=0.5u l=17u b=0
 
+* common-mode control at the inputs
+* The aux stages inject common-mode current into x. With x unloaded in common mode,
+* the y-side control alone leaves Z_cm near 700 ohm, so small Nauta pairs load x too.
+XMNXSP xp xp vss vss sg13_lv_nmos w=9.5u l=0.25u ng=4 ad=1.62p as=2.43p pd=10.4u ps=15.7u
+XMPXSP xp gxsp vdd vdd sg13_lv_pmos w=60u l=0.25u ng=12 ad=10.2p as=11.9p pd=62.7u ps=71.8u
+XCXSP xp gxsp cap_cmim w=24u l=24u
+XRXSP ib gxsp vss rhigh w=0.5u l=17u b=0
+XMNXSN xn xn vss vss sg13_lv_nmos w=9.5u l=0.25u ng=4 ad=1.62p as=2.43p pd=10.4u ps=15.7u
+XMPXSN xn gxsn vdd vdd sg13_lv_pmos w=60u l=0.25u ng=12 ad=10.2p as=11.9p pd=62.7u ps=71.8u
+XCXSN xn gxsn cap_cmim w=24u l=24u
+XRXSN ib gxsn vss rhigh w=0.5u l=17u b=0
+XMNXCP xn xp vss vss sg13_lv_nmos w=9.5u l=0.25u ng=4 ad=1.62p as=2.43p pd=10.4u ps=15.7u
+XMPXCP xn gxcp vdd vdd sg13_lv_pmos w=60u l=0.25u ng=12 ad=10.2p as=11.9p pd=62.7u ps=71.8u
+XCXCP xp gxcp cap_cmim w=24u l=24u
+XRXCP ib gxcp vss rhigh w=0.5u l=17u b=0
+XMNXCN xp xn vss vss sg13_lv_nmos w=9.5u l=0.25u ng=4 ad=1.62p as=2.43p pd=10.4u ps=15.7u
+XMPXCN xp gxcn vdd vdd sg13_lv_pmos w=60u l=0.25u ng=12 ad=10.2p as=11.9p pd=62.7u ps=71.8u
+XCXCN xn gxcn cap_cmim w=24u l=24u
+XRXCN ib gxcn vss rhigh w=0.5u l=17u b=0
+
 * wire estimates
 Cw_xp xp vss 20f
 Cw_xn xn vss 20f

@@ -45,6 +45,12 @@ An earlier slip is kept here because it is easy to repeat. The shunt resistor wa
 - The rx bench's first record was 3 × 10⁻¹³ s short of its 100 ns window, because ngspice's first stored point lies just after tstart. The record now starts at 49.9 ns.
 - The operating point of the whole receiver failed at slow, while every block alone converged. The TSPC nodes of the divider have no DC solution of their own with the clock static, and gmin and source stepping both failed. The rx bench now sets the Johnson counter's state with .nodeset on its two flip-flops and the four interlock nodes.
 
+## Common-mode oscillation in the receiver
+
+The first receiver run at tt showed 62 mV at 140 MHz on each pair's output common mode with the aux on, and 248 mV at 70 MHz at fast, while the stab bench had given the common-mode aux loop 180° of margin. The bench fed each x through 300 Ω to an AC ground, which is the mixer's differential source impedance. In common mode the switch quad returns all four x nodes to the one rf_mix node through a 10 pF cap, so x sees several hundred ohms while the LO runs and nothing while it is stopped. With x unloaded the y-side control inverters alone leave about 700 Ω of common-mode transimpedance, and the aux loop gain at its 0° crossing was +3.8 dB.
+
+Two changes followed. The stab bench now probes every common-mode loop with x unloaded, and a loop whose T passes outside −1 on the negative real axis prints its margin as minus |T| in dB there, because the unity crossings alone had shown 75° of margin on the oscillating loop (aux_pm_deg −4.3 at tt). The TIA got a second set of Nauta pairs at its inputs, 0.2 mA each, which load x in common mode and cancel in differential mode. With them the common-mode loop gain is −8.3 dB at tt and −7.2 dB at fast (stab bench), and the fast rx run shows no tone above 10 mV on the common mode.
+
 ## Time
 
 No CI wall time is recorded yet. One rx transient of 150 ns took about 2 minutes of CPU time at tt with the whole receiver (about 170 MOS), so the three runs of one corner take about 6 minutes, and up to 9 when the machine is shared.
