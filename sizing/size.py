@@ -24,6 +24,17 @@ AMPLIFIERS = [
     ("core", "XPD", "pmos", 0.25, 8.0, 50e-6),
     ("core", "XPM", "pmos", 0.25, 8.0, 25e-6),
     ("core", "XND", "nmos", 0.25, 12.0, 25e-6),
+    ("tia", "XMB", "pmos", 0.25, 12.0, 50e-6),
+    ("tia", "XMNP", "nmos", 0.25, 9.3, 0.58e-3),
+    ("tia", "XMNN", "nmos", 0.25, 9.3, 0.58e-3),
+    ("tia", "XMNSP", "nmos", 0.25, 9.3, 0.29e-3),
+    ("tia", "XMNSN", "nmos", 0.25, 9.3, 0.29e-3),
+    ("tia", "XMNCP", "nmos", 0.25, 9.3, 0.29e-3),
+    ("tia", "XMNCN", "nmos", 0.25, 9.3, 0.29e-3),
+    ("tia", "XMNXSP", "nmos", 0.25, 9.3, 0.2e-3),
+    ("tia", "XMNXSN", "nmos", 0.25, 9.3, 0.2e-3),
+    ("tia", "XMNXCP", "nmos", 0.25, 9.3, 0.2e-3),
+    ("tia", "XMNXCN", "nmos", 0.25, 9.3, 0.2e-3),
     ("bias", "XM1", "nmos", 1.0, 9.5, 25e-6),
     ("bias", "XM3", "pmos", 1.0, 8.4, 25e-6),
     ("bias", "XMR", "nmos", 0.25, 9.3, 58e-6),
@@ -46,16 +57,26 @@ SWITCHES = [
     ("aux_gm", "XF0", "nmos", 0.13, 76.0, 1.2),
 ]
 
-# Mirror masters: same current density as the device they feed
-# (cell, instance, cell of the fed device, fed instance, ratio of fed to master)
+# Mirrors: width as a multiple of the device they copy
+# (cell, instance, cell of the reference, reference instance, width over the reference's)
 MIRRORS = [
-    ("lnta", "XMPB", "lnta", "XMP", 100.0),
-    ("bias", "XM2", "bias", "XM1", 0.25),
+    ("lnta", "XMPB", "lnta", "XMP", 0.01),
+    ("tia", "XMPP", "tia", "XMB", 11.0),
+    ("tia", "XMPN", "tia", "XMB", 11.0),
+    ("tia", "XMPSP", "tia", "XMB", 5.5),
+    ("tia", "XMPSN", "tia", "XMB", 5.5),
+    ("tia", "XMPCP", "tia", "XMB", 5.5),
+    ("tia", "XMPCN", "tia", "XMB", 5.5),
+    ("tia", "XMPXSP", "tia", "XMB", 3.75),
+    ("tia", "XMPXSN", "tia", "XMB", 3.75),
+    ("tia", "XMPXCP", "tia", "XMB", 3.75),
+    ("tia", "XMPXCN", "tia", "XMB", 3.75),
+    ("bias", "XM2", "bias", "XM1", 4.0),
     ("bias", "XM4", "bias", "XM3", 1.0),
-    ("bias", "XMOL", "bias", "XM1", 0.552),
-    ("bias", "XMOI", "bias", "XM1", 0.552),
-    ("bias", "XMOQ", "bias", "XM1", 0.552),
-    ("bias", "XMOA", "bias", "XM1", 0.552),
+    ("bias", "XMOL", "bias", "XM1", 1.8125),
+    ("bias", "XMOI", "bias", "XM1", 1.8125),
+    ("bias", "XMOQ", "bias", "XM1", 1.8125),
+    ("bias", "XMOA", "bias", "XM1", 1.8125),
 ]
 
 # A netlist width may differ from the table's by finger rounding
@@ -132,8 +153,8 @@ def switch_widths():
 
 def mirror_widths(widths):
     result = {}
-    for cell, instance, fed_cell, fed_instance, ratio in MIRRORS:
-        result[(cell, instance)] = widths[(fed_cell, fed_instance)] / ratio
+    for cell, instance, reference_cell, reference, scale in MIRRORS:
+        result[(cell, instance)] = widths[(reference_cell, reference)] * scale
     return result
 
 
@@ -142,8 +163,7 @@ def all_widths():
     switches = switch_widths()
     widths = {key: value[2] for key, value in amplifiers.items()}
     widths.update({key: value[2] for key, value in switches.items()})
-    netlist = netlist_widths()
-    widths.update(mirror_widths({**widths, **netlist}))
+    widths.update(mirror_widths(widths))
     return amplifiers, switches, widths
 
 
@@ -179,9 +199,9 @@ def main():
         print(f"  {cell:8s} {instance:10s} {device} L={length:.2f} Ron={ron:4.1f} vgs={vgs:4.2f} "
               f"W={width:7.2f} um (netlist {netlist.get((cell, instance), float('nan')):7.2f})  {figures}")
 
-    print("mirror masters: W from the fed device and the ratio")
-    for cell, instance, fed_cell, fed_instance, ratio in MIRRORS:
-        print(f"  {cell:8s} {instance:10s} {1 / ratio:.4g} times {fed_cell}.{fed_instance} "
+    print("mirrors: W as a multiple of the reference device")
+    for cell, instance, reference_cell, reference, scale in MIRRORS:
+        print(f"  {cell:8s} {instance:10s} {scale:g} times {reference_cell}.{reference} "
               f"W={widths[(cell, instance)]:7.2f} um (netlist {netlist.get((cell, instance), float('nan')):7.2f})")
     return 0
 

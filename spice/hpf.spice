@@ -2,15 +2,15 @@
 
 .subckt hpf in out vb c0 c1 vss
 
-* first series cap, 1.5 pF at code 2
-XC1 in a cap_cmim w=17.3u l=17.3u                ; 0.45 pF always in
-XCU0 in s0 cap_cmim w=18.7u l=18.7u              ; 0.53 pF, code bit 0
-XCU1 in s1 cap_cmim w=26.5u l=26.5u              ; 1.05 pF, code bit 1
+* first series cap, 1.05 pF at code 2
+XC1 in a cap_cmim w=14.5u l=14.5u                ; 0.31 pF always in
+XCU0 in s0 cap_cmim w=15.6u l=15.6u              ; 0.37 pF, code bit 0
+XCU1 in s1 cap_cmim w=22.2u l=22.2u              ; 0.74 pF, code bit 1
 
 * code switches
 * The first shunt returns to vss, so these switches see 0 V and the full gate drive.
-XSW0 s0 c0 a vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u    ; ~150 ohm against 3.8 kohm at 80 MHz
-XSW1 s1 c1 a vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u    ; ~76 ohm against 1.9 kohm
+XSW0 s0 c0 a vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u    ; ~150 ohm against 5.4 kohm at 80 MHz
+XSW1 s1 c1 a vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u    ; ~76 ohm against 2.7 kohm
 
 * bleeds hold an unselected code node near 0 V
 XRB0 s0 vss vss rhigh w=0.5u l=16.4u b=3         ; ~200 kohm
@@ -21,7 +21,7 @@ XR1 a vss vss rsil w=1u l=33.2u b=9              ; ~2.4 kohm
 
 * second section, returns to the aux gate bias
 * C2 is large against the aux gate load (about 0.18 pF), which would otherwise cut |H|.
-XC2 a out cap_cmim w=36.5u l=36.5u               ; 2 pF
+XC2 a out cap_cmim w=30.5u l=30.5u               ; 1.4 pF
 XR2 out vb vss rsil w=1u l=30.5u b=9             ; ~2.2 kohm
 
 * wire estimates

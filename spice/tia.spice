@@ -10,16 +10,16 @@ XMNP yp xp vss vss sg13_lv_nmos w=27.5u l=0.25u ng=10 ad=5.22p as=6.05p pd=31.3u
 XMPP yp gpp vdd vdd sg13_lv_pmos w=176u l=0.25u ng=44 ad=33.4p as=34.6p pd=193u ps=201u      ; 11x mirror, gm/ID 12
 XCPP xp gpp cap_cmim w=37u l=37u                ; 2 pF, large against the pMOS Cgd
 XRPP ib gpp vss rhigh w=0.5u l=17u b=0          ; 50 kohm feed
-XRFP xp yp vss rsil w=1u l=35u b=5              ; 1.5 kohm
-XCFP xp yp cap_cmim w=17u l=17u                 ; 0.44 pF, RF CF corner 240 MHz
+XRFP xp yp vss rsil w=1u l=59u b=5              ; 2.5 kohm
+XCFP xp yp cap_cmim w=13.2u l=13.2u             ; 0.27 pF, RF CF corner 240 MHz
 
 * amplifier n, xn to yn
 XMNN yn xn vss vss sg13_lv_nmos w=27.5u l=0.25u ng=10 ad=5.22p as=6.05p pd=31.3u ps=37.4u
 XMPN yn gpn vdd vdd sg13_lv_pmos w=176u l=0.25u ng=44 ad=33.4p as=34.6p pd=193u ps=201u
 XCPN xn gpn cap_cmim w=37u l=37u
 XRPN ib gpn vss rhigh w=0.5u l=17u b=0
-XRFN xn yn vss rsil w=1u l=35u b=5
-XCFN xn yn cap_cmim w=17u l=17u
+XRFN xn yn vss rsil w=1u l=59u b=5
+XCFN xn yn cap_cmim w=13.2u l=13.2u
 
 * common-mode control, self-connected
 * Each stage sits at the amplifier's nMOS current density, so its Vgs equals the output level.

@@ -49,3 +49,11 @@ def test_missing_table_fails(size, tmp_path, monkeypatch):
     monkeypatch.setattr(size, "TABLES", tmp_path)
     with pytest.raises(size.SizingError):
         size.load_table("tt", "nmos")
+
+
+def test_a_doubled_width_falls_outside_the_tolerance(size):
+    _, _, widths = size.all_widths()
+    netlist = size.netlist_widths()
+    key = ("lnta", "XMN")
+    assert netlist[key] == pytest.approx(widths[key], rel=size.TOLERANCE)
+    assert 2 * netlist[key] != pytest.approx(widths[key], rel=size.TOLERANCE)
