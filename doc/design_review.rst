@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, a second time before the first transistors, and once more after the first LNTA landed. Each table keeps the failing case, its severity, the fix, and the test or run that covers it. The last column says whether that test exists now.
+The plan was reviewed before any design work, a second time before the first transistors, and once more after the first LNTA landed. The last table holds a case that the receiver's own simulation found. Each table keeps the failing case, its severity, the fix, and the test or run that covers it. The last column says whether that test exists now.
 
 First review
 ------------
@@ -23,7 +23,7 @@ First review
      - The cross-connected aux path is positive feedback for each TIA pair's common mode and oscillates near 135 MHz without control.
      - blocks binding rows
      - Common-mode control inverters (two self-connected, two cross-coupled) on each TIA pair.
-     - stab bench cm_loop_gain_db and aux_pm_deg; startup bench settle_ns on each pair's output common mode (both exist)
+     - stab bench cm_loop_gain_db and aux_pm_deg, with x unloaded in common mode; startup bench settle_ns on each pair's output common mode (both exist)
    * - R3
      - With a loop gain of 1.5 the cancellation misses 6 dB even at tt once the high-pass phase, CF, finite TIA gain and the mixer admittance are counted.
      - blocks binding rows
@@ -43,12 +43,12 @@ First review
      - A static divider cannot toggle at 3.2 GHz at ss.
      - risks binding rows
      - Johnson counter of TSPC flip-flops.
-     - lo bench at slow (exists); ss, 1.08 V, 85 °C is a crossing run outside CI, not run yet
+     - lo bench at slow (exists); ss, 1.08 V, 85 °C in make crossings (run, 800 MHz and a 42 ps gap)
    * - R7
      - High-pass code switches at half-supply channel are off at slow.
      - risks binding rows
      - First shunt resistor to vss, so the code switches see 0 V.
-     - loop bench at each cap_code at slow, not built yet
+     - loop bench at each cap_code at slow, not run yet (listed as pending)
    * - R8
      - compression_db and inband_loss_db go negative when the gain rises, and i(vdd) is negative.
      - false fail of a binding row
@@ -80,12 +80,12 @@ Second review
      - A plain self-connected common-mode control inverter splits the supply between its two Vgs. At ss, 1.08 V and −20 °C each device sits below threshold and its gm drops about tenfold, while the reference raises the aux gm, so the common-mode loop gain rises well above 1.
      - blocks binding rows
      - The four control inverters of each TIA are split-gate stages whose pMOS current is mirrored from the reference, like the amplifiers.
-     - stab bench cm_loop_gain_db and aux_pm_deg at slow (exists); ff, 1.32 V, −20 °C is a crossing run outside CI, not run yet
+     - stab bench cm_loop_gain_db and aux_pm_deg at slow (exists); ff, 1.32 V, −20 °C in make crossings (run, −7.8 dB and 61°)
    * - R12
      - An AC-coupled switch gate biased near the channel level plus a threshold conducts from about a quarter of its driver's swing. A zero gap at half supply then still lets two switches conduct together.
      - false pass of a binding row
      - The lo bench also measures the gap between successive switch gates at their turn-on level, overlap negative, and prints the smaller gap as gap_ps.
-     - lo bench gap_ps at every corner (exists); the planted decoder fault is not built yet
+     - lo bench gap_ps at every corner (exists); the planted decoder fault is not built yet (listed as pending)
    * - R13
      - A 100 ns supply ramp injects enough current through supply capacitance to start the reference by itself, so the start-up bench can pass with a start-up circuit that does not work from a real, slow supply.
      - false pass of a binding row
@@ -118,3 +118,20 @@ Review of the first landing
      - minor
      - Every README figure comes from a bench in the project and names it.
      - README table against the benches
+
+Found in simulation
+-------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - The stab bench fed each x through 300 Ω to an AC ground in common mode too, and read the margin only at the unity crossings. It gave the common-mode aux loop 75° while the receiver oscillated at 140 MHz at tt and 70 MHz at fast, because the switch quad leaves x almost unloaded in common mode.
+     - false pass of a binding row
+     - Common-mode loops are probed with x unloaded, a loop with T outside −1 on the negative real axis prints a negative margin, and the TIA has common-mode control at its inputs as well as its outputs.
+     - stab bench aux_pm_deg and cm_loop_gain_db at every corner (exists)

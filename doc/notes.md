@@ -51,6 +51,34 @@ The first receiver run at tt showed 62 mV at 140 MHz on each pair's output commo
 
 Two changes followed. The stab bench now probes every common-mode loop with x unloaded, and a loop whose T passes outside −1 on the negative real axis prints its margin as minus |T| in dB there, because the unity crossings alone had shown 75° of margin on the oscillating loop (aux_pm_deg −4.3 at tt). The TIA got a second set of Nauta pairs at its inputs, 0.2 mA each, which load x in common mode and cancel in differential mode. With them the common-mode loop gain is −8.3 dB at tt and −7.2 dB at fast (stab bench), and the fast rx run shows no tone above 10 mV on the common mode.
 
+## Conversion gain, three attempts
+
+The gain row asks for at least 22 dB at every corner. Each attempt below was run on the rx bench at the corners named.
+
+| attempt | change | tt | slow | fast |
+|---|---|---|---|---|
+| 1 | first cut, TIA RF 1.5 kΩ, common-mode control at the inputs added | 21.4 dB | 19.7 dB | 19.5 dB |
+| 2 | TIA with about 1/8 of each output's current in the amplifiers and the rest in the control stages, RF 2.33 kΩ | 20.2 dB | 21.0 dB | 16.6 dB |
+| 3 | attempt 1 with RF 2.5 kΩ and CF 0.27 pF, high-pass caps scaled by 0.7 | 26.0 dB | 23.7 dB | 23.5 dB |
+
+The first cut's TIA has an open-loop gain of about 9, so its input impedance (about 170 Ω) takes a good share of the mixer current away from the TIA, and the raw gain with the aux off was only 19.2 dB at slow. The second attempt raised the TIA's own transimpedance by 4.6 dB, but its aux-on gain fell, because the aux loop gain at 20 MHz rose with RF and with the amplifier gain, and at fast the in-band loss reached 14.5 dB with the image rejection down to 11 dB. The third attempt kept the first TIA and raised RF, which lifts the raw gain by about 3 dB at every corner, and moved the high-pass corner up by 1/0.7 so that the extra loop gain does not reach 20 MHz. The loop bench shows the trade: with RF 2.5 kΩ alone the in-band change at fast was 7.2 dB, with the caps at 0.7 it is 3.9 dB, while the suppression at slow stays at 7.3 dB.
+
+## Noise
+
+The noise bench estimates 21.7 dB at tt against the 8 dB stretch row. With the aux stages off the same bench gives 12.0 dB, so most of the in-band noise comes through the aux path. The high-pass's second shunt (2.2 kΩ) sits right at the aux gate, and at 20 MHz its noise voltage reaches the gate almost unattenuated, which with about 3.6 mS of aux gm is several times the TIA's own input noise. A lower R2 with a larger C2, or a third pole, would cut it. This is not done yet.
+
+## Crossings
+
+`make crossings` runs the lo, loop, stab, bias and tia_op benches at ss, 1.08 V, 85 °C, at ff, 1.08 V, 85 °C and at ff, 1.32 V, −20 °C (the kit's passives stay at the slow and fast corners' bcs and wcs). Every bench ran and no block stopped working. The figures that matter most:
+
+| crossing | gap_ps | ron_ohm | suppression_db | loop_gain_80 | aux_pm_deg | cm_loop_gain_db | iref_ua |
+|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, 85 °C | 42.1 | 18.6 | 8.7 | 1.80 | 81.9 | −9.6 | 51.5 |
+| ff, 1.08 V, 85 °C | 32.1 | 19.0 | 12.1 | 3.03 | 69.2 | −7.9 | 41.4 |
+| ff, 1.32 V, −20 °C | 22.1 | 16.4 | 12.2 | 3.15 | 60.7 | −7.8 | 49.6 |
+
+The reference current drops to 41 µA at ff, 1.08 V, 85 °C, still inside the 40 to 60 µA of the slow-ramp row. The passives against the transistors (ss with wcs, ff with bcs) were not run, because the sign-off tool's crossings reach only vdd and temperature.
+
 ## Time
 
 No CI wall time is recorded yet. One rx transient of 150 ns took about 2 minutes of CPU time at tt with the whole receiver (about 170 MOS), so the three runs of one corner take about 6 minutes, and up to 9 when the machine is shared.
