@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: test pytest signoff gmid sizing crossings clean
+.PHONY: test pytest signoff gmid sizing crossings capcodes plots clean
 
 test: pytest signoff
 
@@ -36,6 +36,16 @@ crossings:
 	  done; \
 	done
 	grep -v '^row\|^Not a sign-off' build/crossings.txt
+
+# Loop bench at slow at every capacitor code, outside CI
+capcodes:
+	mkdir -p build
+	signoff sim signoff/isaro.toml loop --corner slow --samples 0 --at cap_code=0,1,2,3 > build/capcodes.txt 2>&1
+	grep -v '^row\|^Not a sign-off' build/capcodes.txt
+
+# Datasheet plot, generated and committed with its generator
+plots:
+	$(PYTHON) doc/plots/transimpedance.py
 
 clean:
 	rm -rf build

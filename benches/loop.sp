@@ -25,8 +25,10 @@ itiaq ib_tiaq 0 50u
 valen aux_en 0 {vdd}
 vg0 gm_code0 0 0
 vg1 gm_code1 0 {vdd}
-vc0 cap_code0 0 0
-vc1 cap_code1 0 {vdd}
+* capacitor code, 2 unless a sweep sets it
+.param cap_code=2
+vc0 cap_code0 0 {vdd*(cap_code-2*floor(cap_code/2))}
+vc1 cap_code1 0 {vdd*floor(cap_code/2)}
 
 * baseband sources, differential in each pair
 * The shunt is the mixer's baseband source impedance, 4 (Ron + R_out,LNTA).
@@ -82,6 +84,15 @@ echo "suppression_db = $&sup"
 echo "loop_gain_80 = $&lg"
 echo "inband_change_db = $&inb"
 echo "zt_off_20_ohm = $&zt20"
+
+* sweep for the datasheet, aux off then on
+ac dec 20 1meg 1g
+wrdata zt_aux_off.txt mag(v(y0) - v(y2))
+let supply = @vdd[dc]
+set supply = "$&supply"
+alter valen dc = $supply
+ac dec 20 1meg 1g
+wrdata zt_aux_on.txt mag(v(y0) - v(y2))
 .endc
 
 .end

@@ -48,7 +48,7 @@ First review
      - High-pass code switches at half-supply channel are off at slow.
      - risks binding rows
      - First shunt resistor to vss, so the code switches see 0 V.
-     - loop bench at each cap_code at slow, not run yet (listed as pending)
+     - make capcodes, the loop bench at each cap_code at slow (run: 2.9 to 8.3 dB, rising with the code)
    * - R8
      - compression_db and inband_loss_db go negative when the gain rises, and i(vdd) is negative.
      - false fail of a binding row

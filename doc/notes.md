@@ -67,6 +67,10 @@ The first cut's TIA has an open-loop gain of about 9, so its input impedance (ab
 
 The noise bench estimates 21.7 dB at tt against the 8 dB stretch row. With the aux stages off the same bench gives 12.0 dB, so most of the in-band noise comes through the aux path. The high-pass's second shunt (2.2 kΩ) sits right at the aux gate, and at 20 MHz its noise voltage reaches the gate almost unattenuated, which with about 3.6 mS of aux gm is several times the TIA's own input noise. A lower R2 with a larger C2, or a third pole, would cut it. This is not done yet.
 
+## Start-up at fast
+
+The startup bench gave 700 ns at fast against the 500 ns limit, while tt and slow settled in 420 and 473 ns. Each pair's output common mode was the last node in its band. Its level depends on the pMOS currents of every split-gate stage, and those gates were fed through 50 kΩ into 2 pF in the TIA and 200 kΩ into 1 pF in the aux stages, which are 100 and 200 ns at tt and half as much again with the wcs passives. The TIA feeds are now 25 kΩ and the aux feeds 50 kΩ. The coupling corners move to about 3 MHz, still well below the 20 MHz offset, and the loop and stab benches moved by less than 0.4 dB and 3°.
+
 ## Crossings
 
 `make crossings` runs the lo, loop, stab, bias and tia_op benches at ss, 1.08 V, 85 °C, at ff, 1.08 V, 85 °C and at ff, 1.32 V, −20 °C (the kit's passives stay at the slow and fast corners' bcs and wcs). Every bench ran and no block stopped working. The figures that matter most:
@@ -78,6 +82,10 @@ The noise bench estimates 21.7 dB at tt against the 8 dB stretch row. With the a
 | ff, 1.32 V, −20 °C | 22.1 | 16.4 | 12.2 | 3.15 | 60.7 | −7.8 | 49.6 |
 
 The reference current drops to 41 µA at ff, 1.08 V, 85 °C, still inside the 40 to 60 µA of the slow-ramp row. The passives against the transistors (ss with wcs, ff with bcs) were not run, because the sign-off tool's crossings reach only vdd and temperature.
+
+## Capacitor code at slow
+
+`make capcodes` runs the loop bench at slow at every capacitor code. The suppression rises with the code (2.9, 5.5, 7.3 and 8.3 dB for codes 0 to 3), so the code switches conduct at slow with their channel at 0 V. The steps are larger than the 20% a code step that ISARO architecture (Ports) gives, at the low codes, because code 0 leaves only the 0.31 pF fixed cap (the first series cap goes 0.31, 0.68, 1.05 and 1.42 pF).
 
 ## Time
 
