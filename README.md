@@ -13,7 +13,32 @@ ISARO is a blocker-tolerant receiver front-end for the sub-2 GHz band on IHP SG1
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic, with estimated wire loads, from the sign-off run (`signoff run signoff/isaro.toml`) of the three locked corners: tt (1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, bcs passives) and fast (ff, 1.32 V, 85 °C, wcs passives). No block is drawn yet, so no figure is extracted. The rows that the specification asks for on an extracted core are met on the schematic only, and the model, the configuration register, its flow and the drawn core are still open in `signoff/pending`.
+
+| figure | limit | tt | slow | fast | bench |
+|---|---|---|---|---|---|
+| blocker cancellation at 80 MHz offset, aux on against off | ≥ 6 dB | 11.9 dB | 8.9 dB | 13.4 dB | rx |
+| conversion gain at 20 MHz offset | ≥ 22 dB | 26.2 dB | 23.6 dB | 23.8 dB | rx |
+| S11 at 820 MHz | ≤ −7 dB | −27.8 dB | −18.2 dB | −16.6 dB | rx |
+| S11 at 880 MHz | ≤ −7 dB | −21.0 dB | −20.2 dB | −14.3 dB | rx |
+| gain lost to the −25 dBm blocker | ≤ 1 dB | −0.20 dB | 0.18 dB | −0.26 dB | rx |
+| supply current | ≤ 22 mA at tt | 15.4 mA | 14.2 mA | 16.4 mA | rx |
+| in-band loss from the aux path (stretch) | ≤ 1 dB | −0.40 dB | −1.03 dB | 3.17 dB, missed | rx |
+| 80 MHz suppression, 20 mismatch samples | ≥ 4 dB | | 6.6 dB worst | | loop |
+| 80 MHz suppression, nominal | ≥ 6 dB (own row) | 10.4 dB | 7.1 dB | 12.5 dB | loop |
+| aux loop phase margin, smaller of DM and CM | ≥ 45° | 70.1° | 77.2° | 67.4° | stab |
+| TIA phase margin, aux off | ≥ 45° | 99.3° | 99.2° | 99.5° | stab |
+| LNTA phase margin | ≥ 45° | 161.8° | 157.0° | 159.4° | stab |
+| start-up, 100 ns supply ramp to every node settled | ≤ 500 ns | 421 ns | 472 ns | 468 ns | startup |
+| reference current after a 1 ms ramp, no clock | 40 to 60 µA (own row) | 49.4 µA | 51.2 µA | 47.9 µA | bias |
+| LO frequency | 799.5 to 800.5 MHz | 800.00 MHz | 799.99 MHz | 800.00 MHz | lo |
+| LO gap, smaller of half supply and switch turn-on | ≥ 0 ps | 30.5 ps | 46.3 ps | 21.8 ps | lo |
+| TIA common-mode transimpedance, 40 to 200 MHz | ≤ 200 Ω (own row) | 67.9 Ω | 63.7 Ω | 72.3 Ω | tia_op |
+| noise figure, .noise estimate with phase 0 frozen (stretch) | ≤ 8 dB | 22.0 dB, missed | 23.1 dB, missed | 21.2 dB, missed | noise |
+
+The supply current at slow and fast is printed by the rx bench but judged at tt only. The plot below is the baseband transimpedance of the loop bench at tt, with the aux path on and off, made by `make plots` (doc/plots/transimpedance.py). The aux path leaves the wanted offset nearly alone and takes about 10 dB off the blocker offset.
+
+![Baseband transimpedance with the aux path on and off](doc/plots/transimpedance.png)
 
 ## Ports
 
@@ -42,7 +67,7 @@ The tests run pytest and then the whole sign-off:
 
     bash .ci/run        # installs numpy and pytest, then calls: make test
 
-`make gmid` sweeps sg13_lv_nmos and sg13_lv_pmos at the three corners into `build/gmid/`, and `make sizing` prints each sized device's width from those tables with its figures at the three corners.
+`make gmid` sweeps sg13_lv_nmos and sg13_lv_pmos at the three corners into `build/gmid/`, and `make sizing` prints each sized device's width from those tables with its figures at the three corners. `make crossings` and `make capcodes` run the short benches at the crossings of the supply and temperature ranges and at every capacitor code, outside CI. Their results are kept in doc/notes.md.
 
 ## Benches
 

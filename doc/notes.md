@@ -43,7 +43,7 @@ An earlier slip is kept here because it is easy to repeat. The shunt resistor wa
 ## Receiver
 
 - The rx bench's first record was 3 × 10⁻¹³ s short of its 100 ns window, because ngspice's first stored point lies just after tstart. The record now starts at 49.9 ns.
-- The operating point of the whole receiver failed at slow, while every block alone converged. The TSPC nodes of the divider have no DC solution of their own with the clock static, and gmin and source stepping both failed. The rx bench now sets the Johnson counter's state with .nodeset on its two flip-flops and the four interlock nodes.
+- The operating point of the whole receiver failed at slow, while every block alone converged. The TSPC nodes of the divider have no DC solution of their own with the clock static, and gmin and source stepping both failed. The rx bench first set the Johnson counter's state with .nodeset on its two flip-flops and the four interlock nodes, with gmin at 1e-11. That held until the split-gate feeds were shortened, after which the aux-off run at slow failed again. The rx and startup benches now set every node of the divider, decoders and drivers to its tt value scaled to vdd, which converged in every run since.
 
 ## Common-mode oscillation in the receiver
 
@@ -89,4 +89,4 @@ The reference current drops to 41 µA at ff, 1.08 V, 85 °C, still inside the 40
 
 ## Time
 
-No CI wall time is recorded yet. One rx transient of 150 ns took about 2 minutes of CPU time at tt with the whole receiver (about 170 MOS), so the three runs of one corner take about 6 minutes, and up to 9 when the machine is shared.
+A whole CI run on this machine's eight cores took 22 min 21 s of wall time (84 min of CPU time), with pytest taking 11 s and the start-up bench at fast the longest single run (about 22 min). One 150 ns rx transient of the whole receiver took 3 min 21 s while the machine ran seven other simulations (the first transient of the rx bench at tt in that run), and about 2 min alone.
