@@ -27,16 +27,7 @@ vcap1 cap_code1 vdd 0
 xrx rf_in clk_in bb_ip bb_in bb_qp bb_qn aux_en gm_code0 gm_code1 cap_code0 cap_code1 vdd 0 isaro_rx
 
 * divider state for the operating point, as in the rx bench
-.nodeset v(xrx.xlo.clk)=0 v(xrx.xlo.clkb)={vdd} v(xrx.xlo.d0s)={0.8614*vdd} v(xrx.xlo.d1s)=0
-+ v(xrx.xlo.d2s)=0 v(xrx.xlo.d3s)=0 v(xrx.xlo.dec0)=0 v(xrx.xlo.dec1)={vdd}
-+ v(xrx.xlo.dec2)=0 v(xrx.xlo.dec3)=0 v(xrx.xlo.decb0)={vdd} v(xrx.xlo.decb1)=0
-+ v(xrx.xlo.decb2)={vdd} v(xrx.xlo.decb3)={vdd} v(xrx.xlo.f1a)=0 v(xrx.xlo.f1b)={vdd}
-+ v(xrx.xlo.f1k)=0 v(xrx.xlo.f1m)={0.3820*vdd} v(xrx.xlo.f1n)=0 v(xrx.xlo.f1o)={0.7157*vdd}
-+ v(xrx.xlo.f2a)={vdd} v(xrx.xlo.f2b)={vdd} v(xrx.xlo.f2k)=0 v(xrx.xlo.f2m)={vdd}
-+ v(xrx.xlo.f2n)={0.8653*vdd} v(xrx.xlo.f2o)={0.7124*vdd} v(xrx.xlo.g0s)=0 v(xrx.xlo.g1s)=0
-+ v(xrx.xlo.g2s)=0 v(xrx.xlo.g3s)=0 v(xrx.xlo.lob0)={vdd} v(xrx.xlo.lob1)=0
-+ v(xrx.xlo.lob2)={vdd} v(xrx.xlo.lob3)={vdd} v(xrx.xlo.q1)={vdd} v(xrx.xlo.q1b)=0
-+ v(xrx.xlo.q2)={vdd} v(xrx.xlo.q2b)=0
+.include divider_state.spice
 
 cip bb_ip 0 1p
 cin bb_in 0 1p
