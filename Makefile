@@ -16,11 +16,8 @@ signoff:
 gmid:
 	$(PYTHON) sizing/gmid.py
 
-sizing: build/gmid/tt_nmos.csv
+sizing: gmid
 	$(PYTHON) sizing/size.py
-
-build/gmid/tt_nmos.csv:
-	$(PYTHON) sizing/gmid.py
 
 # Short benches at the crossings of the specification's ranges, outside CI
 CROSSINGS = "slow --at temp=85" "fast --at vdd=1.08" "fast --at temp=-20"

@@ -112,7 +112,7 @@ Review of the first landing
      - The 20 kΩ pMOS gate feed was drawn in rsil, 1.4 mm of it.
      - minor
      - Feeds and bias resistors use rppd or rhigh; rsil stays where gm·R tracking matters.
-     - netlist reading (done for every file in spice/)
+     - a search for rsil in every file in spice/, which finds it only in the reference, rsh, RF and the high-pass
    * - R16
      - The README's figures came from a hand run that the project did not hold.
      - minor

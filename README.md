@@ -13,7 +13,7 @@ ISARO is a blocker-tolerant receiver front-end for the sub-2 GHz band on IHP SG1
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads, from the sign-off run (`signoff run signoff/isaro.toml`) of the three locked corners: tt (1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, bcs passives) and fast (ff, 1.32 V, 85 °C, wcs passives). No block is drawn yet, so no figure is extracted. The rows that the specification asks for on an extracted core are met on the schematic only, and the model, the configuration register, its flow and the drawn core are still open in `signoff/pending`.
+Every figure below is from the schematic, with estimated wire loads, from the sign-off run in CI (`signoff run signoff/isaro.toml`, run by `bash .ci/run` on a fresh clone of the commit that holds this table) at the three locked corners: tt (1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, bcs passives) and fast (ff, 1.32 V, 85 °C, wcs passives). No block is drawn yet, so no figure is extracted. The rows that the specification asks for on an extracted core are met on the schematic only, and the model, the configuration register, its flow and the drawn core are still open in `signoff/pending`.
 
 | figure | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|

@@ -1,12 +1,12 @@
 # Design notes
 
-These notes keep each design failure met on the way, with its cause and fix, and the run times that plan CI. Figures name the bench and corner that made them.
+These notes keep each design failure met on the way, with its cause and fix, and the run times that plan CI. Every figure here is from the schematic (no block is drawn yet) and names the bench and corner that made it. Figures taken before a later change say so, and the current ones are in the README.
 
 ## LNTA
 
 The first cut had a 1.9 pF cap between rf_in and the nMOS gate. At 800 MHz it is 105 Ω in series with the 50 Ω match, so the input came out at 88 Ω and −48° (S11 about −5.6 dB) and the output only 2.0 times the port voltage. rf_in now drives the nMOS gate directly and the application places the DC block (1 nF in every bench). Only the pMOS gate keeps its coupling cap, which drives a gate alone.
 
-The inverter was then widened to gm/ID 10 on each side at 5 mA (nMOS 200 µm, pMOS 500 µm, about 100 mS together), so that Rin = (rsh + RL)/(1 + gm RL) lands near 50 Ω with the 250 Ω shunt. The pMOS gate feed moved from rsil to rppd, because its value need not track the high-pass. In the receiver at tt the port sees 52 Ω (rx bench, S11 −31 dB at 820 MHz).
+The inverter was then widened to gm/ID 10 on each side at 5 mA (nMOS 200 µm, pMOS 500 µm, about 100 mS together), so that Rin = (rsh + RL)/(1 + gm RL) lands near 50 Ω with the 250 Ω shunt. The pMOS gate feed moved from rsil to rppd, because its value need not track the high-pass. In the first whole-receiver run at tt, with the first TIA, the port saw 52 Ω (rx bench, S11 −31 dB at 820 MHz).
 
 An earlier slip is kept here because it is easy to repeat. The shunt resistor was first written with a segment length of 141 µm and three bends, taken as the whole length, so it came out near 1 kΩ and Rin was 184 Ω. The kit's rsil length is per segment and the drawn length is (b + 1) l.
 
@@ -43,13 +43,13 @@ An earlier slip is kept here because it is easy to repeat. The shunt resistor wa
 ## Receiver
 
 - The rx bench's first record was 3 × 10⁻¹³ s short of its 100 ns window, because ngspice's first stored point lies just after tstart. The record now starts at 49.9 ns.
-- The operating point of the whole receiver failed at slow, while every block alone converged. The TSPC nodes of the divider have no DC solution of their own with the clock static, and gmin and source stepping both failed. The rx bench first set the Johnson counter's state with .nodeset on its two flip-flops and the four interlock nodes, with gmin at 1e-11. That held until the split-gate feeds were shortened, after which the aux-off run at slow failed again. The rx and startup benches now set every node of the divider, decoders and drivers to its tt value scaled to vdd, which converged in every run since.
+- The operating point of the whole receiver failed at slow, while every block alone converged. The TSPC nodes of the divider have no DC solution of their own with the clock static, and gmin and source stepping both failed. The rx bench first set the Johnson counter's state with .nodeset on its two flip-flops and the four interlock nodes, with gmin at 1e-11. That held until the split-gate feeds were shortened, after which the aux-off run at slow failed again. The rx and startup benches now include benches/divider_state.spice, which sets every node of the divider, decoders and drivers to a rail (counter in state 11, phase 1 selected). The operating point then converges at every corner with the aux on and off. A keeper on the TSPC nodes would give the divider a DC solution of its own, which is the better fix once the divider is revised.
 
 ## Common-mode oscillation in the receiver
 
 The first receiver run at tt showed 62 mV at 140 MHz on each pair's output common mode with the aux on, and 248 mV at 70 MHz at fast, while the stab bench had given the common-mode aux loop 180° of margin. The bench fed each x through 300 Ω to an AC ground, which is the mixer's differential source impedance. In common mode the switch quad returns all four x nodes to the one rf_mix node through a 10 pF cap, so x sees several hundred ohms while the LO runs and nothing while it is stopped. With x unloaded the y-side control inverters alone leave about 700 Ω of common-mode transimpedance, and the aux loop gain at its 0° crossing was +3.8 dB.
 
-Two changes followed. The stab bench now probes every common-mode loop with x unloaded, and a loop whose T passes outside −1 on the negative real axis prints its margin as minus |T| in dB there, because the unity crossings alone had shown 75° of margin on the oscillating loop (aux_pm_deg −4.3 at tt). The TIA got a second set of Nauta pairs at its inputs, 0.2 mA each, which load x in common mode and cancel in differential mode. With them the common-mode loop gain is −8.3 dB at tt and −7.2 dB at fast (stab bench), and the fast rx run shows no tone above 10 mV on the common mode.
+Two changes followed. The stab bench now probes every common-mode loop with x unloaded, and a loop whose T passes outside −1 on the negative real axis prints its margin as minus |T| in dB there, because the unity crossings alone had shown 75° of margin on the oscillating loop (aux_pm_deg −4.3 at tt). The TIA got a second set of Nauta pairs at its inputs, 0.2 mA each, which load x in common mode and cancel in differential mode. With them the common-mode loop gain was −8.3 dB at tt and −7.2 dB at fast (stab bench, with RF still 1.5 kΩ), and the fast rx run showed no tone above 10 mV on the common mode. The sign-off run of the final design prints −8.6 dB at tt and −7.6 dB at fast.
 
 ## Conversion gain, three attempts
 
@@ -73,7 +73,7 @@ The startup bench gave 700 ns at fast against the 500 ns limit, while tt and slo
 
 ## Crossings
 
-`make crossings` runs the lo, loop, stab, bias and tia_op benches at ss, 1.08 V, 85 °C, at ff, 1.08 V, 85 °C and at ff, 1.32 V, −20 °C (the kit's passives stay at the slow and fast corners' bcs and wcs). Every bench ran and no block stopped working. The figures that matter most:
+`make crossings` runs the lo, loop, stab, bias and tia_op benches at ss, 1.08 V, 85 °C, at ff, 1.08 V, 85 °C and at ff, 1.32 V, −20 °C (the kit's passives stay at the slow and fast corners' bcs and wcs). Every bench ran and no block stopped working. The figures below were taken before the split-gate feeds were shortened for start-up, which moved the loop and stab figures by less than 0.4 dB and 3° at tt and fast. The figures that matter most:
 
 | crossing | gap_ps | ron_ohm | suppression_db | loop_gain_80 | aux_pm_deg | cm_loop_gain_db | iref_ua |
 |---|---|---|---|---|---|---|---|
@@ -85,7 +85,13 @@ The reference current drops to 41 µA at ff, 1.08 V, 85 °C, still inside the 40
 
 ## Capacitor code at slow
 
-`make capcodes` runs the loop bench at slow at every capacitor code. The suppression rises with the code (2.9, 5.5, 7.3 and 8.3 dB for codes 0 to 3), so the code switches conduct at slow with their channel at 0 V. The steps are larger than the 20% a code step that ISARO architecture (Ports) gives, at the low codes, because code 0 leaves only the 0.31 pF fixed cap (the first series cap goes 0.31, 0.68, 1.05 and 1.42 pF).
+`make capcodes` runs the loop bench at slow at every capacitor code. In its run, before the split-gate feeds were shortened, the suppression rises with the code (2.9, 5.5, 7.3 and 8.3 dB for codes 0 to 3), so the code switches conduct at slow with their channel at 0 V. The steps are larger than the 20% a code step that ISARO architecture (Ports) gives, at the low codes, because code 0 leaves only the 0.31 pF fixed cap (the first series cap goes 0.31, 0.68, 1.05 and 1.42 pF).
+
+## Benches
+
+- The noise bench first indexed its single-point results as vectors and named a third noise plot that ngspice never makes (a one-point .noise leaves only its spectrum plot). It now reads the scalars of noise1 and noise2.
+- The probe writer for the stab bench picked each amplifier's input as the nMOS gate that is no drain net. Once the TIA had control inverters at its inputs, x became a drain net and no input was found. It now leaves out gates on the named outputs instead.
+- The loop bench's aux-on sweep first set aux_en with `{vdd}` in an alter, which ngspice does not evaluate, so both datasheet curves were the aux-off one. It now reads the supply's DC value first.
 
 ## Time
 
