@@ -21,9 +21,9 @@ Every figure below is from the schematic, with estimated wire loads, from the si
 | conversion gain at 20 MHz offset | ≥ 22 dB | 26.2 dB | 23.6 dB | 23.8 dB | rx |
 | S11 at 820 MHz | ≤ −7 dB | −27.8 dB | −18.2 dB | −16.6 dB | rx |
 | S11 at 880 MHz | ≤ −7 dB | −21.0 dB | −20.2 dB | −14.3 dB | rx |
-| gain lost to the −25 dBm blocker | ≤ 1 dB | −0.20 dB | 0.18 dB | −0.26 dB | rx |
+| gain lost to the −25 dBm blocker | ≤ 1 dB | −0.21 dB | 0.17 dB | −0.26 dB | rx |
 | supply current | ≤ 22 mA at tt | 15.4 mA | 14.2 mA | 16.4 mA | rx |
-| in-band loss from the aux path (stretch) | ≤ 1 dB | −0.40 dB | −1.03 dB | 3.17 dB, missed | rx |
+| in-band loss from the aux path (stretch) | ≤ 1 dB | −0.40 dB | −1.02 dB | 3.18 dB, missed | rx |
 | 80 MHz suppression, 20 mismatch samples | ≥ 4 dB | | 6.6 dB worst | | loop |
 | 80 MHz suppression, nominal | ≥ 6 dB (own row) | 10.4 dB | 7.1 dB | 12.5 dB | loop |
 | aux loop phase margin, smaller of DM and CM | ≥ 45° | 70.1° | 77.2° | 67.4° | stab |
