@@ -16,17 +16,34 @@ XSW1 s1 c1 a vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16
 XRB0 s0 vss vss rhigh w=0.5u l=16.4u b=3         ; ~200 kohm
 XRB1 s1 vss vss rhigh w=0.5u l=16.4u b=3
 
-* first shunt to vss
-XR1 a vss vss rsil w=1u l=33.2u b=9              ; ~2.4 kohm
+* first shunt to vss, ~2.4 kohm
+* The kit's rsil cell draws no bends, so each shunt is a string of straight segments joined
+* in Metal1. The kit adds about 9 ohm a segment for its two ends, close to what the bends added.
+XR1_1 a r1_1 vss rsil w=1u l=33.2u b=0
+XR1_2 r1_1 r1_2 vss rsil w=1u l=33.2u b=0
+XR1_3 r1_2 r1_3 vss rsil w=1u l=33.2u b=0
+XR1_4 r1_3 r1_4 vss rsil w=1u l=33.2u b=0
+XR1_5 r1_4 r1_5 vss rsil w=1u l=33.2u b=0
+XR1_6 r1_5 r1_6 vss rsil w=1u l=33.2u b=0
+XR1_7 r1_6 r1_7 vss rsil w=1u l=33.2u b=0
+XR1_8 r1_7 r1_8 vss rsil w=1u l=33.2u b=0
+XR1_9 r1_8 r1_9 vss rsil w=1u l=33.2u b=0
+XR1_10 r1_9 vss vss rsil w=1u l=33.2u b=0
 
 * second section, returns to the aux gate bias
 * C2 is large against the aux gate load (about 0.18 pF), which would otherwise cut |H|.
 XC2 a out cap_cmim w=30.5u l=30.5u               ; 1.4 pF
-XR2 out vb vss rsil w=1u l=30.5u b=9             ; ~2.2 kohm
 
-* wire estimates
-Cw_in in vss 20f
-Cw_a a vss 10f
-Cw_out out vss 10f
+* second shunt to vb, ~2.2 kohm
+* Nine segments put out and vb on opposite sides of the string.
+XR2_1 out r2_1 vss rsil w=1u l=34u b=0
+XR2_2 r2_1 r2_2 vss rsil w=1u l=34u b=0
+XR2_3 r2_2 r2_3 vss rsil w=1u l=34u b=0
+XR2_4 r2_3 r2_4 vss rsil w=1u l=34u b=0
+XR2_5 r2_4 r2_5 vss rsil w=1u l=34u b=0
+XR2_6 r2_5 r2_6 vss rsil w=1u l=34u b=0
+XR2_7 r2_6 r2_7 vss rsil w=1u l=34u b=0
+XR2_8 r2_7 r2_8 vss rsil w=1u l=34u b=0
+XR2_9 r2_8 vb vss rsil w=1u l=34u b=0
 
 .ends hpf
