@@ -1,18 +1,14 @@
 ISARO lo bench: lo_gen driving the switch quad
 
+.include ../spice/bias.spice
+.include ../spice/lnta.spice
 .include ../spice/lo_gen.spice
 .include ../spice/core.spice
+.include ../spice/tia.spice
 
-* Levels that the TIAs and the bias block will give, fitted on vdd through the three
-* locked corners because a corner has no .param of its own. From the gm/ID tables the
-* TIA input is the nMOS Vgs at gm/ID 10 and L 0.25 (0.47, 0.57, 0.36 V), and the switch
-* threshold is Vgs at 1 uA/um plus 80 mV of body effect (0.45, 0.55, 0.34 V).
-* A run at ss and 85 C therefore gets the cold slow levels, about 0.2 V high.
-.param vch_v = {0.47 - 0.875*(vdd - 1.2)}
-.param vsw_v = {0.92 - 1.75*(vdd - 1.2)}
-.param ggate = {vsw_v - 0.225*vdd}
-
-* supplies, the divider starts from zero on the ramp
+* supplies, the divider on its own so that its current can be read
+* The divider starts from zero on its ramp.
+VDD vdd 0 {vdd}
 VDDLO vdd_lo 0 PWL(0 0 1n {vdd})
 VHALF half 0 {vdd/2}
 
@@ -20,31 +16,52 @@ VHALF half 0 {vdd/2}
 VCLK clk_src 0 PULSE(0 {vdd} 1.5n 30p 30p 126.25p 312.5p)
 RCLK clk_src clk_in 50
 
+* receiver around the quad: vsw from the reference, x at the TIA inputs' own level
+XBIAS vdd 0 ib_lnta ib_tiai ib_tiaq ib_aux vsw bias
+XLNTA rf_in rf_lnta ib_lnta vdd 0 lnta
 XLO clk_in lo0 lo1 lo2 lo3 vdd_lo 0 lo_gen
-XMIX rf_mix lo0 lo1 lo2 lo3 x0 x1 x2 x3 vsw 0 mixer
+XCORE rf_mix lo0 lo1 lo2 lo3 x0 x1 x2 x3 y0 y1 y2 y3 vsw ib_aux aux_en
++ gm_code0 gm_code1 cap_code0 cap_code1 vdd 0 core
+XTIAI x0 x2 y0 y2 ib_tiai vdd 0 tia
+XTIAQ x1 x3 y1 y3 ib_tiaq vdd 0 tia
+CL0 y0 0 1p
+CL1 y1 0 1p
+CL2 y2 0 1p
+CL3 y3 0 1p
 
-* switch gate bias
-VSW vsw_src 0 {vsw_v}
-RSW vsw_src vsw 1k
+* LNTA from an idle port, its output loaded as by the mixer, since the reference needs
+* its ib_lnta load; the quad's rf_mix is left to the Ron feed below
+RSRC src 0 50
+CBLK src rf_in 470p
+RML rf_lnta vml 70
+VML vml 0 0.5
 
-* TIA inputs at their level through 75 ohm, and 0.1 V across the switch path for Ron
-VCH vch 0 {vch_v}
-RX0 x0 vch 75
-RX1 x1 vch 75
-RX2 x2 vch 75
-RX3 x3 vch 75
-VRF rf_src 0 {vch_v + 0.1}
-RRF rf_src rf_mix 200
+* default code
+VAUX aux_en 0 {vdd}
+VGM0 gm_code0 0 0
+VGM1 gm_code1 0 {vdd}
+VCAP0 cap_code0 0 0
+VCAP1 cap_code1 0 {vdd}
 
-* gate caps start charged as in steady state, with every phase low
-.ic v(xmix.g0)={ggate} v(xmix.g1)={ggate} v(xmix.g2)={ggate} v(xmix.g3)={ggate}
+* DC current through the switches for Ron, from the supply through 4.7 kohm
+RRON vdd rf_mix 4.7k
+
+* Gate caps start charged as in steady state with every phase low: the gate's mean is
+* vsw, so its low level is vsw less a quarter of the swing coupled through the cap (0.9).
+* The control section sets ggate from the operating point's vsw.
+.param ggate=0.5
+.ic v(xcore.xmix.g0)={ggate} v(xcore.xmix.g1)={ggate} v(xcore.xmix.g2)={ggate} v(xcore.xmix.g3)={ggate}
 
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
-save v(lo0) v(lo1) v(lo2) v(lo3) v(xmix.g0) v(xmix.g1) v(xmix.g2) v(xmix.g3)
-save v(rf_mix) v(x0) v(x1) v(x2) v(x3) v(vch) v(vsw) v(half) vddlo#branch
+op
+let ggate = v(vsw) - 0.225 * v(vdd)
+alterparam ggate = $&ggate
+reset
+save v(lo0) v(lo1) v(lo2) v(lo3) v(xcore.xmix.g0) v(xcore.xmix.g1) v(xcore.xmix.g2) v(xcore.xmix.g3)
+save v(rf_mix) v(x0) v(x1) v(x2) v(x3) v(vsw) v(half) v(vdd) vddlo#branch
 tran 3p 20n 9n 3p
 
 * frequency over six periods
@@ -53,8 +70,8 @@ meas tran tb when v(lo0)=v(half) rise=7 from=10n
 let freq = 6/(tb - ta)/1e6
 
 * gaps, falling phase to the next rising, at half supply and at the gate turn-on level
-set first = ( lo0 lo1 lo2 lo3 xmix.g0 xmix.g1 xmix.g2 xmix.g3 )
-set next = ( lo1 lo2 lo3 lo0 xmix.g1 xmix.g2 xmix.g3 xmix.g0 )
+set first = ( lo0 lo1 lo2 lo3 xcore.xmix.g0 xcore.xmix.g1 xcore.xmix.g2 xcore.xmix.g3 )
+set next = ( lo1 lo2 lo3 lo0 xcore.xmix.g1 xcore.xmix.g2 xcore.xmix.g3 xcore.xmix.g0 )
 set level = ( half half half half vsw vsw vsw vsw )
 let gap = 1
 let n = 1
@@ -87,8 +104,8 @@ while k <= 4
   let tmid = (tr + tf)/2
   meas tran vm find v(rf_mix) at=$&tmid
   meas tran vx find v($xnode[$&k]) at=$&tmid
-  meas tran vc find v(vch) at=$&tmid
-  let r = (vm - vx)/((vx - vc)/75)
+  meas tran vc find v(vdd) at=$&tmid
+  let r = (vm - vx)/((vc - vm)/4.7k)
   if tf <= tr
     let r = 1e6
   end
@@ -119,11 +136,19 @@ end
 meas tran iavg avg i(vddlo) from=10n to=20n
 let idd = -iavg*1e3
 
+* levels that the reference and the TIAs give
+meas tran vsw_avg avg v(vsw) from=10n to=20n
+meas tran vch_avg avg v(x0) from=10n to=20n
+meas tran ghigh max v(xcore.xmix.g0) from=10n to=20n
+meas tran glow min v(xcore.xmix.g0) from=10n to=20n
+
 echo "freq_mhz = $&freq"
 echo "gap_ps = $&gap_ps"
 echo "ron_ohm = $&ron"
 echo "vox_max_v = $&vox"
 echo "idd_lo_ma = $&idd"
+echo "vsw_v = $&vsw_avg"
+echo "vch_v = $&vch_avg"
 .endc
 
 .end

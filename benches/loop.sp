@@ -1,5 +1,7 @@
 ISARO aux loop: TIA pair and core in .ac, aux on against aux off
 
+.include ../spice/bias.spice
+.include ../spice/lnta.spice
 .include ../spice/core.spice
 .include ../spice/tia.spice
 
@@ -16,10 +18,13 @@ vss vss 0 0
 * switches held off, rf_mix parked
 rmix rf_mix 0 1meg
 
-* bias currents standing for the bias block
-iaux ib_aux 0 50u
-itiai ib_tiai 0 50u
-itiaq ib_tiaq 0 50u
+* reference, with the LNTA as the load of its ib_lnta output
+xbias vdd 0 ib_lnta ib_tiai ib_tiaq ib_aux vsw bias
+xlnta rf_in rf_l ib_lnta vdd 0 lnta
+rsrc src 0 50
+cblk src rf_in 1n
+rml rf_l vml 70
+vml vml 0 0.5
 
 * static pins at the default codes
 valen aux_en 0 {vdd}

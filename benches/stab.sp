@@ -1,5 +1,6 @@
 ISARO stability: Tian's method on the TIA pair with the aux path, and on the LNTA
 
+.include ../spice/bias.spice
 .include ../spice/core.spice
 .include ../spice/tia.spice
 .include ../spice/lnta.spice
@@ -12,9 +13,7 @@ vss vss 0 0
 xcore rf_mix vss vss vss vss x0 x1 x2 x3 y0 y1 y2 y3 vss ib_aux aux_en
 + gm_code0 gm_code1 cap_code0 cap_code1 vdd 0 core
 rmix rf_mix 0 1meg
-iaux ib_aux 0 50u
-itiai ib_tiai 0 50u
-itiaq ib_tiaq 0 50u
+xbias vdd 0 ib_lnta ib_tiai ib_tiaq ib_aux vsw bias
 valen aux_en 0 {vdd}
 vg0 gm_code0 0 0
 vg1 gm_code1 0 {vdd}
@@ -37,7 +36,6 @@ cl2 y2 0 1p
 cl3 y3 0 1p
 
 * LNTA from a 50 ohm source, loaded as by the mixer
-ilnta ib_lnta 0 50u
 rsrc src 0 50
 cblk src rf_in 1n
 rml rf_mix_l vml 70
@@ -135,231 +133,98 @@ echo "cm_loop_gain_db = $&cmg"
 shell python3 $ROOT/benches/tian_probe.py run.sp $ROOT/benches/stab.sp cells.spice inner.sp tia:yp:yn lnta:out
 source inner.sp
 
-* aux off, differential mode, with the LNTA
-alter valen dc = 0
-alter rs0 = 300
-alter rs1 = 300
-alter rs2 = 300
-alter rs3 = 300
-alter @vp0[acmag] = 1
-alter @vp1[acmag] = 1
-alter @vp2[acmag] = 1
-alter @vp3[acmag] = 1
-alter @ip0[acmag] = 0
-alter @ip1[acmag] = 0
-alter @ip2[acmag] = 0
-alter @ip3[acmag] = 0
-alter @vp2[acphase] = 180
-alter @vp3[acphase] = 180
-alter @ip2[acphase] = 180
-alter @ip3[acphase] = 180
-alter @vpl[acmag] = 1
-alter @ipl[acmag] = 0
-ac dec 40 1e5 2e10
-let tv = -(v(f0) - v(f2)) / (v(t0) - v(t2))
-let tvl = -v(fl) / v(tl)
-set pv = $curplot
-alter @vp0[acmag] = 0
-alter @vp1[acmag] = 0
-alter @vp2[acmag] = 0
-alter @vp3[acmag] = 0
-alter @ip0[acmag] = 1
-alter @ip1[acmag] = 1
-alter @ip2[acmag] = 1
-alter @ip3[acmag] = 1
-alter @vpl[acmag] = 0
-alter @ipl[acmag] = 1
-ac dec 40 1e5 2e10
-let ix = -(i(vp0) - i(vp2)) / 2
-let ti = (1 - ix) / ix
-let tv = {$pv}.tv
-let t = (tv * ti - 1) / (tv + ti + 2)
-let tm = mag(t)
-let tp = 180 / pi * ph(t)
-let n = length(tm)
-let m1 = tm[0,n-2] - 1
-let m2 = tm[1,n-1] - 1
-let x = (m1 * m2 le 0)
-let pmc = x * (180 - abs(tp[1,n-1])) + (1 - x) * 180
-let pm = vecmin(pmc)
-let tre = real(t)
-let tim = imag(t)
-let c = (tim[0,n-2] * tim[1,n-1] le 0) * (tre[1,n-1] lt -1)
-if vecmax(c) > 0
-  let pm = -vecmax(c * db(tm[1,n-1]))
-end
-set pm_off_dm = "$&pm"
-let ix = -i(vpl)
-let ti = (1 - ix) / ix
-let tv = {$pv}.tvl
-let t = (tv * ti - 1) / (tv + ti + 2)
-let tm = mag(t)
-let tp = 180 / pi * ph(t)
-let n = length(tm)
-let m1 = tm[0,n-2] - 1
-let m2 = tm[1,n-1] - 1
-let x = (m1 * m2 le 0)
-let pmc = x * (180 - abs(tp[1,n-1])) + (1 - x) * 180
-let pm = vecmin(pmc)
-let tre = real(t)
-let tim = imag(t)
-let c = (tim[0,n-2] * tim[1,n-1] le 0) * (tre[1,n-1] lt -1)
-if vecmax(c) > 0
-  let pm = -vecmax(c * db(tm[1,n-1]))
-end
-set pm_lnta = "$&pm"
+* Cases: aux enable, x source impedance, phase of the second probe of each pair.
+* With the LO stopped the quad leaves x unloaded in differential mode too (last case).
+* The LNTA's probe is driven alongside in every case and read in the first.
+set cases = ( off_dm off_cm on_dm on_cm on_dm_open )
+set enables = ( 0 0 $vsup $vsup $vsup )
+set sources = ( 300 1e9 300 1e9 1e9 )
+set phases = ( 180 0 180 0 180 )
+set signs = ( -1 1 -1 1 -1 )
+* Plots change with every ac, so the counters are variables, not vectors.
+set k = 1
+while $k le 5
+  alter valen dc = $enables[$k]
+  alter rs0 = $sources[$k]
+  alter rs1 = $sources[$k]
+  alter rs2 = $sources[$k]
+  alter rs3 = $sources[$k]
 
-* aux off, common mode
-alter valen dc = 0
-alter rs0 = 1e9
-alter rs1 = 1e9
-alter rs2 = 1e9
-alter rs3 = 1e9
-alter @vp0[acmag] = 1
-alter @vp1[acmag] = 1
-alter @vp2[acmag] = 1
-alter @vp3[acmag] = 1
-alter @ip0[acmag] = 0
-alter @ip1[acmag] = 0
-alter @ip2[acmag] = 0
-alter @ip3[acmag] = 0
-alter @vp2[acphase] = 0
-alter @vp3[acphase] = 0
-alter @ip2[acphase] = 0
-alter @ip3[acphase] = 0
-alter @vpl[acmag] = 0
-alter @ipl[acmag] = 0
-ac dec 40 1e5 2e10
-let tv = -(v(f0) + v(f2)) / (v(t0) + v(t2))
-set pv = $curplot
-alter @vp0[acmag] = 0
-alter @vp1[acmag] = 0
-alter @vp2[acmag] = 0
-alter @vp3[acmag] = 0
-alter @ip0[acmag] = 1
-alter @ip1[acmag] = 1
-alter @ip2[acmag] = 1
-alter @ip3[acmag] = 1
-ac dec 40 1e5 2e10
-let ix = -(i(vp0) + i(vp2)) / 2
-let ti = (1 - ix) / ix
-let tv = {$pv}.tv
-let t = (tv * ti - 1) / (tv + ti + 2)
-let tm = mag(t)
-let tp = 180 / pi * ph(t)
-let n = length(tm)
-let m1 = tm[0,n-2] - 1
-let m2 = tm[1,n-1] - 1
-let x = (m1 * m2 le 0)
-let pmc = x * (180 - abs(tp[1,n-1])) + (1 - x) * 180
-let pm = vecmin(pmc)
-let tre = real(t)
-let tim = imag(t)
-let c = (tim[0,n-2] * tim[1,n-1] le 0) * (tre[1,n-1] lt -1)
-if vecmax(c) > 0
-  let pm = -vecmax(c * db(tm[1,n-1]))
-end
-set pm_off_cm = "$&pm"
+  * voltage injection
+  alter @vp0[acmag] = 1
+  alter @vp1[acmag] = 1
+  alter @vp2[acmag] = 1
+  alter @vp3[acmag] = 1
+  alter @ip0[acmag] = 0
+  alter @ip1[acmag] = 0
+  alter @ip2[acmag] = 0
+  alter @ip3[acmag] = 0
+  alter @vp2[acphase] = $phases[$k]
+  alter @vp3[acphase] = $phases[$k]
+  alter @ip2[acphase] = $phases[$k]
+  alter @ip3[acphase] = $phases[$k]
+  alter @vpl[acmag] = 1
+  alter @ipl[acmag] = 0
+  ac dec 40 1e5 2e10
+  let tv = -(v(f0) + $signs[$k] * v(f2)) / (v(t0) + $signs[$k] * v(t2))
+  let tvl = -v(fl) / v(tl)
+  set pv = $curplot
 
-* aux on, differential mode
-alter valen dc = $vsup
-alter rs0 = 300
-alter rs1 = 300
-alter rs2 = 300
-alter rs3 = 300
-alter @vp0[acmag] = 1
-alter @vp1[acmag] = 1
-alter @vp2[acmag] = 1
-alter @vp3[acmag] = 1
-alter @ip0[acmag] = 0
-alter @ip1[acmag] = 0
-alter @ip2[acmag] = 0
-alter @ip3[acmag] = 0
-alter @vp2[acphase] = 180
-alter @vp3[acphase] = 180
-alter @ip2[acphase] = 180
-alter @ip3[acphase] = 180
-ac dec 40 1e5 2e10
-let tv = -(v(f0) - v(f2)) / (v(t0) - v(t2))
-set pv = $curplot
-alter @vp0[acmag] = 0
-alter @vp1[acmag] = 0
-alter @vp2[acmag] = 0
-alter @vp3[acmag] = 0
-alter @ip0[acmag] = 1
-alter @ip1[acmag] = 1
-alter @ip2[acmag] = 1
-alter @ip3[acmag] = 1
-ac dec 40 1e5 2e10
-let ix = -(i(vp0) - i(vp2)) / 2
-let ti = (1 - ix) / ix
-let tv = {$pv}.tv
-let t = (tv * ti - 1) / (tv + ti + 2)
-let tm = mag(t)
-let tp = 180 / pi * ph(t)
-let n = length(tm)
-let m1 = tm[0,n-2] - 1
-let m2 = tm[1,n-1] - 1
-let x = (m1 * m2 le 0)
-let pmc = x * (180 - abs(tp[1,n-1])) + (1 - x) * 180
-let pm = vecmin(pmc)
-let tre = real(t)
-let tim = imag(t)
-let c = (tim[0,n-2] * tim[1,n-1] le 0) * (tre[1,n-1] lt -1)
-if vecmax(c) > 0
-  let pm = -vecmax(c * db(tm[1,n-1]))
-end
-set pm_on_dm = "$&pm"
+  * current injection
+  alter @vp0[acmag] = 0
+  alter @vp1[acmag] = 0
+  alter @vp2[acmag] = 0
+  alter @vp3[acmag] = 0
+  alter @ip0[acmag] = 1
+  alter @ip1[acmag] = 1
+  alter @ip2[acmag] = 1
+  alter @ip3[acmag] = 1
+  alter @vpl[acmag] = 0
+  alter @ipl[acmag] = 1
+  ac dec 40 1e5 2e10
+  let ix = -(i(vp0) + $signs[$k] * i(vp2)) / 2
+  let ixl = -i(vpl)
 
-* aux on, common mode
-alter valen dc = $vsup
-alter rs0 = 1e9
-alter rs1 = 1e9
-alter rs2 = 1e9
-alter rs3 = 1e9
-alter @vp0[acmag] = 1
-alter @vp1[acmag] = 1
-alter @vp2[acmag] = 1
-alter @vp3[acmag] = 1
-alter @ip0[acmag] = 0
-alter @ip1[acmag] = 0
-alter @ip2[acmag] = 0
-alter @ip3[acmag] = 0
-alter @vp2[acphase] = 0
-alter @vp3[acphase] = 0
-alter @ip2[acphase] = 0
-alter @ip3[acphase] = 0
-ac dec 40 1e5 2e10
-let tv = -(v(f0) + v(f2)) / (v(t0) + v(t2))
-set pv = $curplot
-alter @vp0[acmag] = 0
-alter @vp1[acmag] = 0
-alter @vp2[acmag] = 0
-alter @vp3[acmag] = 0
-alter @ip0[acmag] = 1
-alter @ip1[acmag] = 1
-alter @ip2[acmag] = 1
-alter @ip3[acmag] = 1
-ac dec 40 1e5 2e10
-let ix = -(i(vp0) + i(vp2)) / 2
-let ti = (1 - ix) / ix
-let tv = {$pv}.tv
-let t = (tv * ti - 1) / (tv + ti + 2)
-let tm = mag(t)
-let tp = 180 / pi * ph(t)
-let n = length(tm)
-let m1 = tm[0,n-2] - 1
-let m2 = tm[1,n-1] - 1
-let x = (m1 * m2 le 0)
-let pmc = x * (180 - abs(tp[1,n-1])) + (1 - x) * 180
-let pm = vecmin(pmc)
-let tre = real(t)
-let tim = imag(t)
-let c = (tim[0,n-2] * tim[1,n-1] le 0) * (tre[1,n-1] lt -1)
-if vecmax(c) > 0
-  let pm = -vecmax(c * db(tm[1,n-1]))
+  * margin of the pair, then of the LNTA in the first case
+  set m = 1
+  set last = 1
+  if $k eq 1
+    set last = 2
+  end
+  while $m le $last
+    if $m eq 1
+      let ti = (1 - ix) / ix
+      let tv = {$pv}.tv
+    else
+      let ti = (1 - ixl) / ixl
+      let tv = {$pv}.tvl
+    end
+    let t = (tv * ti - 1) / (tv + ti + 2)
+    let tm = mag(t)
+    let tp = 180 / pi * ph(t)
+    let n = length(tm)
+    let m1 = tm[0,n-2] - 1
+    let m2 = tm[1,n-1] - 1
+    let x = (m1 * m2 le 0)
+    let pmc = x * (180 - abs(tp[1,n-1])) + (1 - x) * 180
+    let pm = vecmin(pmc)
+    let tre = real(t)
+    let tim = imag(t)
+    let c = (tim[0,n-2] * tim[1,n-1] le 0) * (tre[1,n-1] lt -1)
+    if vecmax(c) > 0
+      let pm = -vecmax(c * db(tm[1,n-1]))
+    end
+    if $m eq 1
+      set pm_$cases[$k] = "$&pm"
+    else
+      set pm_lnta = "$&pm"
+    end
+    let next = $m + 1
+    set m = "$&next"
+  end
+  let next = $k + 1
+  set k = "$&next"
 end
-set pm_on_cm = "$&pm"
 
 * smaller of the two modes
 let a = $pm_off_dm
@@ -381,6 +246,7 @@ echo "aux_dm_pm_deg = $pm_on_dm"
 echo "aux_cm_pm_deg = $pm_on_cm"
 echo "tia_dm_pm_deg = $pm_off_dm"
 echo "tia_cm_pm_deg = $pm_off_cm"
+echo "aux_lo_stopped_pm_deg = $pm_on_dm_open"
 .endc
 
 .end
