@@ -22,6 +22,8 @@ sizing: gmid
 # Short benches at the crossings of the specification's ranges, outside CI
 CROSSINGS = "slow --at temp=85" "fast --at vdd=1.08" "fast --at temp=-20"
 CROSSING_BENCHES = lo loop stab bias tia_op
+# Passives against transistors, corners of their own in benches/crossings.toml
+PASSIVE_CROSSINGS = ss_wcs_hot ff_bcs_cold
 
 crossings:
 	mkdir -p build
@@ -30,6 +32,12 @@ crossings:
 	  for crossing in $(CROSSINGS); do \
 	    signoff sim signoff/isaro.toml $$bench --corner $$crossing --samples 0 >> build/crossings.txt 2>&1 \
 	      || echo "$$bench $$crossing: run failed" >> build/crossings.txt; \
+	  done; \
+	done
+	for bench in loop stab; do \
+	  for corner in $(PASSIVE_CROSSINGS); do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 >> build/crossings.txt 2>&1 \
+	      || echo "$$bench $$corner: run failed" >> build/crossings.txt; \
 	  done; \
 	done
 	grep -v '^row\|^Not a sign-off' build/crossings.txt
