@@ -1,14 +1,16 @@
 PYTHON ?= python3
 
-.PHONY: test pytest signoff gmid sizing crossings capcodes plots clean
+.PHONY: test pytest signoff gmid sizing crossings capcodes plots layout clean
 
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Sign-off prints the pending list; only SIGNOFF PASS is signed off
-signoff:
+# Sign-off of each configuration, the drawn core first, then the pending list;
+# only SIGNOFF PASS is signed off
+signoff: layout
+	signoff run signoff/core.toml
 	signoff run signoff/isaro.toml
 	@echo "pending:"
 	@cat signoff/pending
@@ -51,6 +53,11 @@ capcodes:
 # Datasheet plot, generated and committed with its generator
 plots:
 	$(PYTHON) doc/plots/transimpedance.py
+
+# Drawn core into build/gds/core.gds. The kit's PCell library writes helper files to the
+# temporary folder while it loads, so only one KLayout may run at a time.
+layout: $(wildcard layout/*.py)
+	flock /tmp/isaro-klayout.lock env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
 clean:
 	rm -rf build
