@@ -50,9 +50,11 @@ capcodes:
 	signoff sim signoff/isaro.toml loop --corner slow --samples 0 --at cap_code=0,1,2,3 > build/capcodes.txt 2>&1
 	grep -v '^row\|^Not a sign-off' build/capcodes.txt
 
-# Datasheet plot, generated and committed with its generator
-plots:
+# Datasheet plots, generated and committed with their generators; the layout picture
+# is drawn by KLayout, so under the same lock as the layout target
+plots: layout
 	$(PYTHON) doc/plots/transimpedance.py
+	flock /tmp/isaro-klayout.lock env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/plots/core_layout.py
 
 # Drawn core into build/gds/core.gds. The kit's PCell library writes helper files to the
 # temporary folder while it loads, so only one KLayout may run at a time.
