@@ -45,20 +45,21 @@ cqn bb_qn 0 1p
 set num_threads=1
 save v(port) i(vsrc) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) i(vdd)
 
-* 50 ns settles the switch-gate bias (10 ns) and the high-pass; 100 ns are recorded
-tran 10p 150n 49.9n 10p
+* The slowest mode, a ring near 9 MHz at fast, decays with about 25 ns, so 150 ns of
+* settling precede a 50 ns record, one period of the 20 MHz grid.
+tran 10p 200n 149.9n 10p
 write rx_wanted.raw v(port) i(vsrc) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) i(vdd)
 
 alterparam blocker=35.6m
 reset
 save v(port) i(vsrc) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) i(vdd)
-tran 10p 150n 49.9n 10p
+tran 10p 200n 149.9n 10p
 write rx_aux_on.raw v(port) i(vsrc) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) i(vdd)
 
 alterparam aux=0
 reset
 save v(port) i(vsrc) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) i(vdd)
-tran 10p 150n 49.9n 10p
+tran 10p 200n 149.9n 10p
 write rx_aux_off.raw v(port) i(vsrc) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) i(vdd)
 .endc
 .end

@@ -14,7 +14,7 @@ from isaro.tones import WindowError, complex_phasor, real_phasor, uniform_window
 LO = 800e6
 WANTED = 820e6
 BLOCKER = 880e6
-WINDOW = 100e-9
+WINDOW = 50e-9
 STEP = 10e-12
 
 WANTED_RUN = "rx_wanted.raw"

@@ -21,9 +21,9 @@ AMPLIFIERS = [
     ("aux_gm", "XP1", "pmos", 0.25, 8.0, 200e-6),
     ("aux_gm", "XN0", "nmos", 0.25, 12.0, 100e-6),
     ("aux_gm", "XP0", "pmos", 0.25, 8.0, 100e-6),
-    ("core", "XPD", "pmos", 0.25, 8.0, 50e-6),
-    ("core", "XPM", "pmos", 0.25, 8.0, 25e-6),
-    ("core", "XND", "nmos", 0.25, 12.0, 25e-6),
+    ("aux_bias", "XPD", "pmos", 0.25, 8.0, 50e-6),
+    ("aux_bias", "XPM", "pmos", 0.25, 8.0, 25e-6),
+    ("aux_bias", "XND", "nmos", 0.25, 12.0, 25e-6),
     ("tia", "XMB", "pmos", 0.25, 12.0, 50e-6),
     ("tia", "XMNP", "nmos", 0.25, 9.3, 0.58e-3),
     ("tia", "XMNN", "nmos", 0.25, 9.3, 0.58e-3),
@@ -43,10 +43,15 @@ AMPLIFIERS = [
 # Switches: width for a target on resistance at a given gate overdrive
 # (cell, instance, device, L in um, Ron in ohm, Vgs when on in V)
 SWITCHES = [
-    ("mixer", "XSW0", "nmos", 0.13, 15.0, 1.2),
-    ("mixer", "XSW1", "nmos", 0.13, 15.0, 1.2),
-    ("mixer", "XSW2", "nmos", 0.13, 15.0, 1.2),
-    ("mixer", "XSW3", "nmos", 0.13, 15.0, 1.2),
+    # each switch is two halves in the common centroid, 15 ohm together
+    ("mixer", "XSW0A", "nmos", 0.13, 30.0, 1.2),
+    ("mixer", "XSW0B", "nmos", 0.13, 30.0, 1.2),
+    ("mixer", "XSW1A", "nmos", 0.13, 30.0, 1.2),
+    ("mixer", "XSW1B", "nmos", 0.13, 30.0, 1.2),
+    ("mixer", "XSW2A", "nmos", 0.13, 30.0, 1.2),
+    ("mixer", "XSW2B", "nmos", 0.13, 30.0, 1.2),
+    ("mixer", "XSW3A", "nmos", 0.13, 30.0, 1.2),
+    ("mixer", "XSW3B", "nmos", 0.13, 30.0, 1.2),
     ("hpf", "XSW0", "nmos", 0.13, 150.0, 1.2),
     ("hpf", "XSW1", "nmos", 0.13, 76.0, 1.2),
     ("aux_gm", "XHEN", "pmos", 0.13, 21.0, 1.2),
