@@ -8,7 +8,7 @@ if HERE not in sys.path:
     sys.path.insert(0, HERE)
 
 import kit  # noqa: E402
-from aux_gm import Mos, pad, hwire, vwire, via1, via2, write_part  # noqa: E402
+from aux_gm import Mos, pad, hwire, vwire, via1, via2  # noqa: E402
 
 # decap units, 2 x 2
 UNIT = 41.0
@@ -107,4 +107,4 @@ def build(ly):
 
 
 if __name__ == "__main__":
-    write_part("aux_bias", build)
+    kit.write_part("aux_bias", build)

@@ -10,7 +10,6 @@ if HERE not in sys.path:
 import pya  # noqa: E402
 import kit  # noqa: E402
 
-ROOT = os.path.dirname(HERE)
 
 # kit MOS PCell geometry (um)
 CONTACT = 0.16
@@ -106,18 +105,6 @@ def pad(canvas, ports, name, x, y0, y1, lower="Metal3"):
         canvas.via(lower, "Metal3", box.left, box.bottom, box.right, box.top)
     ports.setdefault(name, []).append(box)
     return box
-
-
-def write_part(name, build):
-    """Builds one part alone, labels its pads and writes build/gds/NAME.gds."""
-    ly = kit.new_layout()
-    cell, ports = build(ly)
-    canvas = kit.Canvas(ly, cell)
-    for pin, boxes in ports.items():
-        for box in boxes:
-            canvas.label("Metal3", pin, box.center().x, box.center().y)
-    kit.write(ly, cell, os.path.join(ROOT, "build", "gds", f"{name}.gds"))
-    return cell, ports
 
 
 
@@ -305,4 +292,4 @@ def build(ly):
 
 
 if __name__ == "__main__":
-    write_part("aux_gm", build)
+    kit.write_part("aux_gm", build)

@@ -191,17 +191,5 @@ def build(ly):
     return cell, ports
 
 
-def main():
-    ly = kit.new_layout()
-    cell, ports = build(ly)
-    canvas = kit.Canvas(ly, cell)
-    for name, boxes in ports.items():
-        for box in boxes:
-            canvas.label("Metal3", name, box.center().x, box.center().y)
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    kit.write(ly, cell, os.path.join(root, "build", "gds", "hpf.gds"))
-    print("hpf", cell.dbbox(), {name: [str(box) for box in boxes] for name, boxes in ports.items()})
-
-
 if __name__ == "__main__":
-    main()
+    kit.write_part("hpf", build)

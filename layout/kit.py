@@ -111,3 +111,17 @@ def write(ly, cell, path):
     options = pya.SaveLayoutOptions()
     options.select_cell(cell.cell_index())
     ly.write(path, options)
+
+
+def write_part(name, build):
+    """Builds one part alone, labels its pads and writes build/gds/NAME.gds."""
+    import os
+    ly = new_layout()
+    cell, ports = build(ly)
+    canvas = Canvas(ly, cell)
+    for pin, boxes in ports.items():
+        for box in boxes:
+            canvas.label("Metal3", pin, box.center().x, box.center().y)
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    write(ly, cell, os.path.join(root, "build", "gds", f"{name}.gds"))
+    return cell, ports

@@ -192,12 +192,4 @@ def build(ly):
 
 
 if __name__ == "__main__":
-    layout = kit.new_layout()
-    cell, ports = build(layout)
-    canvas = kit.Canvas(layout, cell)
-    for name, boxes in ports.items():
-        for box in boxes:
-            canvas.label("Metal3", name, box.center().x, box.center().y)
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    kit.write(layout, cell, os.path.join(root, "build", "gds", f"{CELL}.gds"))
-    print(CELL, cell.dbbox())
+    kit.write_part(CELL, build)
