@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: test pytest signoff gmid sizing crossings capcodes plots layout clean
+.PHONY: test pytest signoff gmid sizing crossings capcodes plots layout extract clean
 
 test: pytest signoff
 
@@ -9,7 +9,7 @@ pytest:
 
 # Sign-off of each configuration, the drawn core first, then the pending list;
 # only SIGNOFF PASS is signed off
-signoff: layout
+signoff: extract
 	signoff run signoff/core.toml
 	signoff run signoff/isaro.toml
 	@echo "pending:"
@@ -60,6 +60,13 @@ plots: layout
 # temporary folder while it loads, so only one KLayout may run at a time.
 layout: $(wildcard layout/*.py)
 	flock /tmp/isaro-klayout.lock env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
+# Extracted core for the receiver benches: Magic's netlist, with each multi-finger MOS
+# merged back into one device, because finger by finger the transients run about five
+# times slower
+extract: layout
+	signoff extract signoff/core.toml core
+	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
 
 clean:
 	rm -rf build
