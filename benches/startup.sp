@@ -11,9 +11,10 @@ ISARO start-up bench: 100 ns supply ramp with the clock running
 * The DC value gives the correct operating point, the ramp the transient
 vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
 
+* idle port through the largest DC block of the datasheet's range
 vsrc src 0 0
 rsrc src port 50
-cblock port rf_in 1n
+cblock port rf_in 470p
 
 vclk clk_src 0 pulse(0 {vdd} 0 30p 30p 126.25p 312.5p)
 rclk clk_src clk_in 50
@@ -37,73 +38,68 @@ cqn bb_qn 0 1p
 .control
 set num_threads=1
 
-* correct operating point
-op
-let ib_lnta_op = v(xrx.ib_lnta)
-let ib_tiai_op = v(xrx.ib_tiai)
-let ib_tiaq_op = v(xrx.ib_tiaq)
-let ib_aux_op = v(xrx.ib_aux)
-let vsw_op = v(xrx.vsw)
-let rf_in_op = v(rf_in)
-let cm_i_op = (v(bb_ip) + v(bb_in)) / 2
-let cm_q_op = (v(bb_qp) + v(bb_qn)) / 2
-let vdd_op = v(vdd)
-let idd_op_ma = -i(vdd) * 1000
-echo "idd_op_ma = $&idd_op_ma"
-
 * every node from zero
 save v(xrx.ib_lnta) v(xrx.ib_tiai) v(xrx.ib_tiaq) v(xrx.ib_aux) v(xrx.vsw) v(rf_in)
-+ v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(xrx.lo0)
-tran 20p 1u 0 100p uic
++ v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(xrx.lo0) v(vdd) v(xrx.xlnta.gp)
++ v(xrx.xcore.xaux0.gp) v(xrx.xcore.xaux1.gp) v(xrx.xcore.xaux2.gp) v(xrx.xcore.xaux3.gp)
++ v(xrx.xtiai.gpp) v(xrx.xtiai.gpn) v(xrx.xtiai.gsp) v(xrx.xtiai.gsn) v(xrx.xtiai.gcp)
++ v(xrx.xtiai.gcn) v(xrx.xtiai.gxsp) v(xrx.xtiai.gxsn) v(xrx.xtiai.gxcp) v(xrx.xtiai.gxcn)
++ v(xrx.xtiaq.gpp) v(xrx.xtiaq.gpn) v(xrx.xtiaq.gsp) v(xrx.xtiaq.gsn) v(xrx.xtiaq.gcp)
++ v(xrx.xtiaq.gcn) v(xrx.xtiaq.gxsp) v(xrx.xtiaq.gxsn) v(xrx.xtiaq.gxcp) v(xrx.xtiaq.gxcn)
+* The print step is 1/50 of an LO period, so that each node's mean over a period can be
+* taken on the linearised record.
+tran 25p 1u 0 100p uic
+linearize
 
-* Bands: 20 mV on the pMOS mirror gates (about 10% of their current), 30 mV on
-* vsw and the LNTA input, 50 mV on each pair's output common mode (LO ripple).
-let e1 = abs(v(xrx.ib_lnta) - op1.ib_lnta_op) - 0.02
-let e2 = abs(v(xrx.ib_tiai) - op1.ib_tiai_op) - 0.02
-let e3 = abs(v(xrx.ib_tiaq) - op1.ib_tiaq_op) - 0.02
-let e4 = abs(v(xrx.ib_aux) - op1.ib_aux_op) - 0.02
-let e5 = abs(v(xrx.vsw) - op1.vsw_op) - 0.03
-let e6 = abs(v(rf_in) - op1.rf_in_op) - 0.03
-let e7 = abs((v(bb_ip) + v(bb_in)) / 2 - op1.cm_i_op) - 0.05
-let e8 = abs((v(bb_qp) + v(bb_qn)) / 2 - op1.cm_q_op) - 0.05
-meas tran t1 when e1=0 fall=last
-meas tran t2 when e2=0 fall=last
-meas tran t3 when e3=0 fall=last
-meas tran t4 when e4=0 fall=last
-meas tran t5 when e5=0 fall=last
-meas tran t6 when e6=0 fall=last
-meas tran t7 when e7=0 fall=last
-meas tran t8 when e8=0 fall=last
+* Bands, on each node's mean over one LO period against its mean over the last one:
+* 20 mV on the pMOS mirror gates and on every split gate (about 10% of their current),
+* 30 mV on vsw and the LNTA input, 50 mV on each pair's output common mode.
+let cm_i = (v(bb_ip) + v(bb_in)) / 2
+let cm_q = (v(bb_qp) + v(bb_qn)) / 2
+set nodes = ( xrx.ib_lnta xrx.ib_tiai xrx.ib_tiaq xrx.ib_aux xrx.vsw rf_in cm_i cm_q
++ xrx.xlnta.gp xrx.xcore.xaux0.gp xrx.xcore.xaux1.gp xrx.xcore.xaux2.gp xrx.xcore.xaux3.gp
++ xrx.xtiai.gpp xrx.xtiai.gpn xrx.xtiai.gsp xrx.xtiai.gsn xrx.xtiai.gcp xrx.xtiai.gcn
++ xrx.xtiai.gxsp xrx.xtiai.gxsn xrx.xtiai.gxcp xrx.xtiai.gxcn
++ xrx.xtiaq.gpp xrx.xtiaq.gpn xrx.xtiaq.gsp xrx.xtiaq.gsn xrx.xtiaq.gcp xrx.xtiaq.gcn
++ xrx.xtiaq.gxsp xrx.xtiaq.gxsn xrx.xtiaq.gxcp xrx.xtiaq.gxcn )
+set bands = ( 0.02 0.02 0.02 0.02 0.03 0.03 0.05 0.05
++ 0.02 0.02 0.02 0.02 0.02
++ 0.02 0.02 0.02 0.02 0.02 0.02 0.02 0.02 0.02 0.02
++ 0.02 0.02 0.02 0.02 0.02 0.02 0.02 0.02 0.02 0.02 )
+let n = length(time)
+let w = 50
+let mt = time[w, n-1]
+let index = vector(n - w)
+let settle = 0
+let k = 1
+while k <= 33
+  let s = v($nodes[$&k])
+  let c = avg(s) * (vector(n) + 1)
+  let m = (c[w, n-1] - c[0, n-1-w]) / w
+  let final = m[n-w-1]
+  let out = abs(m - final) gt $bands[$&k]
+  let t_in = mt[vecmax(out * index)]
+  * A node still drifting at the end has no final level: its band is never held.
+  let drift = abs(final - m[n-w-1-8000])
+  if drift gt $bands[$&k] / 2
+    let t_in = 1u
+  end
+  let t_in_ns = t_in * 1e9
+  echo "band of $nodes[$&k] held from $&t_in_ns ns"
+  if t_in gt settle
+    let settle = t_in
+    set slowest = $nodes[$&k]
+  end
+  let k = k + 1
+end
+echo "slowest node: $slowest"
 
 * LO running over the last 50 ns
-let half = op1.vdd_op / 2
+let half = v(vdd)[n-1] / 2
 meas tran lo_start when v(xrx.lo0)=half rise=last
 meas tran lo_period trig v(xrx.lo0) val=half rise=1 td=950n targ v(xrx.lo0) val=half rise=21 td=950n
 let lo_mhz = 20 / lo_period / 1e6
 echo "lo_mhz = $&lo_mhz"
-
-let settle = vecmax(t1)
-if t2 > settle
-  let settle = t2
-end
-if t3 > settle
-  let settle = t3
-end
-if t4 > settle
-  let settle = t4
-end
-if t5 > settle
-  let settle = t5
-end
-if t6 > settle
-  let settle = t6
-end
-if t7 > settle
-  let settle = t7
-end
-if t8 > settle
-  let settle = t8
-end
 
 * The state is only settled once the LO runs at 800 MHz near the end
 if abs(lo_mhz - 800) > 1

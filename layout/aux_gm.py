@@ -10,6 +10,9 @@ if HERE not in sys.path:
 import pya  # noqa: E402
 import kit  # noqa: E402
 
+# gp feed, rhigh w 0.5 um
+FEED_LENGTH = 9.0
+
 
 # kit MOS PCell geometry (um)
 CONTACT = 0.16
@@ -154,10 +157,10 @@ def build(ly):
 
     # gp feed from vbp
     feed_y = plate_top + 1.6
-    c.pcell("rhigh", {"w": "0.5u", "l": "18u", "b": "0"}, vbp_x - 0.25, feed_y)
+    c.pcell("rhigh", {"w": "0.5u", "l": f"{FEED_LENGTH:g}u", "b": "0"}, vbp_x - 0.25, feed_y)
     hwire(c, "Metal2", gp_x, vbp_x, feed_y - 0.28)
     via1(c, vbp_x, feed_y - 0.28)
-    stack(c, "Metal1", "Metal3", vbp_x, feed_y + 18.28)
+    stack(c, "Metal1", "Metal3", vbp_x, feed_y + FEED_LENGTH + 0.28)
 
     # substrate tap under the footer
     tap_y = plate_top + 1.7
@@ -285,7 +288,7 @@ def build(ly):
     top = vss_rail + 1.5
     for name, x, y in (("vss", vss_x, tap_y + 0.3), ("en", en_x, y_f - 0.4), ("g0", g0_x, y_f - 0.4),
                        ("g1", g1_x, y_f - 0.4), ("out", out_x, p_out), ("vdd", vdd_x, rail),
-                       ("vbp", vbp_x, feed_y + 18.28)):
+                       ("vbp", vbp_x, feed_y + FEED_LENGTH + 0.28)):
         vwire(c, "Metal3", x, y, top - 0.6)
         pad(c, ports, name, x, top - PAD, top)
     return c.cell, ports

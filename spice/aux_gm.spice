@@ -24,7 +24,7 @@ XF0 sn0 g0 sn vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=1
 
 * pMOS gate coupling and feed
 XCP in gp cap_cmim w=25.8u l=25.8u                ; 1 pF, ten times the pMOS gates
-XRF vbp gp vss rhigh w=0.5u l=18u b=0             ; ~50 kohm, 3 MHz with 1 pF, 50 ns for start-up
+XRF vbp gp vss rhigh w=0.5u l=9u b=0              ; 29 kohm, 5 MHz with 1 pF, 30 ns for start-up
 
 * slices at 12.5 uA a finger, L 0.25: nMOS gm/ID 12, pMOS gm/ID 8
 * A unit slice is 8 fingers (100 uA). The pMOS runs at lower gm/ID to keep its gate load small.
