@@ -22,7 +22,7 @@ rmix rf_mix 0 1meg
 xbias vdd 0 ib_lnta ib_tiai ib_tiaq ib_aux vsw bias
 xlnta rf_in rf_l ib_lnta vdd 0 lnta
 rsrc src 0 50
-cblk src rf_in 1n
+cblk src rf_in 470p
 rml rf_l vml 70
 vml vml 0 0.5
 

@@ -18,7 +18,7 @@ vdd vdd 0 {vdd}
 * RF port
 vsrc src 0 dc 0 ac 1
 rsrc src port 50
-cblock port rf_in 1n
+cblock port rf_in 470p
 
 * blocks as in the receiver
 xbias vdd 0 ib_lnta ib_tiai ib_tiaq ib_aux vsw bias

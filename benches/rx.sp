@@ -12,11 +12,11 @@ ISARO rx bench: wanted alone, then wanted and blocker with the aux on and off
 * supply
 vdd vdd 0 {vdd}
 
-* RF port: -60 dBm wanted, -25 dBm blocker, 50 ohm, 1 nF board DC block
+* RF port: -60 dBm wanted, -25 dBm blocker, 50 ohm, the largest DC block of the range
 vsrc wanted 0 dc 0 sin(0 0.632m 820meg)
 vblk blocker wanted dc 0 sin(0 {blocker} 880meg)
 rsrc blocker port 50
-cblock port rf_in 1n
+cblock port rf_in 470p
 
 * 3.2 GHz clock, 30 ps edges, 50 ohm
 vclk clk_src 0 pulse(0 {vdd} 0 30p 30p 126.25p 312.5p)

@@ -37,7 +37,7 @@ cl3 y3 0 1p
 
 * LNTA from a 50 ohm source, loaded as by the mixer
 rsrc src 0 50
-cblk src rf_in 1n
+cblk src rf_in 470p
 rml rf_mix_l vml 70
 vml vml 0 0.5
 
