@@ -62,11 +62,11 @@ layout: $(wildcard layout/*.py)
 	flock /tmp/isaro-klayout.lock env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
 # Extracted core for the receiver benches: Magic's netlist, with each multi-finger MOS
-# merged back into one device, because finger by finger the transients run about five
-# times slower
+# merged back into one device and the couplings under 0.1 fF returned to ground, because
+# as extracted the transients run about five times slower
 extract: layout
 	signoff extract signoff/core.toml core
-	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
+	$(PYTHON) layout/reduce_extracted.py build/extracted/core.spice build/extracted/core_reduced.spice
 
 clean:
 	rm -rf build

@@ -6,9 +6,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "fingers.spice"
 
-spec = importlib.util.spec_from_file_location("merge_fingers", ROOT / "layout" / "merge_fingers.py")
-merge_fingers = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(merge_fingers)
+spec = importlib.util.spec_from_file_location("reduce_extracted", ROOT / "layout" / "reduce_extracted.py")
+reduce_extracted = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(reduce_extracted)
 
 
 def devices(lines):
@@ -20,7 +20,7 @@ def parameters(fields):
 
 
 def test_fingers_of_one_device_merge():
-    merged, before, after = merge_fingers.merge(CASE.read_text().splitlines())
+    merged, before, after = reduce_extracted.merge(CASE.read_text().splitlines())
     assert (before, after) == (5, 3)
     switch = parameters(devices(merged)["X1"])
     assert float(switch["w"]) == pytest.approx(15e-6)
@@ -33,7 +33,7 @@ def test_fingers_of_one_device_merge():
 
 
 def test_other_gate_or_length_stays_apart():
-    merged, _, _ = merge_fingers.merge(CASE.read_text().splitlines())
+    merged, _, _ = reduce_extracted.merge(CASE.read_text().splitlines())
     found = devices(merged)
     assert set(found) == {"X1", "X4", "X5", "X6"}
     assert parameters(found["X4"])["w"] == "5e-06"
@@ -45,29 +45,44 @@ def test_order_of_fingers_does_not_matter():
     lines = CASE.read_text().splitlines()
     body = [line for line in lines if line.startswith("X")]
     reordered = [lines[0], lines[1]] + body[::-1] + lines[len(body) + 2:]
-    forward = parameters(devices(merge_fingers.merge(lines)[0])["X1"])
-    backward = parameters(devices(merge_fingers.merge(reordered)[0])["X3"])
+    forward = parameters(devices(reduce_extracted.merge(lines)[0])["X1"])
+    backward = parameters(devices(reduce_extracted.merge(reordered)[0])["X3"])
     assert float(forward["w"]) == pytest.approx(float(backward["w"]))
     assert float(forward["ad"]) == pytest.approx(float(backward["ad"]))
 
 
 def test_a_device_without_width_fails():
-    with pytest.raises(merge_fingers.MergeError):
-        merge_fingers.merge(["X1 a g b vss sg13_lv_nmos l=0.13u"])
+    with pytest.raises(reduce_extracted.ReduceError):
+        reduce_extracted.merge(["X1 a g b vss sg13_lv_nmos l=0.13u"])
 
 
 def test_a_garbled_number_fails():
-    with pytest.raises(merge_fingers.MergeError):
-        merge_fingers.merge(["X1 a g b vss sg13_lv_nmos w=5x l=0.13u",
+    with pytest.raises(reduce_extracted.ReduceError):
+        reduce_extracted.merge(["X1 a g b vss sg13_lv_nmos w=5x l=0.13u",
                              "X2 a g b vss sg13_lv_nmos w=5u l=0.13u"])
+
+
+def test_small_couplings_go_to_ground_at_both_nets():
+    lines = [".subckt cell a b vss", "Cw1 a b 5e-17", "Cw2 a b 2e-16", "Cw3 a vss 1e-15", "Cw4 b a 3e-17", ".ends cell"]
+    reduced, moved = reduce_extracted.ground_small_couplings(lines, "vss")
+    assert moved == 2
+    assert "Cw2 a b 2e-16" in reduced and "Cw3 a vss 1e-15" in reduced
+    grounded = {line.split()[1]: float(line.split()[3]) for line in reduced if line.startswith("Cground")}
+    assert grounded == {"a": pytest.approx(8e-17), "b": pytest.approx(8e-17)}
+    assert reduced[-1] == ".ends cell"
+
+
+def test_a_coupling_outside_a_subcircuit_fails():
+    with pytest.raises(reduce_extracted.ReduceError):
+        reduce_extracted.ground_small_couplings(["Cw1 a b 5e-17"], "vss")
 
 
 def test_a_file_with_no_subcircuit_fails(tmp_path):
     empty = tmp_path / "empty.spice"
     empty.write_text("* nothing here\n")
-    assert merge_fingers.main([str(empty), str(tmp_path / "out.spice")]) == 1
+    assert reduce_extracted.main([str(empty), str(tmp_path / "out.spice")]) == 1
     assert not (tmp_path / "out.spice").exists()
 
 
 def test_a_missing_file_fails(tmp_path):
-    assert merge_fingers.main([str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")]) == 1
+    assert reduce_extracted.main([str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")]) == 1

@@ -1,12 +1,14 @@
-"""Merge the finger-by-finger MOS of an extracted netlist into one device a group.
+"""Reduce an extracted netlist for the receiver's transients.
 
-Magic extracts every finger of a multi-finger MOS as a device of its own, which makes the
-receiver's transients several times slower than the schematic's. Fingers that share model,
-length, gate, bulk and the pair of source and drain nets are one device: the merged line
-keeps the first finger's terminal order and sums w, ng and the junction areas and perimeters.
-Every other line passes through unchanged.
+Magic extracts every finger of a multi-finger MOS as a device of its own, and couples the
+core's nets through some 1300 capacitors, most of them under 0.1 fF. Together they make
+the receiver's transients about five times slower than the schematic's. Fingers that share
+model, length, gate, bulk and the pair of source and drain nets are one device: the merged
+line keeps the first finger's terminal order and sums w, ng and the junction areas and
+perimeters. A coupling capacitor under the threshold is returned to ground at both of its
+nets, so every net keeps its total capacitance. Every other line passes through unchanged.
 
-usage: merge_fingers.py EXTRACTED MERGED
+usage: reduce_extracted.py EXTRACTED REDUCED
 """
 
 import re
@@ -16,16 +18,17 @@ MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SUMMED = ("w", "ad", "as", "pd", "ps")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 NUMBER = re.compile(r"^([-+0-9.eE]+)([fpnum]?)$")
+COUPLING_THRESHOLD = 0.1e-15
 
 
-class MergeError(ValueError):
+class ReduceError(ValueError):
     pass
 
 
 def value(text):
     match = NUMBER.match(text)
     if not match:
-        raise MergeError(f"cannot read the number {text!r}")
+        raise ReduceError(f"cannot read the number {text!r}")
     return float(match.group(1)) * SCALE[match.group(2)]
 
 
@@ -37,12 +40,12 @@ def parse_mos(line):
     parameters = {}
     for field in fields[6:]:
         if "=" not in field:
-            raise MergeError(f"unexpected field {field!r} in: {line}")
+            raise ReduceError(f"unexpected field {field!r} in: {line}")
         key, text = field.split("=", 1)
         parameters[key.lower()] = text
     for key in ("w", "l"):
         if key not in parameters:
-            raise MergeError(f"no {key}= in: {line}")
+            raise ReduceError(f"no {key}= in: {line}")
     return fields[0], fields[1:5], fields[5], parameters
 
 
@@ -90,25 +93,51 @@ def merge(lines):
     return merged, before, count
 
 
+def ground_small_couplings(lines, ground, threshold=COUPLING_THRESHOLD):
+    """Lines with each coupling capacitor under threshold moved to ground at both nets,
+    and the number moved."""
+    kept = []
+    extra = {}
+    moved = 0
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].upper().startswith("C") and len(fields) == 4 and ground not in fields[1:3]:
+            capacitance = value(fields[3])
+            if capacitance < threshold:
+                for net in fields[1:3]:
+                    extra[net] = extra.get(net, 0.0) + capacitance
+                moved += 1
+                continue
+        if line.lower().startswith(".ends"):
+            kept.extend(f"Cground{index} {net} {ground} {capacitance:.6g}"
+                        for index, (net, capacitance) in enumerate(sorted(extra.items())))
+            extra = {}
+        kept.append(line)
+    if extra:
+        raise ReduceError("capacitors outside a subcircuit")
+    return kept, moved
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2:
-        print("usage: merge_fingers.py EXTRACTED MERGED", file=sys.stderr)
+        print("usage: reduce_extracted.py EXTRACTED REDUCED", file=sys.stderr)
         return 2
     try:
         with open(argv[0]) as handle:
             lines = handle.read().splitlines()
         if not any(line.lower().startswith(".subckt") for line in lines):
-            raise MergeError(f"{argv[0]} holds no subcircuit")
+            raise ReduceError(f"{argv[0]} holds no subcircuit")
         if any(line.startswith("+") for line in lines):
-            raise MergeError(f"{argv[0]} has continuation lines, which this merge does not read")
+            raise ReduceError(f"{argv[0]} has continuation lines, which this merge does not read")
         merged, before, after = merge(lines)
-    except (OSError, MergeError) as error:
-        print(f"merge_fingers: {error}", file=sys.stderr)
+        reduced, moved = ground_small_couplings(merged, "vss")
+    except (OSError, ReduceError) as error:
+        print(f"reduce_extracted: {error}", file=sys.stderr)
         return 1
     with open(argv[1], "w") as handle:
-        handle.write("\n".join(merged) + "\n")
-    print(f"merge_fingers: {before} MOS fingers into {after} devices")
+        handle.write("\n".join(reduced) + "\n")
+    print(f"reduce_extracted: {before} MOS fingers into {after} devices, {moved} small couplings grounded")
     return 0
 
 
