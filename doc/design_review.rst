@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, a second time before the first transistors, and once more after the first LNTA landed. The last table holds a case that the receiver's own simulation found. Each table keeps the failing case, its severity, the fix, and the test or run that covers it. The last column says whether that test exists now.
+The plan was reviewed before any design work, a second time before the first transistors, once more after the first LNTA landed, and again after the first cut of every block. The table "Found in simulation" holds a case that the receiver's own simulation found. Each table keeps the failing case, its severity, the fix, and the test or run that covers it. The last column says whether that test exists now.
 
 First review
 ------------
@@ -118,6 +118,63 @@ Review of the first landing
      - minor
      - Every README figure comes from a bench in the project and names it.
      - README table against the benches
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R17
+     - The rx record started at 50 ns, before a ring near 9 MHz had died out at fast, so the wanted tone read about 0.3 dB off its settled level.
+     - false figures of binding rows
+     - Each rx transient settles for 150 ns, about five time constants of the slowest mode at fast, before a 50 ns coherent record.
+     - one 450 ns rx run per corner in the design notes; rx at every corner (both exist)
+   * - R18
+     - The startup bench banded the mirror diodes, vsw, rf_in and the output common modes, but not the split gates that set each amplifier's current, and a node that left its band again before the end of the record still passed.
+     - false pass of a binding row
+     - Every split gate (LNTA, the four aux stages, every TIA amplifier and control stage) is banded on its mean over an LO period, against its mean over the last period, and a node still drifting at the end of the record never settles.
+     - startup bench settle_ns at every corner (exists)
+   * - R19
+     - rf_in self-biases through the application's DC block, and start-up held only for the bench's 1 nF.
+     - risks a binding row
+     - The DC block is specified as 100 to 470 pF, and the startup bench runs 470 pF.
+     - startup bench; README port table (both exist)
+   * - R20
+     - With the LO stopped the quad leaves x unloaded in differential mode, and the aux loop's differential margin falls below 45°.
+     - risk at a mode change
+     - The stab bench prints the case as aux_lo_stopped_pm_deg (33 to 44° on the extracted core). No change to the circuit was tried, so the aux path is to be enabled only while the LO runs, which the configuration register will sequence.
+     - stab bench aux_lo_stopped_pm_deg at every corner (exists); the register's sequence (not built)
+   * - R21
+     - The lo bench set vsw and the channel level from lines fitted on vdd, about 0.1 V off at slow.
+     - false figure
+     - The lo bench instantiates the bias block, the LNTA, the core and both TIAs, so vsw and the channel level are the circuit's own. Ron is read from a DC current fed into rf_mix.
+     - lo bench ron_ohm, vsw_v and vch_v at every corner (exists)
+   * - R22
+     - The TIAs draw 6.3 mA against the plan's 5 mA.
+     - minor
+     - The budget follows the circuit; the datasheet will give the current by block.
+     - rx idd_ma (exists); current by block (not built)
+   * - R23
+     - The high-pass corner was ambiguous: its −3 dB point lies near three times its natural frequency.
+     - ambiguity
+     - The corner is the natural frequency, where the phase of the transadmittance crosses +90°, held between 20 and 80 MHz on the extracted core.
+     - aux_path bench corner_mhz in the core's sign-off, extracted, at every corner (exists)
+   * - R24
+     - The high-pass shunts were written with nine bends, which the kit's rsil cell cannot draw.
+     - blocks the drawn core
+     - Each shunt is a string of straight rsil segments in schematic and layout, within 0.1% of the old values.
+     - lvs of the core; aux_path bench (both exist)
+   * - R25
+     - The loop and stab benches fed the bias pins from ideal 50 µA sources, so the mismatch row left out the reference and its mirrors.
+     - risk to a binding row
+     - Both benches instantiate the bias block, with the LNTA as the load of its LNTA output.
+     - loop bench mismatch row at slow, stab bench at every corner (both exist)
 
 Found in simulation
 -------------------

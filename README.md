@@ -44,7 +44,7 @@ The supply current at slow and fast is printed by the rx bench but judged at tt 
 
 | port | direction | description |
 |---|---|---|
-| rf_in | analog in | RF input, 50 Ω, DC-coupled to the LNTA's nMOS gate at its self-bias level; place a DC block of 1 nF or more in front |
+| rf_in | analog in | RF input, 50 Ω, DC-coupled to the LNTA's nMOS gate at its self-bias level; place a DC block of 100 to 470 pF in front (start-up is given for 470 pF, and a larger one charges more slowly through the port) |
 | clk_in | in | 3.2 GHz CMOS clock, four times the LO |
 | bb_ip, bb_in | analog out | I baseband, I = v(bb_ip) − v(bb_in) |
 | bb_qp, bb_qn | analog out | Q baseband, Q = v(bb_qp) − v(bb_qn) |
@@ -57,15 +57,16 @@ An RF tone at f_LO + Δf appears in I + jQ at +Δf. Each output is meant to driv
 
 ## Set-up and commands
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy and pytest, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which the test command prints.
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with the kit's PCells, Python 3.11 with numpy and pytest, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which the test command prints.
 
-The main job, the rx bench at tt, prints the gain, S11, cancellation and supply current:
+The receiver benches simulate the drawn core extracted. `make extract` draws it (`make layout`, build/gds/core.gds), extracts it and writes the netlist that they use. The main job, the rx bench at tt, then prints the gain, S11, cancellation and supply current:
 
+    make extract
     signoff sim signoff/isaro.toml rx --corner tt
 
-The tests run pytest and then the whole sign-off:
+The tests run pytest, then the whole sign-off of the drawn core (signoff/core.toml: DRC, LVS, extraction and the high-pass corner) and of the receiver (signoff/isaro.toml):
 
-    bash .ci/run        # installs numpy and pytest, then calls: make test
+    bash .ci/run        # installs what it needs, then calls: make test
 
 `make gmid` sweeps sg13_lv_nmos and sg13_lv_pmos at the three corners into `build/gmid/`, and `make sizing` prints each sized device's width from those tables with its figures at the three corners. `make crossings` and `make capcodes` run the short benches at the crossings of the supply and temperature ranges and at every capacitor code, outside CI. Their results are kept in doc/notes.md.
 
@@ -73,20 +74,22 @@ The tests run pytest and then the whole sign-off:
 
 | bench | what it runs | figures |
 |---|---|---|
-| rx | three 150 ns transients of the whole receiver: the wanted tone alone, then with the −25 dBm blocker with the aux on and off | gain_db, s11_820_db, s11_880_db, cancel_db, compression_db, inband_loss_db, idd_ma |
+| rx | three 200 ns transients of the whole receiver, each recorded over its last 50 ns: the wanted tone alone, then with the −25 dBm blocker with the aux on and off | gain_db, s11_820_db, s11_880_db, cancel_db, compression_db, inband_loss_db, idd_ma |
 | loop | .ac of both TIAs with the core, switches off, aux on against off | suppression_db, loop_gain_80 |
-| stab | Tian's method on the TIA pair (differential and common mode, aux off and on) and on the LNTA | aux_pm_deg, tia_pm_deg, lnta_pm_deg, cm_loop_gain_db |
-| startup | 1 µs from a 100 ns supply ramp with the clock running | settle_ns |
+| stab | Tian's method on the TIA pair (differential and common mode, aux off and on, and the aux on with the LO stopped) and on the LNTA | aux_pm_deg, tia_pm_deg, lnta_pm_deg, cm_loop_gain_db, aux_lo_stopped_pm_deg |
+| startup | 1 µs from a 100 ns supply ramp with the clock running and a 470 pF DC block, with every bias node, split gate and output common mode banded on its mean over an LO period | settle_ns |
 | bias | the reference alone from a 1 ms supply ramp with no clock, from zero current | iref_ua, gmr, vsw_v |
-| lo | the LO generator driving the switch quad | freq_mhz, gap_ps, ron_ohm, vox_max_v |
+| lo | the LO generator driving the core, with the bias block, LNTA and TIAs around it | freq_mhz, gap_ps, ron_ohm, vox_max_v, vsw_v, vch_v |
 | noise | two .noise runs with the switches frozen in phase 0, an estimate | nf_db |
 | tia_op | one TIA pair alone | zt_dm_ohm, zt_cm_ohm, tia_pole_mhz |
+| aux_path | the drawn core alone (signoff/core.toml), each phase's high-pass and aux stage in .ac from a TIA-like source into a TIA-like load | corner_mhz |
 
 ## Layout of the repository
 
 | folder | content |
 |---|---|
 | spice/ | one subcircuit a file; isaro_rx.spice is the top level |
+| layout/ | the drawn core: one KLayout script a part, core.py to assemble them, and the reduction of the extracted netlist |
 | benches/ | ngspice decks of the benches |
 | sizing/ | gm/ID sweep and the sizing script |
 | isaro/ | measurement code: raw files, coherent tones, S11, rx figures, worst-of |

@@ -1,6 +1,6 @@
 # Design notes
 
-These notes keep each design failure met on the way, with its cause and fix, and the run times that plan CI. Every figure here is from the schematic (no block is drawn yet) and names the bench and corner that made it. Figures taken before a later change say so, and the current ones are in the README.
+These notes keep each design failure met on the way, with its cause and fix, and the run times that plan CI. Every figure names the bench and corner that made it and says whether the core was schematic or extracted. Figures taken before a later change say so, and the current ones are in the README.
 
 ## LNTA
 
@@ -32,6 +32,30 @@ An earlier slip is kept here because it is easy to repeat. The shunt resistor wa
 - The four second shunts share vb, whose diode alone is about 3 kΩ, so vb has a 10 pF decap.
 - The stability bench cannot reach the amplifier loops from the subcircuit pins, because they close inside tia and lnta. benches/tian_probe.py writes probe-ready copies of those two subcircuits from the run's cells.spice, with the amplifier gate uses moved onto a new pin, and the bench sources that copy for its second pass.
 
+## Drawn core
+
+The core (switch quad, four high-pass networks, four aux stages and the aux bias with its vb decap) is drawn by layout/core.py from one script a part, with the kit's PCells and straight wires. The quad sits on top, with the eight switch halves in one row in the order 0 1 2 3 3 2 1 0 between two dummies, and rf_mix shared at every joint. Below it the four aux stages and their high-pass networks stand in columns, left to right 0, 2, 1, 3, with 2 and 3 mirrored, and the aux bias at the right end. The core is 263 × 248 µm. `signoff run signoff/core.toml` passes drc, lvs (216 devices, 22 ports) and pex, and the aux_path bench on the extracted core gives the high-pass corner below.
+
+| corner | schematic | extracted |
+|---|---|---|
+| tt | 41.6 MHz | 40.1 MHz |
+| slow | 60.0 MHz | 57.9 MHz |
+| fast | 29.1 MHz | 28.3 MHz |
+
+What the drawing met on the way:
+
+- The high-pass shunts were written with nine bends, which the kit's rsil cell cannot draw. Each is now a string of straight segments joined in Metal1 (R1 ten of 33.2 µm, R2 nine of 34 µm), 2368 Ω and 2181 Ω against 2366 Ω and 2181 Ω for the bent ones at tt. The kit adds about 9 Ω a segment for its ends, close to what the bends added.
+- Large MIM plates of different nets 0.21 or 0.5 µm apart failed rule M5.f, which asks 0.6 µm between wide Metal5 shapes. Plates now keep 0.6 µm, and the high-pass columns 3 µm, because each high-pass's Metal5 runs to its cell edge.
+- rsil segments side by side failed EXTB.b (0.31 µm between EXTBlock shapes). A pitch of 1.3 µm lets the blocks merge.
+- The 10 pF vb decap as one 82 µm plate broke MIM.g (at most 5625 µm² a device). It is now four 2.5 pF units in parallel, in schematic and layout.
+- A dummy with both strips on rf_mix was extracted by Magic with the whole rf_mix diffusion added again as its own junction (about 25 fF). The dummies' outer strips now go to vss, and their gates too.
+- Magic leaves each rhigh body as a floating node of about 1.6 fF, which signoff ties down with a 1e15 Ω resistor. It is harmless.
+- The via helper in layout/kit.py draws its metal as large as the box it is given, so a one-cut stack in a small box leaves Metal2 under its minimum area. The part scripts give it boxes of at least 0.4 to 0.6 µm.
+
+Magic's netlist of the core holds every finger of a multi-finger MOS as a device of its own (726 against 91), and 1307 coupling capacitors between 246 nets, 824 of them under 0.1 fF. With it the lo bench ran in 2 min 27 s at tt against 33 s for the schematic, and the first rx transient at tt took 24 minutes, which would have put CI far past its time. Merging the fingers back (layout/reduce_extracted.py, run by make extract) brought the lo bench to 65 s, and returning the couplings under 0.1 fF to ground at both of their nets to 35 s, the schematic's time. The lo bench's gap and Ron moved by 0.02 ps and 0.03 Ω with the couplings grounded. The finger-by-finger netlist itself reads a different Ron in the lo bench (20.9 against 19.1 Ω merged) and a 36 mV lower switch gate peak, because the kit's model gives separate fingers more gate capacitance than one device with ng fingers. A DC operating point of one switch as eight separate fingers, two halves or one device gives the same 16.9 Ω. The receiver benches simulate the merged netlist, which is modelled the way the schematic is.
+
+Extraction is capacitance only. The x nets carry 55 to 57 fF of wiring each, rf_mix about 37 fF more than the schematic, and each switch gate about 18 fF against the 8 fF that the schematic estimated. A trial extraction of the quad alone with wire resistance (parasitics = "rc") added about 3.9 Ω to each switch (4.4 Ω on phase 3), 14 to 21% over the schematic's Ron at gate drives of 0.95 and 1.15 V. The signed-off netlist does not carry it, so the gain and noise figures are that much optimistic on Ron.
+
 ## LO generator
 
 - The first interlock was taken from the lo outputs with small gates. The gap came out at 105 to 160 ps and lo1 peaked at 1.05 V, because a fan-out-of-4 inverter delay is about 80 ps here and a three-stage loop took most of the 312 ps phase. The interlock now closes one stage before the driver.
@@ -44,6 +68,21 @@ An earlier slip is kept here because it is easy to repeat. The shunt resistor wa
 
 - The rx bench's first record was 3 × 10⁻¹³ s short of its 100 ns window, because ngspice's first stored point lies just after tstart. The record now starts at 49.9 ns.
 - The operating point of the whole receiver failed at slow, while every block alone converged. The TSPC nodes of the divider have no DC solution of their own with the clock static, and gmin and source stepping both failed. The rx bench first set the Johnson counter's state with .nodeset on its two flip-flops and the four interlock nodes, with gmin at 1e-11. That held until the split-gate feeds were shortened, after which the aux-off run at slow failed again. The rx and startup benches now include benches/divider_state.spice, which sets every node of the divider, decoders and drivers to a rail (counter in state 11, phase 1 selected). The operating point then converges at every corner with the aux on and off. A keeper on the TSPC nodes would give the divider a DC solution of its own, which is the better fix once the divider is revised.
+
+## Settling of the rx record
+
+The rx bench first recorded 50 to 150 ns. One 450 ns run of the same deck a corner (schematic core, before the core was drawn) shows how far each 50 ns window starting at a given time lies from the settled figure. The wanted tone's gain, alone and with the blocker and the aux on:
+
+| window start | tt alone | tt aux on | slow alone | slow aux on | fast alone | fast aux on |
+|---|---|---|---|---|---|---|
+| 50 ns | 26.20 dB | 26.71 dB | 23.57 dB | 23.45 dB | 23.69 dB | 24.57 dB |
+| 75 ns | 26.01 dB | 26.02 dB | 23.58 dB | 23.51 dB | 23.49 dB | 22.64 dB |
+| 100 ns | 26.00 dB | 25.89 dB | 23.58 dB | 23.47 dB | 23.90 dB | 23.85 dB |
+| 125 ns | 25.99 dB | 25.89 dB | 23.58 dB | 23.49 dB | 23.87 dB | 23.90 dB |
+| 150 ns | 26.00 dB | 25.91 dB | 23.58 dB | 23.45 dB | 23.81 dB | 23.75 dB |
+| 200 to 400 ns | 25.99 to 26.00 dB | 25.89 to 25.91 dB | 23.57 to 23.58 dB | 23.46 to 23.50 dB | 23.82 to 23.83 dB | 23.74 to 23.78 dB |
+
+At fast a ring near 9 MHz decays with about 25 to 30 ns and is still 0.07 dB at 100 ns. The bench now settles for 150 ns, five time constants or more, and records the 50 ns from 150 to 200 ns, one period of the 20 MHz grid. The aux-on gain keeps a spread of about ±0.02 dB between windows once settled, from the blocker's products. The blocker itself reads within 0.003 dB in every window at every corner. With the aux off the output common mode still creeps by about 6 mV over 350 ns at fast, because the aux stages' inner nodes float, which leaves the differential figures alone.
 
 ## Common-mode oscillation in the receiver
 
@@ -81,7 +120,23 @@ The startup bench gave 700 ns at fast against the 500 ns limit, while tt and slo
 | ff, 1.08 V, 85 °C | 32.1 | 19.0 | 12.1 | 3.03 | 69.2 | −7.9 | 41.4 |
 | ff, 1.32 V, −20 °C | 22.1 | 16.4 | 12.2 | 3.15 | 60.7 | −7.8 | 49.6 |
 
-The reference current drops to 41 µA at ff, 1.08 V, 85 °C, still inside the 40 to 60 µA of the slow-ramp row. The passives against the transistors (ss with wcs, ff with bcs) were not run, because the sign-off tool's crossings reach only vdd and temperature.
+The reference current drops to 41 µA at ff, 1.08 V, 85 °C, still inside the 40 to 60 µA of the slow-ramp row.
+
+The passives against the transistors have corners of their own in benches/crossings.toml, which `make crossings` runs for the loop and stab benches. With the bias block in both benches (schematic core):
+
+| crossing | suppression_db | loop_gain_80 | inband_change_db | aux_pm_deg | lnta_pm_deg | aux_lo_stopped_pm_deg |
+|---|---|---|---|---|---|---|
+| ss, wcs, 1.08 V, 85 °C | 10.2 | 2.23 | 2.08 | 78.6 | 150.9 | 36.9 |
+| ff, bcs, 1.32 V, −20 °C | 9.2 | 2.19 | −1.40 | 61.7 | 156.0 | 37.1 |
+
+No block stops working there, and every binding figure of the two benches holds.
+
+## Benches after the review of the first cut
+
+- The loop and stab benches fed the bias pins from ideal 50 µA sources. They now instantiate the bias block, with the LNTA as the load of its LNTA output, so the mismatch samples draw the reference and its mirrors too. On the schematic core the loop bench's worst mismatch sample at slow moved from 6.62 to 6.70 dB (sample 11 of 20), and the aux margin at tt from 70.1 to 68.6°.
+- The lo bench set vsw and the channel level from lines fitted on vdd. It now runs the bias block, the LNTA, the core and both TIAs, so the levels are the circuit's own: vsw 0.946, 1.025 and 0.759 V and the TIA input 0.530, 0.596 and 0.462 V at tt, slow and fast (schematic core). Ron is read from a DC current fed into rf_mix through 4.7 kΩ, since the TIA's input is no known resistor. It reads 20.8, 26.9 and 22.6 Ω, against the 15.8 Ω that the fitted levels gave at slow. The first try fed the current with the LNTA still on rf_mix, whose 10 pF coupling cap carried LO-rate current at mid-phase and gave 25.9 Ω at tt. The LNTA now loads its own output as in the stab bench.
+- The stab bench's second pass is one loop over five cases. ngspice makes a new plot with every ac, so a vector counter defined before it vanishes. The counters are shell variables.
+- With the LO stopped the switch quad leaves x unloaded in differential mode too, and the aux loop's differential margin falls to 37.7, 43.5 and 32.8° at tt, slow and fast (stab bench aux_lo_stopped_pm_deg, schematic core), and 36.9 and 37.1° at the passives crossings. No change to the circuit was tried. The aux path is to be enabled only while the LO runs, which the configuration register will sequence, and signoff/pending lists it until then.
 
 ## Capacitor code at slow
 
