@@ -39,9 +39,11 @@ cqn bb_qn 0 1p
 set num_threads=1
 
 * every node from zero
+* The core is simulated extracted and flat, so its inner nets carry their flat names
+* (xaux0_gp for the schematic's xaux0.gp) inside isaro_rx.
 save v(xrx.ib_lnta) v(xrx.ib_tiai) v(xrx.ib_tiaq) v(xrx.ib_aux) v(xrx.vsw) v(rf_in)
 + v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(xrx.lo0) v(vdd) v(xrx.xlnta.gp)
-+ v(xrx.xcore.xaux0.gp) v(xrx.xcore.xaux1.gp) v(xrx.xcore.xaux2.gp) v(xrx.xcore.xaux3.gp)
++ v(xrx.xcore.xaux0_gp) v(xrx.xcore.xaux1_gp) v(xrx.xcore.xaux2_gp) v(xrx.xcore.xaux3_gp)
 + v(xrx.xtiai.gpp) v(xrx.xtiai.gpn) v(xrx.xtiai.gsp) v(xrx.xtiai.gsn) v(xrx.xtiai.gcp)
 + v(xrx.xtiai.gcn) v(xrx.xtiai.gxsp) v(xrx.xtiai.gxsn) v(xrx.xtiai.gxcp) v(xrx.xtiai.gxcn)
 + v(xrx.xtiaq.gpp) v(xrx.xtiaq.gpn) v(xrx.xtiaq.gsp) v(xrx.xtiaq.gsn) v(xrx.xtiaq.gcp)
@@ -57,7 +59,7 @@ linearize
 let cm_i = (v(bb_ip) + v(bb_in)) / 2
 let cm_q = (v(bb_qp) + v(bb_qn)) / 2
 set nodes = ( xrx.ib_lnta xrx.ib_tiai xrx.ib_tiaq xrx.ib_aux xrx.vsw rf_in cm_i cm_q
-+ xrx.xlnta.gp xrx.xcore.xaux0.gp xrx.xcore.xaux1.gp xrx.xcore.xaux2.gp xrx.xcore.xaux3.gp
++ xrx.xlnta.gp xrx.xcore.xaux0_gp xrx.xcore.xaux1_gp xrx.xcore.xaux2_gp xrx.xcore.xaux3_gp
 + xrx.xtiai.gpp xrx.xtiai.gpn xrx.xtiai.gsp xrx.xtiai.gsn xrx.xtiai.gcp xrx.xtiai.gcn
 + xrx.xtiai.gxsp xrx.xtiai.gxsn xrx.xtiai.gxcp xrx.xtiai.gxcn
 + xrx.xtiaq.gpp xrx.xtiaq.gpn xrx.xtiaq.gsp xrx.xtiaq.gsn xrx.xtiaq.gcp xrx.xtiaq.gcn
