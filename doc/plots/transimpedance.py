@@ -40,7 +40,7 @@ def main():
         axes.text(offset * 1.05, axes.get_ylim()[0] + 1, name, color="grey", fontsize=8)
     axes.set_xlabel("offset from the LO (MHz)")
     axes.set_ylabel("transimpedance (dB ohm)")
-    axes.set_title("Baseband transimpedance, loop bench, tt, schematic", fontsize=10)
+    axes.set_title("Baseband transimpedance, loop bench, tt, core extracted", fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend()
     figure.tight_layout()

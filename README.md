@@ -13,32 +13,40 @@ ISARO is a blocker-tolerant receiver front-end for the sub-2 GHz band on IHP SG1
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads, from the sign-off run in CI (`signoff run signoff/isaro.toml`, run by `bash .ci/run` on a fresh clone of the commit that holds this table) at the three locked corners: tt (1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, bcs passives) and fast (ff, 1.32 V, 85 °C, wcs passives). No block is drawn yet, so no figure is extracted. The rows that the specification asks for on an extracted core are met on the schematic only, and the model, the configuration register, its flow and the drawn core are still open in `signoff/pending`.
+Every figure below is from the sign-off run in CI (`bash .ci/run` on a fresh clone of commit 9fd43a9 with the shared lock beside it, 25.5 minutes on eight cores) at the three locked corners: tt (1.2 V, 27 °C), slow (ss, 1.08 V, −20 °C, bcs passives) and fast (ff, 1.32 V, 85 °C, wcs passives). The drawn core (switch quad, high-pass networks and aux stages) passes DRC and LVS in `signoff run signoff/core.toml`, and every bench that holds it simulates it extracted, with capacitance only. The bias, LNTA, LO generator and TIAs are schematics with estimated wire loads. The last column says which. The sign-off tool's own table labels the receiver's rows "schematic", because those four blocks have no layout. The model, the configuration register and its flow are still open in `signoff/pending`.
 
-| figure | limit | tt | slow | fast | bench |
-|---|---|---|---|---|---|
-| blocker cancellation at 80 MHz offset, aux on against off | ≥ 6 dB | 11.9 dB | 8.9 dB | 13.4 dB | rx |
-| conversion gain at 20 MHz offset | ≥ 22 dB | 26.2 dB | 23.6 dB | 23.8 dB | rx |
-| S11 at 820 MHz | ≤ −7 dB | −27.8 dB | −18.2 dB | −16.6 dB | rx |
-| S11 at 880 MHz | ≤ −7 dB | −21.0 dB | −20.2 dB | −14.3 dB | rx |
-| gain lost to the −25 dBm blocker | ≤ 1 dB | −0.21 dB | 0.17 dB | −0.26 dB | rx |
-| supply current | ≤ 22 mA at tt | 15.4 mA | 14.2 mA | 16.4 mA | rx |
-| in-band loss from the aux path (stretch) | ≤ 1 dB | −0.40 dB | −1.02 dB | 3.18 dB, missed | rx |
-| 80 MHz suppression, 20 mismatch samples | ≥ 4 dB | | 6.6 dB worst | | loop |
-| 80 MHz suppression, nominal | ≥ 6 dB (own row) | 10.4 dB | 7.1 dB | 12.5 dB | loop |
-| aux loop phase margin, smaller of DM and CM | ≥ 45° | 70.1° | 77.2° | 67.4° | stab |
-| TIA phase margin, aux off | ≥ 45° | 99.3° | 99.2° | 99.5° | stab |
-| LNTA phase margin | ≥ 45° | 161.8° | 157.0° | 159.4° | stab |
-| start-up, 100 ns supply ramp to every node settled | ≤ 500 ns | 421 ns | 472 ns | 468 ns | startup |
-| reference current after a 1 ms ramp, no clock | 40 to 60 µA (own row) | 49.4 µA | 51.2 µA | 47.9 µA | bias |
-| LO frequency | 799.5 to 800.5 MHz | 800.00 MHz | 799.99 MHz | 800.00 MHz | lo |
-| LO gap, smaller of half supply and switch turn-on | ≥ 0 ps | 30.5 ps | 46.3 ps | 21.8 ps | lo |
-| TIA common-mode transimpedance, 40 to 200 MHz | ≤ 200 Ω (own row) | 67.9 Ω | 63.7 Ω | 72.3 Ω | tia_op |
-| noise figure, .noise estimate with phase 0 frozen (stretch) | ≤ 8 dB | 22.0 dB, missed | 23.1 dB, missed | 21.2 dB, missed | noise |
+| figure | limit | tt | slow | fast | bench | core |
+|---|---|---|---|---|---|---|
+| blocker cancellation at 80 MHz offset, aux on against off | ≥ 6 dB | 11.7 dB | 8.7 dB | 13.2 dB | rx | extracted |
+| conversion gain at 20 MHz offset | ≥ 22 dB | 26.3 dB | 23.6 dB | 24.2 dB | rx | extracted |
+| S11 at 820 MHz | ≤ −7 dB | −27.5 dB | −18.0 dB | −16.9 dB | rx | extracted |
+| S11 at 880 MHz | ≤ −7 dB | −20.9 dB | −20.0 dB | −14.3 dB | rx | extracted |
+| gain lost to the −25 dBm blocker | ≤ 1 dB | 0.10 dB | 0.13 dB | 0.05 dB | rx | extracted |
+| supply current | ≤ 22 mA at tt | 15.3 mA | 14.2 mA | 16.3 mA | rx | extracted |
+| in-band loss from the aux path (stretch) | ≤ 1 dB | −0.40 dB | −1.16 dB | 2.95 dB, missed | rx | extracted |
+| 80 MHz suppression, 20 mismatch samples | ≥ 4 dB | | 6.65 dB worst | | loop | extracted |
+| 80 MHz suppression, nominal | ≥ 6 dB (own row) | 10.1 dB | 6.9 dB | 12.0 dB | loop | extracted |
+| aux loop phase margin, smaller of DM and CM | ≥ 45° | 69.2° | 76.4° | 66.6° | stab | extracted |
+| aux loop DM margin with the LO stopped (no row) | see below | 36.7° | 43.8° | 34.4° | stab | extracted |
+| TIA phase margin, aux off | ≥ 45° | 99.3° | 99.4° | 99.9° | stab | extracted |
+| LNTA phase margin | ≥ 45° | 158.4° | 155.6° | 154.0° | stab | extracted |
+| start-up, 100 ns supply ramp to every node settled | ≤ 500 ns | 396 ns | 453 ns | 390 ns | startup | extracted |
+| reference current after a 1 ms ramp, no clock | 40 to 60 µA (own row) | 49.4 µA | 51.2 µA | 47.9 µA | bias | none |
+| LO frequency | 799.5 to 800.5 MHz | 800.00 MHz | 799.99 MHz | 800.00 MHz | lo | extracted |
+| LO gap, smaller of half supply and switch turn-on | ≥ 0 ps | 37.2 ps | 57.5 ps | 26.7 ps | lo | extracted |
+| TIA common-mode transimpedance, 40 to 200 MHz | ≤ 200 Ω (own row) | 68.3 Ω | 64.7 Ω | 72.3 Ω | tia_op | none |
+| high-pass corner, natural frequency, worst phase | 20 to 80 MHz | 41.7 MHz | 59.9 MHz | 29.7 MHz | aux_path | extracted |
+| noise figure, .noise estimate with phase 0 frozen (stretch) | ≤ 8 dB | 22.3 dB, missed | 23.5 dB, missed | 21.5 dB, missed | noise | extracted |
 
-The supply current at slow and fast is printed by the rx bench but judged at tt only. The plot below is the baseband transimpedance of the loop bench at tt, with the aux path on and off, made by `make plots` (doc/plots/transimpedance.py). The aux path leaves the wanted offset nearly alone and takes about 10 dB off the blocker offset.
+With the LO stopped the switch quad leaves the TIA inputs unloaded, and the aux loop's differential margin falls below the 45° that the specification sets for the loop. The aux path must therefore be enabled only while the LO runs (aux_en low until the clock is up). The configuration register that will sequence this is not built yet.
+
+The supply current at slow and fast is printed by the rx bench but judged at tt only. The plot below is the baseband transimpedance of the loop bench at tt with the core extracted, with the aux path on and off, made by `make plots` (doc/plots/transimpedance.py, from the commit above). The aux path leaves the wanted offset nearly alone and takes about 10 dB off the blocker offset.
 
 ![Baseband transimpedance with the aux path on and off](doc/plots/transimpedance.png)
+
+The drawn core, from `make plots` (doc/plots/core_layout.py): the switch quad on top in common centroid, the aux stages in columns 0, 2, 1, 3 with their high-pass networks below, and the aux bias with the vb decap at the right. It is 263 × 248 µm.
+
+![Layout of the drawn core](doc/plots/core_layout.png)
 
 ## Ports
 
@@ -57,7 +65,7 @@ An RF tone at f_LO + Δf appears in I + jQ at +Δf. Each output is meant to driv
 
 ## Set-up and commands
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with the kit's PCells, Python 3.11 with numpy and pytest, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which the test command prints.
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with the kit's PCells, Python 3.11 with numpy and pytest (and matplotlib for `make plots`), and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which the test command prints.
 
 The receiver benches simulate the drawn core extracted. `make extract` draws it (`make layout`, build/gds/core.gds), extracts it and writes the netlist that they use. The main job, the rx bench at tt, then prints the gain, S11, cancellation and supply current:
 

@@ -38,9 +38,11 @@ The core (switch quad, four high-pass networks, four aux stages and the aux bias
 
 | corner | schematic | extracted |
 |---|---|---|
-| tt | 41.6 MHz | 40.1 MHz |
-| slow | 60.0 MHz | 57.9 MHz |
-| fast | 29.1 MHz | 28.3 MHz |
+| tt | 43.2 MHz | 41.7 MHz |
+| slow | 62.3 MHz | 59.9 MHz |
+| fast | 30.7 MHz | 29.7 MHz |
+
+These are with the halved aux feeds of the start-up fix. With the first feeds the extracted corner was 40.1, 57.9 and 28.3 MHz. The shorter feed alone lifted the corner by about 1.5 MHz.
 
 What the drawing met on the way:
 
@@ -106,9 +108,11 @@ The first cut's TIA has an open-loop gain of about 9, so its input impedance (ab
 
 The noise bench estimates 21.7 dB at tt against the 8 dB stretch row. With the aux stages off the same bench gives 12.0 dB, so most of the in-band noise comes through the aux path. The high-pass's second shunt (2.2 kΩ) sits right at the aux gate, and at 20 MHz its noise voltage reaches the gate almost unattenuated, which with about 3.6 mS of aux gm is several times the TIA's own input noise. A lower R2 with a larger C2, or a third pole, would cut it. This is not done yet.
 
-## Start-up at fast
+## Start-up
 
 The startup bench gave 700 ns at fast against the 500 ns limit, while tt and slow settled in 420 and 473 ns. Each pair's output common mode was the last node in its band. Its level depends on the pMOS currents of every split-gate stage, and those gates were fed through 50 kΩ into 2 pF in the TIA and 200 kΩ into 1 pF in the aux stages, which are 100 and 200 ns at tt and half as much again with the wcs passives. The TIA feeds are now 25 kΩ and the aux feeds 50 kΩ. The coupling corners move to about 3 MHz, still well below the 20 MHz offset, and the loop and stab benches moved by less than 0.4 dB and 3°.
+
+The startup bench then banded only the mirror diodes, vsw, rf_in and the output common modes, against their operating-point levels, and took the last band crossing, which passed a node that left its band again. It now bands every split gate as well (the LNTA's pMOS gate, the four aux pMOS gates and the ten gates of each TIA pair), each node on its mean over one LO period against its mean over the last period of the record, and a node whose mean still drifts by half its band over the last 200 ns never settles. The port's DC block is 470 pF, the largest of the range that the README gives. With the feeds of the first cut and the core's schematic, tt settled at 487 ns, and the last node was an aux pMOS gate. The TIA feeds (25 kΩ into 2 pF) and the aux feeds (58 kΩ into 1 pF) were then halved in length to 14 and 29 kΩ. A schematic trial at fast with both halved settled at 390 ns, with the TIA amplifiers' pMOS gates last. On the extracted core the bench gives 396, 453 and 390 ns at tt, slow and fast. The aux pMOS gates are last at tt and slow, the TIA amplifiers' at fast. The coupling corners move to about 5 to 6 MHz, which cost about 0.3 dB of suppression at tt and slow in the loop bench (10.1 and 6.9 dB) and 0.3 dB of NF estimate.
 
 ## Crossings
 
@@ -150,4 +154,6 @@ No block stops working there, and every binding figure of the two benches holds.
 
 ## Time
 
-A whole CI run on this machine's eight cores took 22 min 21 s of wall time (84 min of CPU time), with pytest taking 11 s and the start-up bench at fast the longest single run (about 22 min). One 150 ns rx transient of the whole receiver took 3 min 21 s while the machine ran seven other simulations (the first transient of the rx bench at tt in that run), and about 2 min alone.
+A whole CI run (bash .ci/run on a fresh clone of commit 9fd43a9 with the shared lock beside it, HOME empty, CI=true) took 25 min 30 s of wall time on this machine's eight cores. pytest, the layout, the extraction and the core's sign-off took about 40 s, and the receiver's sign-off 24.5 minutes, of which the fault run took 36 s. The rx bench finished in 10 to 15.5 minutes a corner, and the startup bench was the last, 24 minutes at fast.
+
+The first CI run of the first cut took 22 min 21 s (84 min of CPU time), with the start-up bench at fast the longest single run (about 22 min). One 150 ns rx transient of the whole receiver then took 3 min 21 s while the machine ran seven other simulations, and about 2 min alone.
