@@ -126,14 +126,14 @@ The startup bench then banded only the mirror diodes, vsw, rf_in and the output 
 
 The reference current drops to 41 µA at ff, 1.08 V, 85 °C, still inside the 40 to 60 µA of the slow-ramp row.
 
-The passives against the transistors have corners of their own in benches/crossings.toml, which `make crossings` runs for the loop and stab benches. With the bias block in both benches (schematic core):
+The passives against the transistors have corners of their own in benches/crossings.toml, which `make crossings` runs for the loop and stab benches, with the bias block in both and the core extracted (signoff sim on the final feeds):
 
-| crossing | suppression_db | loop_gain_80 | inband_change_db | aux_pm_deg | lnta_pm_deg | aux_lo_stopped_pm_deg |
-|---|---|---|---|---|---|---|
-| ss, wcs, 1.08 V, 85 °C | 10.2 | 2.23 | 2.08 | 78.6 | 150.9 | 36.9 |
-| ff, bcs, 1.32 V, −20 °C | 9.2 | 2.19 | −1.40 | 61.7 | 156.0 | 37.1 |
+| crossing | suppression_db | loop_gain_80 | inband_change_db | aux_pm_deg | tia_pm_deg | lnta_pm_deg | aux_lo_stopped_pm_deg |
+|---|---|---|---|---|---|---|---|
+| ss, wcs, 1.08 V, 85 °C | 9.8 | 2.11 | 1.62 | 81.3 | 100.8 | 147.0 | 38.8 |
+| ff, bcs, 1.32 V, −20 °C | 8.9 | 2.10 | −1.54 | 61.2 | 98.6 | 155.2 | 36.8 |
 
-No block stops working there, and every binding figure of the two benches holds.
+No block stops working there, and every binding figure of the two benches holds. The margin with the LO stopped stays below 45° there too.
 
 ## Benches after the review of the first cut
 
