@@ -71,7 +71,7 @@ The receiver's figures with the core extracted (the CI run of commit 9fd43a9) ag
 | gap_ps (lo) | 37.2 | 36.5 | 57.5 | 56.8 | 26.7 | 26.3 |
 | ron_ohm (lo) | 19.1 | 20.1 | 24.5 | 26.9 | 21.4 | 22.5 |
 
-The extraction moves every receiver figure by less than 0.15 dB and 1.5°. The lo bench reads Ron about 1 to 2.4 Ω lower extracted, within the spread of its mid-phase reading.
+The extraction moves every receiver figure by less than 0.15 dB and 1.5°. The lo bench reads Ron 1.0 to 2.4 Ω lower extracted.
 
 Extraction is capacitance only. The x nets carry 55 to 57 fF of wiring each, rf_mix about 37 fF more than the schematic, and each switch gate about 18 fF against the 8 fF that the schematic estimated. A trial extraction of the quad alone with wire resistance (parasitics = "rc") added about 3.9 Ω to each switch (4.4 Ω on phase 3), 14 to 21% over the schematic's Ron at gate drives of 0.95 and 1.15 V. The signed-off netlist does not carry it, so the gain and noise figures are that much optimistic on Ron.
 
