@@ -11,7 +11,7 @@ ISARO start-up bench: 100 ns supply ramp with the clock running
 * The DC value gives the correct operating point, the ramp the transient
 vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
 
-* idle port through the largest DC block of the datasheet's range
+* idle port through the largest DC block of the port's range
 vsrc src 0 0
 rsrc src port 50
 cblock port rf_in 470p
