@@ -157,7 +157,8 @@ No block stops working there, and every binding figure of the two benches holds.
 
 - The loop and stab benches fed the bias pins from ideal 50 µA sources. They now instantiate the bias block, with the LNTA as the load of its LNTA output, so the mismatch samples draw the reference and its mirrors too. On the schematic core the loop bench's worst mismatch sample at slow moved from 6.62 to 6.70 dB (sample 11 of 20), and the aux margin at tt from 70.1 to 68.6°.
 - The lo bench set vsw and the channel level from lines fitted on vdd. It now runs the bias block, the LNTA, the core and both TIAs, so the levels are the circuit's own: vsw 0.946, 1.025 and 0.759 V and the TIA input 0.530, 0.596 and 0.462 V at tt, slow and fast (schematic core). Ron is read from a DC current fed into rf_mix through 4.7 kΩ, since the TIA's input is no known resistor. It reads 20.8, 26.9 and 22.6 Ω, against the 15.8 Ω that the fitted levels gave at slow. The first try fed the current with the LNTA still on rf_mix, whose 10 pF coupling cap carried LO-rate current at mid-phase and gave 25.9 Ω at tt. The LNTA now loads its own output as in the stab bench.
-- The stab bench's second pass is one loop over five cases. ngspice makes a new plot with every ac, so a vector counter defined before it vanishes. The counters are shell variables.
+- The stab bench's second pass is one loop over five cases. ngspice makes a new plot with every ac, so a vector counter defined before it vanishes. The counters are shell variables. A first try also wrote `>` in a let, which the control language reads as an output redirection. The signs of the cases are a list instead.
+- The first startup run on the extracted core failed on the aux gates. signoff renames a probe of an inner net to the extracted netlist's flat name (xcore.xmix.g0 becomes xcore.xmix_g0) only where the core is instantiated in the deck itself, and the startup bench reaches the core through isaro_rx. The bench now names those four gates as the extracted netlist does (xrx.xcore.xaux0_gp), so it runs only with the core extracted, as the sign-off runs it.
 - With the LO stopped the switch quad leaves x unloaded in differential mode too, and the aux loop's differential margin falls to 37.7, 43.5 and 32.8° at tt, slow and fast (stab bench aux_lo_stopped_pm_deg, schematic core), and 36.9 and 37.1° at the passives crossings. No change to the circuit was tried. The aux path is to be enabled only while the LO runs, which the configuration register will sequence, and signoff/pending lists it until then.
 
 ## Capacitor code at slow
