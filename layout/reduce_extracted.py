@@ -53,13 +53,16 @@ def merge(lines):
     """Merged lines, and the number of MOS lines before and after."""
     groups = {}
     order = []
-    for index, line in enumerate(lines):
+    scope = None
+    for line in lines:
+        if line.lower().startswith(".subckt"):
+            scope = line.split()[1]
         mos = parse_mos(line)
         if mos is None:
             order.append(line)
             continue
         name, (drain, gate, source, bulk), model, parameters = mos
-        key = (model, parameters["l"], gate, bulk, frozenset((drain, source)))
+        key = (scope, model, parameters["l"], gate, bulk, frozenset((drain, source)))
         if key not in groups:
             groups[key] = (name, [drain, gate, source, bulk], model, [])
             order.append(key)

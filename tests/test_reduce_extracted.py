@@ -86,3 +86,10 @@ def test_a_file_with_no_subcircuit_fails(tmp_path):
 
 def test_a_missing_file_fails(tmp_path):
     assert reduce_extracted.main([str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")]) == 1
+
+
+def test_fingers_of_two_subcircuits_stay_apart():
+    lines = [".subckt one a g b vss", "X1 a g b vss sg13_lv_nmos w=5u l=0.13u", ".ends one",
+             ".subckt two a g b vss", "X1 a g b vss sg13_lv_nmos w=5u l=0.13u", ".ends two"]
+    merged, before, after = reduce_extracted.merge(lines)
+    assert (before, after) == (2, 2)
