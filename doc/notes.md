@@ -173,6 +173,6 @@ No block stops working there, and every binding figure of the two benches holds.
 
 ## Time
 
-A whole CI run (bash .ci/run on a fresh clone of commit 9fd43a9 with the shared lock beside it, HOME empty, CI=true) took 25 min 30 s of wall time on this machine's eight cores. pytest, the layout, the extraction and the core's sign-off took about 40 s, and the receiver's sign-off 24.5 minutes, of which the fault run took 36 s. The rx bench finished in 10 to 15.5 minutes a corner, and the startup bench was the last, 24 minutes at fast.
+A whole CI run (bash .ci/run on a fresh clone of commit 9fd43a9 with the shared lock beside it, HOME empty, CI=true) took 25 min 30 s of wall time on this machine's eight cores. pytest, the layout, the extraction and the core's sign-off took about 40 s, and the receiver's sign-off 24.5 minutes, of which the fault run took 36 s. The rx bench finished in 10 to 15.5 minutes a corner, and the startup bench was the last, 24 minutes at fast. A second run on commit 5b8f79d, which changed only comments, notes and the scope of the finger merge (its output file was byte for byte the same), took 25 min 8 s, passed, and gave the same figures.
 
 The first CI run of the first cut took 22 min 21 s (84 min of CPU time), with the start-up bench at fast the longest single run (about 22 min). One 150 ns rx transient of the whole receiver then took 3 min 21 s while the machine ran seven other simulations, and about 2 min alone.
