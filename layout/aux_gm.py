@@ -137,6 +137,20 @@ def inverter(c, x, y_p, control_x, output_y):
     return p, n
 
 
+def slice_row(c, device, out_y, tracks, edge_y):
+    """Even strips of a 48-finger slice row to out on Metal2, each odd strip down in Metal1
+    from the row's edge to the source track of its own slice."""
+    for k in range(0, 49, 2):
+        via1(c, device.strip(k), out_y)
+    hwire(c, "Metal2", device.strip(0), device.strip(48), out_y)
+    for k, slice_name in zip(range(1, 49, 2), SOURCES):
+        x, y = device.strip(k), tracks[slice_name]
+        c.rect("Metal1", x - 0.08, y, x + 0.08, edge_y)
+        via1(c, x, y)
+    for y in tracks.values():
+        hwire(c, "Metal2", device.strip(1), device.strip(47), y)
+
+
 def build(ly):
     c = kit.Canvas(ly, "aux_gm")
     ports = {}
@@ -197,16 +211,7 @@ def build(ly):
     nslice = Mos(c, "nmos", 57.12, 0.25, 48, 3.0, y_n)
     in_gate = nslice.gate_bar("top")
     n_out = y_n + 0.6
-    for k in range(0, 49, 2):
-        via1(c, nslice.strip(k), n_out)
-    hwire(c, "Metal2", nslice.strip(0), nslice.strip(48), n_out)
-    n_tracks = {"B": track_sn, "1": track_sn1, "0": track_sn0}
-    for k, slice_name in zip(range(1, 49, 2), SOURCES):
-        x, y = nslice.strip(k), n_tracks[slice_name]
-        c.rect("Metal1", x - 0.08, y, x + 0.08, y_n + 0.01)
-        via1(c, x, y)
-    for y in n_tracks.values():
-        hwire(c, "Metal2", nslice.strip(1), nslice.strip(47), y)
+    slice_row(c, nslice, n_out, {"B": track_sn, "1": track_sn1, "0": track_sn0}, y_n + 0.01)
     stack(c, "Metal1", "Metal3", in_x, in_gate)
     vwire(c, "Metal3", in_x, PAD / 2, in_gate)
 
@@ -215,17 +220,8 @@ def build(ly):
     pslice = Mos(c, "pmos", 74.88, 0.25, 48, 3.0, y_p)
     gp_gate = pslice.gate_bar("bottom")
     p_out = y_p + 0.78
-    for k in range(0, 49, 2):
-        via1(c, pslice.strip(k), p_out)
-    hwire(c, "Metal2", pslice.strip(0), pslice.strip(48), p_out)
     track_sp, track_sp1, track_sp0 = pslice.top + 0.5, pslice.top + 1.0, pslice.top + 1.5
-    p_tracks = {"B": track_sp, "1": track_sp1, "0": track_sp0}
-    for k, slice_name in zip(range(1, 49, 2), SOURCES):
-        x, y = pslice.strip(k), p_tracks[slice_name]
-        c.rect("Metal1", x - 0.08, pslice.top - 0.01, x + 0.08, y)
-        via1(c, x, y)
-    for y in p_tracks.values():
-        hwire(c, "Metal2", pslice.strip(1), pslice.strip(47), y)
+    slice_row(c, pslice, p_out, {"B": track_sp, "1": track_sp1, "0": track_sp0}, pslice.top - 0.01)
     stack(c, "Metal1", "Metal3", gp_x, gp_gate)
     vwire(c, "Metal3", gp_x, plate_top + 0.7, gp_gate)
 
