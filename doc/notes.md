@@ -171,6 +171,23 @@ No block stops working there, and every binding figure of the two benches holds.
 - The probe writer for the stab bench picked each amplifier's input as the nMOS gate that is no drain net. Once the TIA had control inverters at its inputs, x became a drain net and no input was found. It now leaves out gates on the named outputs instead.
 - The loop bench's aux-on sweep first set aux_en with `{vdd}` in an alter, which ngspice does not evaluate, so both datasheet curves were the aux-off one. It now reads the supply's DC value first.
 
+## Configuration register
+
+rtl/isaro_ctrl.sv went through the kit's stock OpenROAD flow (flow/run.sh, ihp-sg13g2, CORNERS = slow fast, HOLD_SLACK_MARGIN = 0.1, 5% derate early and late) to a routed block of 20 flip-flops, 25 logic cells, 6 clock buffers and 9 buffers from port and timing repair, in a die of 13,635 µm² at 20% utilisation. Each corner was then timed in its own openroad session with only its own Liberty loaded, from 6_final.odb, 6_final.sdc and 6_final.spef, with every driver annotated.
+
+| corner | setup slack | hold slack |
+|---|---|---|
+| slow (1.08 V, 125 °C) | 0.768 ns | 0.274 ns |
+| fast (1.32 V, −40 °C) | 1.055 ns | 0.116 ns |
+
+Detailed routing left no violation (5_route_drc.rpt empty, drc_errors 0 in the route metrics). Both worst paths are in the LO detect chain at 800 MHz, flop to flop. The serial port keeps more than 5 ns of setup and recovery slack at 50 MHz. The flow's own final report gave the same worst slack (0.768 and 0.116 ns). Four runs of flow/run.sh took 61 to 82 s of wall time each on two cores, nearly all of it ORFS.
+
+The Icarus reset test (benches/ctrl_reset.sh) prints reset_unknowns = 0 and reset_default_errors = 0. With the planted aux_en reset fault applied to a copy, it prints reset_unknowns = 0 and reset_default_errors = 2, because aux_en then stays 0 after the eighth LO cycle. Catching that fault is the job of the functional bench, which checks the default code after reset.
+
+One failure was met on the way. A first testbench that wrote the frames set rst_n to 0 at time 0, and every flip-flop stayed x, because Icarus saw no falling edge on rst_n. The bit count, whose clear is rst_n and cs_n combined, then stayed x until cs_n first rose, so the first frame wrote nothing. In hardware the clear acts on the level, so this is a simulation artefact only. The reset test leaves the inputs x at time 0 and drives them at 1 ns, so that every flip-flop sees the reset edge, and a bench that writes frames must do the same.
+
+Note that the floorplan step warns of one input without an input delay (rst_n) and five unconstrained endpoints (the static outputs). Both come from the false paths in the SDC and are expected.
+
 ## Time
 
 A whole CI run (bash .ci/run on a fresh clone of commit 9fd43a9 with the shared lock beside it, HOME empty, CI=true) took 25 min 30 s of wall time on this machine's eight cores. pytest, the layout, the extraction and the core's sign-off took about 40 s, and the receiver's sign-off 24.5 minutes, of which the fault run took 36 s. The rx bench finished in 10 to 15.5 minutes a corner, and the startup bench was the last, 24 minutes at fast. A second run on commit 5b8f79d, which changed only comments, notes and the scope of the finger merge (its output file was byte for byte the same), took 25 min 8 s, passed, and gave the same figures.
