@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: test pytest signoff gmid sizing crossings capcodes plots layout extract clean
+.PHONY: test pytest signoff gmid sizing crossings capcodes plots layout extract model-sweep codes currents clean
 
 test: pytest signoff
 
@@ -50,9 +50,30 @@ capcodes:
 	signoff sim signoff/isaro.toml loop --corner slow --samples 0 --at cap_code=0,1,2,3 > build/capcodes.txt 2>&1
 	grep -v '^row\|^Not a sign-off' build/capcodes.txt
 
+# Loop bench at every gm and capacitor code, at tt, slow and fast, outside CI
+codes:
+	mkdir -p build
+	doc/tables/codes.sh > build/codes.txt
+	cat build/codes.txt
+
+# Supply current by block at tt, slow and fast, outside CI
+currents:
+	mkdir -p build
+	signoff sim benches/datasheet.toml currents --corner tt,slow,fast --samples 0 -j 2 > build/currents.txt 2>&1 \
+	  || { cat build/currents.txt; exit 1; }
+	grep '^currents ' build/currents.txt
+
+# The model alone: gain against offset from 1 to 200 MHz, aux on and off, on the parameters
+# extracted at tt that the model's tests keep
+MODEL_PARAMS = tests/cases/model_tt.params
+
+model-sweep:
+	bash model/build.sh sweep $(MODEL_PARAMS) build/model/gain_vs_offset.csv
+	$(PYTHON) doc/plots/gain_vs_offset.py build/model/gain_vs_offset.csv $(MODEL_PARAMS)
+
 # Datasheet plots, generated and committed with their generators; the layout picture
 # is drawn by KLayout, so under the same lock as the layout target
-plots: layout
+plots: layout model-sweep
 	$(PYTHON) doc/plots/transimpedance.py
 	flock /tmp/isaro-klayout.lock env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/plots/core_layout.py
 

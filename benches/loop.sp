@@ -28,8 +28,10 @@ vml vml 0 0.5
 
 * static pins at the default codes
 valen aux_en 0 {vdd}
-vg0 gm_code0 0 0
-vg1 gm_code1 0 {vdd}
+* gm code, 2 unless a sweep sets it
+.param gm_code=2
+vg0 gm_code0 0 {vdd*(gm_code-2*floor(gm_code/2))}
+vg1 gm_code1 0 {vdd*floor(gm_code/2)}
 * capacitor code, 2 unless a sweep sets it
 .param cap_code=2
 vc0 cap_code0 0 {vdd*(cap_code-2*floor(cap_code/2))}

@@ -1,0 +1,216 @@
+// Configuration register driving the model: each write must move the model as it should
+
+module ctrl_bench;
+
+  localparam real DT = 0.5e-12;
+  localparam real PI = 3.14159265358979323846;
+  localparam real WANTED_OFFSET = 20e6;
+  localparam real BLOCKER_OFFSET = 80e6;
+  localparam real WANTED_EMF = 0.632e-3;
+  localparam real BLOCKER_EMF = 35.6e-3;
+  localparam int SETTLE_STEPS = 600_000;  // 300 ns
+  localparam int RECORD_STEPS = 200_000;  // 100 ns
+  localparam logic [4:0] DEFAULT_WORD = 5'b1_10_10;
+
+  // register, reset by a falling edge of rst_n below
+  logic rst_n = 1'b1;
+  logic sclk = 1'b0;
+  logic sdi = 1'b0;
+  logic cs_n = 1'b1;
+  logic lo_clk = 1'b0;
+  logic reg_aux_en;
+  logic [1:0] reg_gm_code, reg_cap_code;
+
+  isaro_ctrl ctrl (
+      .rst_n, .sclk, .sdi, .cs_n, .lo_clk,
+      .aux_en(reg_aux_en), .gm_code(reg_gm_code), .cap_code(reg_cap_code));
+
+  // The LO only has to fill the register's 8-stage run detector, so a slow bench clock serves.
+  always #25 lo_clk = ~lo_clk;
+
+  // model, from the register or straight from the bench
+  logic clk = 1'b0;
+  logic model_rst_n = 1'b0;
+  real vs_re = 0.0;
+  real vs_im = 0.0;
+  logic direct = 1'b1;
+  logic direct_aux_en = 1'b1;
+  logic [1:0] direct_gm_code = 2'd2;
+  logic [1:0] direct_cap_code = 2'd2;
+  real bb_i, bb_q, port_re, port_im;
+
+  isaro_model #(.DT(DT)) model (
+      .clk, .rst_n(model_rst_n), .vs_re, .vs_im,
+      .aux_en(direct ? direct_aux_en : reg_aux_en),
+      .gm_code(direct ? direct_gm_code : reg_gm_code),
+      .cap_code(direct ? direct_cap_code : reg_cap_code),
+      .bb_i, .bb_q, .port_re, .port_im);
+
+  int failures = 0;
+  longint step_count = 0;
+
+  function automatic bit finite(real v);
+    return v - v == 0.0;
+  endfunction
+
+  task automatic check(string name, bit ok);
+    $display("%-18s %s", name, ok ? "pass" : "FAIL");
+    if (!ok) failures++;
+  endtask
+
+  // serial frame of count bits, MSB first
+  task automatic frame(logic [6:0] bits, int count);
+    cs_n = 1'b0;
+    #10;
+    for (int i = count - 1; i >= 0; i--) begin
+      sdi = bits[i];
+      #10 sclk = 1'b1;
+      #10 sclk = 1'b0;
+    end
+    #10 cs_n = 1'b1;
+    #10;
+  endtask
+
+  task automatic write(logic [4:0] word);
+    frame({2'b00, word}, 5);
+  endtask
+
+  // Settle, then take the wanted gain (complex, baseband over port) and the baseband blocker
+  // (dBV) by single-bin DFT. The tones run on without a break from one measurement to the next.
+  task automatic measure(output real gain_re, output real gain_im, output real blocker_dbv);
+    real wanted_re = 0.0, wanted_im = 0.0;
+    real blocker_re = 0.0, blocker_im = 0.0;
+    real port_w_re = 0.0, port_w_im = 0.0;
+    real norm;
+
+    for (int n = 0; n < SETTLE_STEPS + RECORD_STEPS; n++) begin
+      real t = step_count * DT;
+      real phase_w = 2.0 * PI * WANTED_OFFSET * t;
+      real phase_b = 2.0 * PI * BLOCKER_OFFSET * t;
+      vs_re = WANTED_EMF * $cos(phase_w) + BLOCKER_EMF * $cos(phase_b);
+      vs_im = WANTED_EMF * $sin(phase_w) + BLOCKER_EMF * $sin(phase_b);
+      clk = 1'b1;
+      #1 clk = 1'b0;
+      #1;
+      step_count++;
+
+      if (n >= SETTLE_STEPS) begin
+        wanted_re += bb_i * $cos(phase_w) + bb_q * $sin(phase_w);
+        wanted_im += bb_q * $cos(phase_w) - bb_i * $sin(phase_w);
+        blocker_re += bb_i * $cos(phase_b) + bb_q * $sin(phase_b);
+        blocker_im += bb_q * $cos(phase_b) - bb_i * $sin(phase_b);
+        port_w_re += port_re * $cos(phase_w) + port_im * $sin(phase_w);
+        port_w_im += port_im * $cos(phase_w) - port_re * $sin(phase_w);
+      end
+    end
+
+    norm = port_w_re ** 2 + port_w_im ** 2;
+    gain_re = (wanted_re * port_w_re + wanted_im * port_w_im) / norm;
+    gain_im = (wanted_im * port_w_re - wanted_re * port_w_im) / norm;
+    blocker_dbv = 20.0 * $log10($sqrt(blocker_re ** 2 + blocker_im ** 2) / RECORD_STEPS);
+    if (!finite(gain_re) || !finite(gain_im) || !finite(blocker_dbv))
+      $fatal(1, "ctrl_bench: a model figure is not finite");
+  endtask
+
+  task automatic write_and_measure(logic [4:0] word, output real gain_re, output real gain_im,
+                                   output real blocker_dbv);
+    write(word);
+    measure(gain_re, gain_im, blocker_dbv);
+  endtask
+
+  function automatic real magnitude(real re, real im);
+    return $sqrt(re * re + im * im);
+  endfunction
+
+  initial begin
+    real ignored_re, ignored_im;
+    real direct_on_blocker, direct_off_blocker, reset_blocker;
+    real gain_on_re [4], gain_on_im [4], gain_off_re [4], gain_off_im [4];
+    real blocker_gm [4], blocker_on_cap [4], blocker_off_cap [4];
+    real reference, improvement;
+    real aux_share [4];
+    bit ordered;
+
+    // model from reset
+    clk = 1'b1;
+    #1 clk = 1'b0;
+    #1 model_rst_n = 1'b1;
+
+    // reference improvement, codes driven straight
+    direct = 1'b1;
+    direct_aux_en = 1'b1;
+    measure(ignored_re, ignored_im, direct_on_blocker);
+    direct_aux_en = 1'b0;
+    measure(ignored_re, ignored_im, direct_off_blocker);
+    reference = direct_off_blocker - direct_on_blocker;
+    $display("reference improvement at the default code, codes driven straight: %.4f dB", reference);
+
+    // register reset, then the LO fills the run detector
+    rst_n = 1'b0;
+    #100 rst_n = 1'b1;
+    #1000;
+    check("reset_code", {reg_aux_en, reg_gm_code, reg_cap_code} == DEFAULT_WORD);
+
+    // from here on the register drives the model
+    direct = 1'b0;
+    measure(ignored_re, ignored_im, reset_blocker);
+    write_and_measure(5'b0_10_10, gain_off_re[2], gain_off_im[2], blocker_off_cap[2]);
+    improvement = blocker_off_cap[2] - reset_blocker;
+    $display("improvement through the register: %.4f dB", improvement);
+    check("reset_improvement", improvement > 6.0);
+    check("aux_off_write", improvement - reference <= 0.5 && reference - improvement <= 0.5);
+
+    // gm code, each written, so that a wrong reset code does not spill into this check
+    for (int code = 0; code < 4; code++) begin
+      real wanted_re, wanted_im;
+      write_and_measure({1'b1, 2'(code), 2'd2}, wanted_re, wanted_im, blocker_gm[code]);
+      if (code == 2) begin
+        gain_on_re[2] = wanted_re;
+        gain_on_im[2] = wanted_im;
+        blocker_on_cap[2] = blocker_gm[2];
+      end
+    end
+    for (int code = 0; code < 4; code++)
+      $display("gm code %0d: blocker %.4f dBV", code, blocker_gm[code]);
+    check("gm_order", blocker_gm[3] < blocker_gm[2] && blocker_gm[2] < blocker_gm[1]
+                      && blocker_gm[1] < blocker_gm[0]);
+
+    // Cap code: a larger C1 lowers the corner and lets more of the aux path through at the
+    // wanted offset. We compare the magnitude of that share, |G_on / G_off - 1|, and not the
+    // loss in dB, because near the corner the aux path turns the gain partly up and partly
+    // down, so that the loss in dB is not monotonic in the code.
+    for (int code = 0; code < 4; code++) begin
+      real ratio_re, ratio_im, norm;
+      if (code != 2) begin
+        write_and_measure({1'b1, 2'd2, 2'(code)}, gain_on_re[code], gain_on_im[code],
+                          blocker_on_cap[code]);
+        write_and_measure({1'b0, 2'd2, 2'(code)}, gain_off_re[code], gain_off_im[code],
+                          blocker_off_cap[code]);
+      end
+      norm = gain_off_re[code] ** 2 + gain_off_im[code] ** 2;
+      ratio_re = (gain_on_re[code] * gain_off_re[code] + gain_on_im[code] * gain_off_im[code]) / norm;
+      ratio_im = (gain_on_im[code] * gain_off_re[code] - gain_on_re[code] * gain_off_im[code]) / norm;
+      aux_share[code] = magnitude(ratio_re - 1.0, ratio_im);
+      $display("cap code %0d: wanted loss %.4f dB, aux share %.4f, improvement %.4f dB", code,
+               20.0 * $log10(magnitude(gain_off_re[code], gain_off_im[code])
+                             / magnitude(gain_on_re[code], gain_on_im[code])),
+               aux_share[code], blocker_off_cap[code] - blocker_on_cap[code]);
+    end
+    ordered = 1'b1;
+    for (int code = 1; code < 4; code++) if (!(aux_share[code] > aux_share[code - 1])) ordered = 1'b0;
+    check("cap_corner", ordered);
+
+    // short frame writes nothing
+    write(DEFAULT_WORD);
+    frame(7'b000_0101, 4);
+    check("short_frame", {reg_aux_en, reg_gm_code, reg_cap_code} == DEFAULT_WORD);
+
+    // long frame keeps its first five bits
+    frame(7'b0_01_01_11, 7);
+    check("long_frame", {reg_aux_en, reg_gm_code, reg_cap_code} == 5'b0_01_01);
+
+    $display("failures = %0d", failures);
+    $finish(0);
+  end
+
+endmodule

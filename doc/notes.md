@@ -188,6 +188,24 @@ One failure was met on the way. A first testbench that wrote the frames set rst_
 
 Note that the floorplan step warns of one input without an input delay (rst_n) and five unconstrained endpoints (the static outputs). Both come from the false paths in the SDC and are expected.
 
+## Model
+
+The model bench (isaro.model_bench, one command bench over bias, lnta, lo_gen, core and tia) runs five block decks in benches/model through the sign-off header and netlist, the core extracted, and fits the model's parameters from them. The TIA pair's RF, CF, input and output capacitance, gm and output conductance come from one linear least-squares fit of its input and output voltages from 20 to 500 MHz (residual under 5%). The high-pass elements come from the input current and gate voltage of each network from 10 to 300 MHz, where both node equations are linear in G1, G1/C1, G2, Cg, C2 and C2/C1 (residual 1.3%). The LNTA is its two-port admittance at 800 MHz and its output impedance at the odd harmonics. The switch quad is the Fourier series of one switch's conductance over the LO period, measured with the LO generator driving the quad and rf_mix held 10 mV above x (less a run with no step, which removes the charge that the gate edges inject). The bench then runs the rx bench's aux-on and aux-off transients beside the decks and prints the absolute difference of the two blocker improvements.
+
+| corner | model (dB) | transistors (dB) | agreement_db | run |
+|---|---|---|---|---|
+| tt | 11.80 | 11.66 | 0.13 | signoff sim, model bench, before the commit that adds it |
+| slow | 8.50 | 8.71 | 0.21 | same |
+| fast | 13.89 | 13.19 | 0.70 | same |
+
+The in-band change at 20 MHz agrees less well: the model gives −0.63 dB at slow and 5.7 dB at fast against −1.16 and 2.95 dB on the transistors. Only the blocker improvement is held to the specification.
+
+The first model treated the quad as the ideal 25% mixer, with the mid-phase Ron of the lo bench (19.1 Ω at tt) and the usual harmonic weights, and with the TIA inputs a short at the LO harmonics. It gave 9.1 dB of improvement at tt against 11.7 dB, and an input impedance of 81 Ω against 52 Ω on the transistors. A diagnostic receiver transient with a probe in rf_mix (not kept) showed why: the quad's RF input was 84 − j48 Ω with the aux on and 132 − j62 Ω with it off, against 37 Ω and 89 Ω in that model, while the TIA's own ratio of input to output agreed. A TIA input carries about 1.5 pF and the common-mode control inverters, so it is no short at 0.8 to 3.2 GHz, and the switches' currents at the LO harmonics build voltage there. The model now solves the harmonic transfer of rf_mix (n = −7 to 9) and of the TIA inputs (m = −4 to 4) at start-up, with the measured conductance series and the admittance of the TIA inputs at each harmonic (xnode deck), and steps only the baseband. Adding more harmonics moved the improvement by less than 0.05 dB.
+
+Planted own-side wiring (tests/cases/faults/aux_own_side.patch, high-pass 0 reading y0), run by hand at tt on a copy: the model bench's extraction reads aux_cross0 = 0 in place of 1, and the model's improvement falls from 11.80 to 4.84 dB. The loop bench's suppression falls from 10.09 to 0.69 dB, so the fault is caught by loop_suppression, the shortest bench whose row sees it.
+
+The register's Verilator bench (model/ctrl_bench.sv, through benches/ctrl.sh) runs the model on tests/cases/model_tt.params, the parameters of the tt run above. It checks the default code after reset, the improvement through the register, a write of aux off, the order of the gm codes (blocker −19.5, −20.8, −21.8 and −22.7 dBV for codes 0 to 3), the share of the aux path in the wanted tone growing with the capacitor code, and frames of 4 and 7 bits. It prints failures = 0, and 3 with the aux_en reset fault applied to a copy.
+
 ## Time
 
 A whole CI run (bash .ci/run on a fresh clone of commit 9fd43a9 with the shared lock beside it, HOME empty, CI=true) took 25 min 30 s of wall time on this machine's eight cores. pytest, the layout, the extraction and the core's sign-off took about 40 s, and the receiver's sign-off 24.5 minutes, of which the fault run took 36 s. The rx bench finished in 10 to 15.5 minutes a corner, and the startup bench was the last, 24 minutes at fast. A second run on commit 5b8f79d, which changed only comments, notes and the scope of the finger merge (its output file was byte for byte the same), took 25 min 8 s, passed, and gave the same figures.
