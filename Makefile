@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: test pytest signoff gmid sizing crossings capcodes plots layout extract model-sweep codes currents clean
+.PHONY: test pytest signoff gmid sizing crossings capcodes plots layout extract model-sweep codes currents rx packages clean
 
 test: pytest signoff
 
@@ -14,6 +14,13 @@ signoff: extract
 	signoff run signoff/isaro.toml
 	@echo "pending:"
 	@cat signoff/pending
+
+# The main job: the rx bench at tt on the extracted core
+rx: packages extract
+	signoff sim signoff/isaro.toml rx --corner tt --samples 0
+
+packages:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 gmid:
 	$(PYTHON) sizing/gmid.py
@@ -67,13 +74,13 @@ currents:
 # extracted at tt that the model's tests keep
 MODEL_PARAMS = tests/cases/model_tt.params
 
-model-sweep:
+model-sweep: packages
 	bash model/build.sh sweep $(MODEL_PARAMS) build/model/gain_vs_offset.csv
 	$(PYTHON) doc/plots/gain_vs_offset.py build/model/gain_vs_offset.csv $(MODEL_PARAMS)
 
 # Datasheet plots, generated and committed with their generators; the layout picture
 # is drawn by KLayout, so under the same lock as the layout target
-plots: layout model-sweep
+plots: packages layout model-sweep
 	$(PYTHON) doc/plots/transimpedance.py
 	flock /tmp/isaro-klayout.lock env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/plots/core_layout.py
 

@@ -148,8 +148,8 @@ Review of the first cut
    * - R20
      - With the LO stopped the quad leaves x unloaded in differential mode, and the aux loop's differential margin falls below 45°.
      - risk at a mode change
-     - The stab bench prints the case as aux_lo_stopped_pm_deg (33 to 44° on the extracted core). No change to the circuit was tried, so the aux path is to be enabled only while the LO runs, which the configuration register will sequence.
-     - stab bench aux_lo_stopped_pm_deg at every corner (exists); the register's sequence (not built)
+     - The stab bench prints the case as aux_lo_stopped_pm_deg (33 to 44° on the extracted core). No change to the circuit was tried. The configuration register holds aux_en low after reset until eight LO cycles have passed, and the datasheet asks for aux off before the LO is stopped.
+     - stab bench aux_lo_stopped_pm_deg at every corner, the Icarus reset test (aux_en after 3, 7, 8 and 16 LO cycles) and the register's Verilator bench (all exist)
    * - R21
      - The lo bench set vsw and the channel level from lines fitted on vdd, about 0.1 V off at slow.
      - false figure

@@ -1,0 +1,119 @@
+# ISARO receiver front-end
+
+ISARO is a blocker-tolerant receiver front-end for the sub-2 GHz band on IHP SG13G2, built from sg13_lv MOS at 1.2 V with the kit's rsil resistors and cap_cmim capacitors. It takes a 50 Ω RF input and a 3.2 GHz clock and gives I and Q baseband voltages around an 800 MHz LO. An inverter LNTA with resistive shunt feedback turns the RF input into a current, a four-phase passive switch mixer with 25% LO phases moves it to baseband, and two inverter-based TIAs turn it into voltage.
+
+A band-limited aux path per phase feeds each TIA input from the opposite output through a two-pole high-pass near 40 MHz and an inverter Gm. Above the corner it lowers the baseband impedance, and because the passive mixer is transparent, it also lowers an out-of-band blocker at the LNTA output. At the default code a blocker 80 MHz from the LO is 8.7 to 13.2 dB weaker at baseband with the aux path on than with it off, while the wanted signal 20 MHz from the LO keeps its gain.
+
+```
+                       lnta             cc            core (drawn)                          tia_i / tia_q
+ rf_in ──────●──[inverter]──●──||── rf_mix ──┬─ sw0 ── x0 ──●─────────────────────[A]── y0  = bb_ip
+   50 Ω      └──── rsh ─────┘                ├─ sw1 ── x1   ▲ aux0 ◄── hpf0 ◄── y2      (RF ‖ CF, CM control)
+                                             ├─ sw2 ── x2   ▲ aux2 ◄── hpf2 ◄── y0 ─[A]─ y2  = bb_in
+ clk_in 3.2 GHz ── [lo_gen ÷4, 25%] ─ lo0..3 └─ sw3 ── x3   (x1, x3 alike with y3, y1)      y3, y1 = bb_qp, bb_qn
+                          gates AC-coupled, biased by [bias]   [bias]: constant-gm reference for every inverter
+
+ sclk, sdi, cs_n, rst_n ── [isaro_ctrl] ── aux_en, gm_code[1:0], cap_code[1:0]      lo0 ── lo_clk
+```
+
+## Pins
+
+The analog receiver is the subcircuit isaro_rx (spice/isaro_rx.spice). Its static pins are driven by the configuration register isaro_ctrl (rtl/isaro_ctrl.sv).
+
+| pin | block | type | direction | range and use |
+|---|---|---|---|---|
+| rf_in | isaro_rx | analog | in | RF input, 50 Ω, DC-coupled to the LNTA's nMOS gate at its self-bias level. Place a DC block of 100 to 470 pF in front of it. 100 pF is 2 Ω at 800 MHz, and the start-up time is given for 470 pF. |
+| clk_in | isaro_rx | CMOS clock | in | 3.2 GHz, rail to rail, four times the LO |
+| bb_ip, bb_in | isaro_rx | analog | out | I baseband, I = v(bb_ip) − v(bb_in), each output loaded by about 1 pF |
+| bb_qp, bb_qn | isaro_rx | analog | out | Q baseband, Q = v(bb_qp) − v(bb_qn) |
+| aux_en | isaro_rx | static logic | in | 1 turns the aux path on |
+| gm_code1, gm_code0 | isaro_rx | static logic | in | aux Gm code |
+| cap_code1, cap_code0 | isaro_rx | static logic | in | high-pass capacitor code |
+| vdd, vss | isaro_rx | supply | | 1.08 to 1.32 V |
+| rst_n | isaro_ctrl | logic | in | asynchronous reset, active low |
+| sclk | isaro_ctrl | logic | in | serial clock, up to 50 MHz, data taken on the rising edge |
+| sdi | isaro_ctrl | logic | in | serial data, MSB first |
+| cs_n | isaro_ctrl | logic | in | frame select, active low |
+| lo_clk | isaro_ctrl | logic | in | the LO phase lo0 (800 MHz), used only to tell that the LO runs |
+| aux_en, gm_code[1:0], cap_code[1:0] | isaro_ctrl | logic | out | to the receiver's static pins of the same name |
+
+An RF tone at f_LO + Δf appears in I + jQ at +Δf, so Q lags I by 90°. Gains are given from the RF port voltage (between the 50 Ω source and the DC block) to the differential baseband voltage.
+
+## Operating conditions
+
+| quantity | range |
+|---|---|
+| supply vdd | 1.08 to 1.32 V, 1.2 V typical |
+| temperature | −20 to 85 °C |
+| clock | 3.2 GHz, so an LO of 800 MHz |
+| RF source | 50 Ω through a DC block of 100 to 470 pF |
+| baseband load | about 1 pF on each output |
+| code | aux on, gm code 2, capacitor code 2 (the reset value of the register) |
+
+The three sign-off corners are tt (typical MOS, 1.2 V, 27 °C, typical passives), slow (ss, 1.08 V, −20 °C, lowest R and C, so the highest high-pass corner) and fast (ff, 1.32 V, 85 °C, highest R and C, so the lowest corner and the highest loop gain).
+
+## Configuration register
+
+A frame is cs_n low and five rising edges of sclk with sdi MSB first. The register takes the word on the fifth bit. A frame of fewer than five bits writes nothing, and bits after the fifth are ignored until cs_n rises.
+
+| bit | field | reset | effect |
+|---|---|---|---|
+| 4 | aux_en | 1 | aux path on |
+| 3:2 | gm_code | 2 | aux Gm, binary-weighted slices |
+| 1:0 | cap_code | 2 | first series capacitor of each high-pass |
+
+With the LO stopped the switch quad leaves the TIA inputs unloaded, and the aux loop's differential phase margin falls to 34 to 44° (stab bench, aux_lo_stopped_pm_deg, extracted core), below the 45° that the loop needs. The register therefore holds its aux_en output low after reset until eight cycles of lo_clk have passed, whatever the register bit says. The sequence is armed by reset only, so before the LO is stopped, either write aux_en to 0 or assert rst_n, and release it once the clock runs again.
+
+The register is 20 flip-flops. Through the kit's stock OpenROAD flow it routes with no violation and keeps positive setup and hold slack at the slow and fast Liberty corners with a 5% derate (flow rows below).
+
+## Performance
+
+Each row of the specification at each corner. The receiver's analog rows run with every block as transistors: the drawn core (switch quad, high-pass networks and aux stages) extracted with capacitance only, and the bias, LNTA, LO generator and TIAs as schematics with estimated wire loads. The column "simulated" says so. The signoff table itself labels the receiver's rows "schematic", because those four blocks have no layout. The mismatch row gives the worst of 20 samples at slow. model_agreement compares the real-number model's blocker improvement with that of the transistors at the same corner, both from the model bench.
+
+<!-- performance table, written by doc/tables/performance.py -->
+<!-- end of performance table -->
+
+The two stretch rows gate nothing. The in-band change misses at fast, where the wcs passives put the high-pass corner near 28 MHz, close to the wanted offset. The noise figure misses at every corner, because the second shunt resistor of the high-pass adds its noise at the aux gate in band. The noise figure is an estimate from .noise with the switches frozen in phase 0, scaled to the 25% duty, since ngspice has no periodic noise analysis.
+
+## Supply current by block
+
+From `make currents` (benches/currents.sp, each block on its own supply, LO running, default code, extracted core), on commit c7b6f38, whose circuits are those of this datasheet. The total agrees with the rx bench's supply current within 0.01 mA.
+
+| block | tt (mA) | slow (mA) | fast (mA) |
+|---|---|---|---|
+| bias reference | 0.11 | 0.09 | 0.10 |
+| LNTA | 5.10 | 4.40 | 5.76 |
+| LO generator | 1.79 | 1.51 | 2.08 |
+| core (four aux stages and their bias) | 2.02 | 2.00 | 2.05 |
+| TIAs, I and Q, with common-mode control | 6.28 | 6.18 | 6.35 |
+| total | 15.30 | 14.17 | 16.34 |
+
+## Codes
+
+From `make codes` (the loop bench at each code, extracted core, on commit c7b6f38). The loop bench feeds both TIAs and the four aux paths through the mixer's baseband source impedance and compares the aux path on and off. suppression is at 80 MHz, loop gain is |L| at 80 MHz, and in-band is the change at 20 MHz (negative when the gain rises). Each sweep keeps the other code at 2.
+
+| code | suppression tt | slow | fast | loop gain tt | slow | fast | in-band tt | slow | fast |
+|---|---|---|---|---|---|---|---|---|---|
+| gm 0 | 7.9 dB | 5.1 dB | 9.6 dB | 1.58 | 1.02 | 2.05 | −0.73 dB | −0.73 dB | 1.19 dB |
+| gm 1 | 9.1 dB | 6.1 dB | 10.9 dB | 1.96 | 1.25 | 2.55 | −0.69 dB | −0.88 dB | 1.94 dB |
+| gm 2 (default) | 10.1 dB | 6.9 dB | 12.0 dB | 2.31 | 1.45 | 3.02 | −0.55 dB | −1.01 dB | 2.70 dB |
+| gm 3 | 10.9 dB | 7.6 dB | 12.9 dB | 2.64 | 1.65 | 3.46 | −0.36 dB | −1.13 dB | 3.43 dB |
+| cap 0 | 5.3 dB | 2.7 dB | 7.6 dB | 1.04 | 0.60 | 1.50 | −0.43 dB | −0.08 dB | −0.13 dB |
+| cap 1 | 8.5 dB | 5.2 dB | 10.7 dB | 1.80 | 1.09 | 2.46 | −0.85 dB | −0.61 dB | 0.98 dB |
+| cap 2 (default) | 10.1 dB | 6.9 dB | 12.0 dB | 2.31 | 1.45 | 3.02 | −0.55 dB | −1.01 dB | 2.70 dB |
+| cap 3 | 11.0 dB | 7.9 dB | 12.8 dB | 2.64 | 1.71 | 3.35 | 0.15 dB | −1.23 dB | 4.16 dB |
+
+A higher gm code raises the loop gain by 14 to 24% a step. A higher capacitor code lowers the high-pass corner, which raises the suppression and the in-band change together. Its steps are uneven (the first series capacitor is 0.31, 0.68, 1.05 and 1.42 pF), and codes 0 and 1 give less than 6 dB of suppression at slow. A lower capacitor code is the way to trade suppression for in-band flatness at the fast corner.
+
+## Curves
+
+Gain against offset from the real-number model alone, aux on and off, at the default code, on the parameters that the model bench extracted at tt (`make model-sweep`, doc/plots/gain_vs_offset.py, tests/cases/model_tt.params). The model holds the blocker improvement within 1.5 dB of the transistors. Its in-band change is less accurate: at fast it gives 5.7 dB at 20 MHz where the transistors give 2.95 dB (doc/notes.md, Model).
+
+![Gain against offset, model](plots/gain_vs_offset.png)
+
+Baseband transimpedance of the loop bench at tt with the core extracted, aux on and off (`make plots`, doc/plots/transimpedance.py).
+
+![Baseband transimpedance with the aux path on and off](plots/transimpedance.png)
+
+The drawn core (`make plots`, doc/plots/core_layout.py): the switch quad on top in common centroid, the aux stages in columns 0, 2, 1, 3 with their high-pass networks below, and the aux bias with its decoupling at the right. It is 263 × 248 µm and passes DRC and LVS in `signoff run signoff/core.toml`.
+
+![Layout of the drawn core](plots/core_layout.png)
