@@ -32,7 +32,7 @@ vcap1 cap_code1 0 {vdd}
 xrx rf_in clk_in bb_ip bb_in bb_qp bb_qn aux_en gm_code0 gm_code1 cap_code0 cap_code1 vdd 0 isaro_rx
 
 * divider state for the operating point
-* gmin is lowered for the run with the aux stages off, whose inner nodes then float.
+* gmin is 1e-11, ten times the default, for the operating point of the run with the aux stages off.
 .include divider_state.spice
 
 * next stage

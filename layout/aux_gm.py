@@ -262,6 +262,51 @@ def build(ly):
     c.rect("Metal1", 1.68, hen.top - 0.3, 2.52, rail)
     c.rect("Metal1", 34.28, y_p + 7.4, 35.12, rail)
 
+    # keepers for the off stage
+    # The sp keepers sit right of the footer in the substrate and the sn keepers right of the
+    # header in the n-well, so each side's drains cross the slice rows on Metal3 to their tracks.
+    # enb comes down from the header gate on Metal4, and en across from its column.
+    keepers_sp = [Mos(c, "nmos", 0.3, 1.0, 1, x, y_f + 0.3) for x in (22.4, 24.8, 27.2)]
+    keepers_sn = [Mos(c, "pmos", 0.3, 1.0, 1, x, hen.top - 0.7) for x in (26.17, 28.17, 30.37)]
+    enb_x, en_line_x = 34.5, 32.8
+
+    # sp keepers, sources down to the tap
+    # Keeper 0's drain lies under an out vertical, so its riser steps right.
+    for device in keepers_sp:
+        enb_y = device.gate_bar("top")
+        c.rect("Metal1", device.strip(0) - 0.08, tap_y + 0.3, device.strip(0) + 0.08, device.y + 0.01)
+    hwire(c, "Metal1", keepers_sp[0].gate(0), enb_x, enb_y)
+    stack(c, "Metal1", "Metal4", enb_x, enb_y)
+    riser_x = (24.6, keepers_sp[1].strip(1), keepers_sp[2].strip(1))
+    for device, x, y in zip(keepers_sp, riser_x, (track_sp, track_sp1, track_sp0)):
+        drain_y = device.y + 0.15
+        stack(c, "Metal1", "Metal2", device.strip(1), drain_y)
+        hwire(c, "Metal2", device.strip(1), x, drain_y)
+        stack(c, "Metal2", "Metal3", x, drain_y, vertical=True)
+        vwire(c, "Metal3", x, drain_y, y)
+        via2(c, x, y)
+
+    # enb from the header gate bar
+    stack(c, "Metal1", "Metal4", 12.0, gate_en)
+    hwire(c, "Metal4", 12.0, enb_x, gate_en)
+    vwire(c, "Metal4", enb_x, enb_y, gate_en)
+
+    # sn keepers, sources up to the rail, under one pSD to close the notches between them
+    first, last = keepers_sn[0], keepers_sn[-1]
+    c.rect("pSD", first.x - 0.18, first.y - 0.3, last.right - 0.3 + 0.18, first.top + 0.3)
+    for device in keepers_sn:
+        en_y = device.gate_bar("bottom")
+        c.rect("Metal1", device.strip(0) - 0.08, device.top - 0.01, device.strip(0) + 0.08, rail)
+    hwire(c, "Metal1", keepers_sn[0].gate(0), en_line_x, en_y)
+    stack(c, "Metal1", "Metal4", en_line_x, en_y)
+    hwire(c, "Metal4", en_x, en_line_x, en_y)
+    stack(c, "Metal3", "Metal4", en_x, en_y)
+    for device, y in zip(keepers_sn, (track_sn, track_sn1, track_sn0)):
+        x, drain_y = device.strip(1), device.y + 0.15
+        stack(c, "Metal1", "Metal3", x, drain_y)
+        vwire(c, "Metal3", x, drain_y, y)
+        via2(c, x, y)
+
     # control inverters
     y_i = rail + 0.45
     inverters = []

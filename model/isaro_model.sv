@@ -1,4 +1,8 @@
-// Real-number baseband-equivalent model of the ISARO receiver, one time step per clk edge
+// Real-number baseband-equivalent model of the ISARO receiver. The RF side (source, LNTA, switch
+// quad and the TIA inputs at the LO harmonics) is linear and static at the carrier, so it is
+// solved once at start-up into two maps onto the baseband current. The baseband (both TIA pairs
+// with their high-pass networks and aux stages) is stepped once per clk edge. Every parameter
+// comes from a file that the model bench extracts from the block decks at one corner.
 
 module isaro_model #(
     parameter string PARAMS = "tests/cases/model_tt.params",

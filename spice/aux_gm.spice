@@ -22,6 +22,16 @@ XF1 sn1 g1 sn vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps
 XH0 sp0 g0b sp vdd sg13_lv_pmos w=24u l=0.13u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u       ; ~86 ohm, 100 uA
 XF0 sn0 g0 sn vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u          ; ~76 ohm
 
+* keepers, on only while the stage is off
+* They pull the header side to vss and the footer side to vdd, so every slice of an off stage
+* is reverse biased and its inner nodes sit at a rail with no current through the slices.
+XKSP sp enb vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
+XKSP1 sp1 enb vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
+XKSP0 sp0 enb vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
+XKSN sn en vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
+XKSN1 sn1 en vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
+XKSN0 sn0 en vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
+
 * pMOS gate coupling and feed
 XCP in gp cap_cmim w=25.8u l=25.8u                ; 1 pF, ten times the pMOS gates
 XRF vbp gp vss rhigh w=0.5u l=9u b=0              ; 29 kohm, 5 MHz with 1 pF, 30 ns for start-up

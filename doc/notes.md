@@ -22,7 +22,7 @@ An earlier slip is kept here because it is easy to repeat. The shunt resistor wa
 - The x inputs went to 0.095 V on the first bench run. The bench's 300 Ω shunt standing for the mixer returned to ground at DC and pulled x down through RF. The real mixer gives x no DC path, so the bench shunt now returns through 1 µF.
 - A pair drew 2.55 mA against 2.5 mA, because the output pMOS sit at a higher Vsd than their mirror diode. The mirror ratios went from 12 and 6 to 11 and 5.5.
 - The amplifier gain came out lower than the devices' gm/gds. The pMOS Cgd couples the output into its own AC-coupled gate. Coupling caps of 2 pF on the amplifiers and 1.5 pF on the control inverters lifted the open-loop gain from 8 to 9.
-- The open-loop gain of about 9 (5.5 with RF loading) is well short of the 20 the budget assumed. The control inverters must have 2 gm_c near gm to hold the common-mode transimpedance down, and their output conductance adds to the amplifier's in differential mode. The input impedance is then about 170 Ω and only about 57% of the mixer current enters the TIA.
+- The open-loop gain of about 9 (5.5 with RF loading) is well short of the 20 the budget assumed. The control inverters must have 2 gm_c near gm to hold the common-mode transimpedance down, and their output conductance adds to the amplifier's in differential mode. The input impedance is then about 170 Ω and only about 57% of the mixer current enters the TIA. The gain was later raised to about 27 by making the cross-coupled output stages stronger than the self-connected ones (TIA open-loop gain, below).
 
 ## High-pass and aux Gm
 
@@ -87,7 +87,7 @@ Extraction is capacitance only. The x nets carry 55 to 57 fF of wiring each, rf_
 
 - The rx bench's first record was 3 × 10⁻¹³ s short of its 100 ns window, because ngspice's first stored point lies just after tstart. The record now starts at 49.9 ns.
 - The operating point of the whole receiver failed at slow, while every block alone converged. The TSPC nodes of the divider have no DC solution of their own with the clock static, and gmin and source stepping both failed. The rx bench first set the Johnson counter's state with .nodeset on its two flip-flops and the four interlock nodes, with gmin at 1e-11. That held until the split-gate feeds were shortened, after which the aux-off run at slow failed again. The rx and startup benches now include benches/divider_state.spice, which sets every node of the divider, decoders and drivers to a rail (counter in state 11, phase 1 selected). The operating point then converges at every corner with the aux on and off. A keeper on the TSPC nodes would give the divider a DC solution of its own, which is the better fix once the divider is revised.
-- A run of the rx bench at slow with the core's schematic in place of its extraction (signoff sim --schematic, on the final feeds) failed the operating point of its third transient, aux off, after gmin and source stepping. The same deck converges with the extracted core at every corner, and did with the first cut's schematic. With the aux off the stages' inner source nodes float between the off header and footer switches and the slices, so the solution there rests on leakage alone. Small keepers that tie those nodes to a rail while the stage is off would give them a DC level of their own. They are not drawn yet, and signoff/pending lists the case.
+- A run of the rx bench at slow with the core's schematic in place of its extraction (signoff sim --schematic, on the final feeds) failed the operating point of its third transient, aux off, after gmin and source stepping. The same deck converges with the extracted core at every corner, and did with the first cut's schematic. With the aux off the stages' inner source nodes float between the off header and footer switches and the slices, so the solution there rests on leakage alone. Small keepers that tie those nodes to a rail while the stage is off would give them a DC level of their own. Such keepers were later drawn (Keepers in the aux stage, below).
 
 ## Settling of the rx record
 
@@ -102,7 +102,7 @@ The rx bench first recorded 50 to 150 ns. One 450 ns run of the same deck a corn
 | 150 ns | 26.00 dB | 25.91 dB | 23.58 dB | 23.45 dB | 23.81 dB | 23.75 dB |
 | 200 to 400 ns | 25.99 to 26.00 dB | 25.89 to 25.91 dB | 23.57 to 23.58 dB | 23.46 to 23.50 dB | 23.82 to 23.83 dB | 23.74 to 23.78 dB |
 
-At fast a ring near 9 MHz decays with about 25 to 30 ns and is still 0.07 dB at 100 ns. The bench now settles for 150 ns, five time constants or more, and records the 50 ns from 150 to 200 ns, one period of the 20 MHz grid. The aux-on gain keeps a spread of about ±0.02 dB between windows once settled, from the blocker's products. The blocker itself reads within 0.003 dB in every window at every corner. With the aux off the output common mode still creeps by about 6 mV over 350 ns at fast, because the aux stages' inner nodes float, which leaves the differential figures alone.
+At fast a ring near 9 MHz decays with about 25 to 30 ns and is still 0.07 dB at 100 ns. The bench now settles for 150 ns, five time constants or more, and records the 50 ns from 150 to 200 ns, one period of the 20 MHz grid. The aux-on gain keeps a spread of about ±0.02 dB between windows once settled, from the blocker's products. The blocker itself reads within 0.003 dB in every window at every corner. With the aux off the output common mode still crept by about 6 mV over 350 ns at fast in that run, while the aux stages' inner nodes floated, which left the differential figures alone.
 
 ## Common-mode oscillation in the receiver
 
@@ -205,6 +205,198 @@ The first model treated the quad as the ideal 25% mixer, with the mid-phase Ron 
 Planted own-side wiring (tests/cases/faults/aux_own_side.patch, high-pass 0 reading y0), run by hand at tt on a copy: the model bench's extraction reads aux_cross0 = 0 in place of 1, and the model's improvement falls from 11.80 to 4.84 dB. The loop bench's suppression falls from 10.09 to 0.69 dB, so the fault is caught by loop_suppression, the shortest bench whose row sees it.
 
 The register's Verilator bench (model/ctrl_bench.sv, through benches/ctrl.sh) runs the model on tests/cases/model_tt.params, the parameters of the tt run above. It checks the default code after reset, the improvement through the register, a write of aux off, the order of the gm codes (blocker −19.5, −20.8, −21.8 and −22.7 dBV for codes 0 to 3), the share of the aux path in the wanted tone growing with the capacitor code, and frames of 4 and 7 bits. It prints failures = 0, and 3 with the aux_en reset fault applied to a copy.
+
+## Keepers in the aux stage
+
+When aux_en is low, the header (XHEN, XH0, XH1) and footer (XFEN, XF0, XF1) switches of each aux stage are off. That used to leave the inner source nodes sp, sp0, sp1, sn, sn0 and sn1 connected only through off devices, so their voltage depended on leakage alone. Each stage now has six keepers (w 0.3 µm, l 1 µm) that conduct only while the stage is off. nMOS keepers gated by enb pull sp, sp1 and sp0 to vss, and pMOS keepers gated by en pull sn, sn1 and sn0 to vdd. With the header side at vss and the footer side at vdd, every slice of an off stage is reverse biased, with no current through the slices. The keepers then carry only the leakage of the off switches, at most 0.34 µA (XHEN at fast), and hold every node within 4 mV of its rail at every corner. When the stage is on, each keeper adds one small drain junction to a node that already carries the wide switch junctions.
+
+We did not tie sp to vdd and sn to vss. That arrangement turns the slices of an off stage into current sources limited by the keepers. Their current flows through out and leaves the off stage with some gm, which shows up in the loop bench's comparison of aux on against aux off. It also failed to converge at slow when the keepers were made weak enough to keep that current small (see the attempts below).
+
+In the layout, the three sp keepers sit to the right of the footer, above the substrate tap, and the three sn keepers sit to the right of the header, in the n-well below the vdd rail. Each drain reaches its track on a Metal3 riser across the slice rows. enb is taken from the header gate bar and brought down on Metal4. en is taken from its Metal3 column and runs across on Metal4. One pSD shape covers the three sn keepers, because the gaps between the kit's pSD shapes were under the 0.31 µm of rule pSD.b. The cell outline and the core area (65180 µm²) are unchanged.
+
+### The failure
+
+The rx bench's third transient (aux off, blocker on) found no operating point at slow when the core was simulated from its schematic:
+
+    signoff sim signoff/isaro.toml rx --corner slow --samples 0 --schematic
+    Error: Transient op failed, timestep too small
+    Error: The operating point could not be simulated successfully.
+
+The same failure was reproduced with a short deck, which is benches/rx.sp with its control section cut down to `alterparam blocker=35.6m`, `alterparam aux=0`, `reset`, `op` and prints of the inner nodes. It was run through a scratch configuration with the same corners and cells (on commit 0a43289). Dynamic gmin stepping, true gmin stepping and source stepping all failed, and so did the transient operating point, after 47 s. With the extracted core the same deck converged, but only after true gmin stepping. The off stage's nodes floated near out (sp 0.593 V, sn 0.528 V).
+
+### Attempts
+
+Each attempt was first tried in the schematic with the short deck at slow (--schematic).
+
+| attempt | keepers | short deck at slow | result |
+|---|---|---|---|
+| 1 | sp to vdd (pMOS on en), sn to vss (nMOS on enb), w 0.3 µm, l 5 µm | converged | The slices of an off stage carry the keeper current (about 3.2 µA on the pMOS side and 9.8 µA on the nMOS side of each stage). Rejected because of the residual gm |
+| 2 | as 1, pMOS w 0.15 µm l 7 µm, nMOS w 0.15 µm l 9 µm | failed: transient op, node voltages nan | A weak keeper leaves the node on the slice's subthreshold curve again |
+| 3 | sp to vss (nMOS on enb), sn to vdd (pMOS on en), w 0.3 µm, l 1 µm | converged with no gmin stepping at slow and tt, and after dynamic gmin stepping at fast (as the deck did before) | kept and drawn |
+
+### Figures
+
+Before is commit 0a43289, after is the same tree with the keepers, both with the core extracted by `make extract` unless marked schematic.
+
+| figure | corner | before | after |
+|---|---|---|---|
+| suppression_db (loop) | tt | 10.093 | 10.093 |
+| aux_pm_deg (stab) | tt | 69.16 | 69.10 |
+| aux_lo_stopped_pm_deg (stab) | tt | 36.73 | 36.69 |
+| suppression_db (loop) | slow | 6.866 | 6.867 |
+| aux_pm_deg (stab) | slow | 76.38 | 76.31 |
+| suppression_db (loop) | fast | 12.029 | 12.039 |
+| aux_pm_deg (stab) | fast | 66.59 | 66.52 |
+| cancel_db (rx) | slow | 8.71 (CI run of commit 9fd43a9) | 8.705 |
+| gain_db (rx) | slow | 23.58 | 23.589 |
+| idd_ma (rx) | slow | | 14.175 |
+| inband_loss_db (rx) | slow | | −1.150 |
+| rx aux-off operating point, schematic | slow | failed | converged |
+| cancel_db (rx), schematic | slow | none | 8.729 |
+| gain_db (rx), schematic | slow | 23.48 | 23.487 |
+| inband_loss_db (rx), schematic | slow | none | −1.127 |
+
+The rx run at slow with the schematic core now gives every figure, including s11_820_db −17.96, s11_880_db −19.95, compression_db 0.063, idd_ma 14.17 and image_rejection_db 34.38. The DC supply current and x0 in the aux-off operating point are the same as before to within 1 nA and 1 µV (extracted core, slow).
+
+`signoff run signoff/core.toml` ends in SIGNOFF PASS (DRC, LVS, pex, spec with hpf_corner, and the centroid fault). The first layout failed DRC on pSD.b, once in each stage, which the shared pSD shape fixed. `python3 -m pytest -q tests` passes (66 tests), and every fault patch still applies.
+
+### Commands
+
+    make extract
+    signoff run signoff/core.toml
+    signoff sim signoff/isaro.toml loop --corner tt --samples 0      # also stab, and slow and fast
+    signoff sim signoff/isaro.toml rx --corner slow --samples 0 --schematic
+    signoff sim signoff/isaro.toml rx --corner slow --samples 0
+    signoff sim SCRATCH.toml rxop --corner slow --samples 0 --schematic   # the short operating-point deck
+
+Each rx run at slow took 11.5 to 12.5 minutes on one core.
+
+## TIA open-loop gain
+
+The TIA amplifiers gave an open-loop gain of 8.3, 7.9 and 8.2 at tt, slow and fast (tia_op bench a_ol, commit 0a43289) against the 20 of ISARO architecture (Blocks). We split the output conductance at 20 MHz with scratch copies of the tia_op deck run in ngspice outside the repository. At tt the amplifier's transconductance is 10.6 mS and the output admittance 1.22 + j0.40 mS. Removing the output common-mode stages takes the real part to 0.62 mS, so half of the load comes from them. Their gm cancels in differential mode, and their gds and the pMOS Cgd coupling into the AC-coupled gates remain. The capacitive part alone (the bench's two 1 pF loads, the gate coupling caps and the junctions) limits the gain to about 26.
+
+Only one design attempt was needed. Two longer-L trials came before it, and they ran only in the scratch deck at tt, not in the repository.
+
+| trial (scratch, tt) | a_ol | note |
+|---|---|---|
+| every TIA MOS at L = 0.5 µm, widths and coupling caps 2x | 8.5 | the nMOS gds falls only from 0.27 to 0.25 mS, because the amplifier nMOS sits at Vds = Vgs, which falls to 0.44 V |
+| every TIA MOS at L = 0.5 µm, coupling caps 4x | 8.0 | the extra gate capacitance on y adds more than the lower gds saves, and the TIA pole falls to 98 MHz |
+| every TIA MOS at L = 1 µm, coupling caps 4x | 6.4 | TIA pole 49 MHz |
+| coupling caps 4x alone | 10.7 | |
+| self-connected stages x0.92, cross-coupled x1.08 | 22.2 | 20.2 at slow |
+| self-connected x0.90, cross-coupled x1.10 | 33.3 | output conductance 0.18 mS |
+| self-connected x0.88, cross-coupled x1.12 | 43.5 | output conductance negative |
+
+Attempt 1, kept. The cross-coupled common-mode stages at the outputs are made 20% stronger than the self-connected ones (nMOS 15 µm against 12.5 µm, pMOS 96 µm against 80 µm, mirror ratios 6 and 5, coupling caps scaled with the pMOS). The common-mode load and the total current stay the same, and the density (20 µA/µm) and the level stay too (vx 0.526 V at tt, unchanged to 0.1 mV). In differential mode the extra cross-coupled gm cancels most of the conductance on y, and the net real part stays positive at every corner (0.27, 0.32 and 0.29 mS in the scratch deck).
+
+| figure | bench | before (0a43289) tt / slow / fast | attempt 1 tt / slow / fast |
+|---|---|---|---|
+| a_ol | tia_op | 8.31 / 7.92 / 8.17 | 27.6 / 26.7 / 26.2 |
+| a_ol_rf | tia_op | 6.11 / 5.42 / 6.40 | 15.7 / 13.1 / 16.4 |
+| zt_dm_ohm | tia_op | 1830 / 1355 / 2370 | 2231 / 1624 / 2954 |
+| zt_cm_max_ohm (row at most 200) | tia_op | 68.3 / 64.7 / 72.3 | 68.3 / 64.7 / 72.3 |
+| tia_pole_mhz | tia_op | 160.8 / 221.2 / 117.3 | 160.3 / 223.7 / 113.0 |
+| aux_pm_deg (row at least 45) | stab | 69.2 / 76.4 / 66.6 | 62.6 / 69.4 / 60.2 |
+| tia_pm_deg (row at least 45) | stab | 99.3 / – / – | 99.3 / 99.4 / 99.9 |
+| aux_lo_stopped_pm_deg | stab | 36.7 / 43.8 / 34.4 | 31.2 / 37.9 / 28.8 |
+| suppression_db (row at least 6) | loop | 10.09 / 6.87 / – | 12.20 / 8.86 / 13.98 |
+| inband_change_db | loop | −0.55 / −1.01 / – | 1.38 / −1.59 / 6.75 |
+| gain_db (row at least 22) | rx | 26.28 / 23.58 / 24.23 | 27.88 / 27.13 / 24.50 |
+| cancel_db (row at least 6) | rx | 11.66 / 8.71 / 13.19 | 13.48 / 10.45 / 14.65 |
+| s11_820_db / s11_880_db (rows at most −7) | rx | −27.5, −20.9 / −18.0, −20.0 / −16.9, −14.3 | −24.0, −20.2 / −19.0, −20.0 / −15.2, −13.9 |
+| compression_db (row at most 1) | rx | 0.10 / 0.13 / 0.05 | 0.03 / 0.15 / 0.72 |
+| inband_loss_db (stretch, at most 1) | rx | – / – / 2.95 | 0.53 / −1.98 / 5.28 |
+| idd_ma (row at most 22 at tt) | rx | – | 15.30 / 14.18 / 16.34 |
+| gap_ps / ron_ohm | lo, slow | 57.5 / 24.5 | 57.5 / 24.7 |
+
+Every row of these benches is met at every corner that was run. The before figures come from the tia_op, stab (tt) and loop (tt, slow) benches run here on 0a43289. The rx, stab at slow and fast, and lo figures come from the extracted column of the design notes' table. The attempt's figures were made with `signoff sim signoff/isaro.toml BENCH --corner C --samples 0 --out DIR` on the attempt's tree with the core extracted: tia_op and stab at tt, slow and fast, loop at tt, slow and fast, lo at slow, and rx at tt, slow and fast. 
+
+The stronger amplifier carries more of the aux loop gain into band. At fast the loop bench's in-band change goes from about 3.9 to 6.75 dB, and the rx stretch row inband_loss from 2.95 to 5.28 dB. The rx compression at fast rises from 0.05 to 0.72 dB against the 1 dB row. The aux loop's margin falls by about 7° at every corner. The margin with the LO stopped falls to 28.8° at fast, and that figure is not a row of the specification.
+
+`signoff run signoff/core.toml` ends in SIGNOFF PASS with the change. The core itself is unchanged.
+
+The following were not run: the mismatch row (loop, 20 samples at slow), startup (the common-mode stages' gate RC moves from 21 to 23 ns), model, noise and the crossings. The gain now rests on the difference between the self-connected and cross-coupled stages, and the mismatch row should be run before the change is signed off.
+
+Conclusion: a_ol 27.6, 26.7 and 26.2 at tt, slow and fast, against the 20 that was asked for. The lowest is 26.2 at fast.
+
+## High-pass capacitor code
+
+The capacitor code sets the first series cap of the high-pass (XC1 always in, XCU0 on code bit 0, XCU1 on code bit 1). ISARO architecture (Ports) asks for about 20% a code step. With the former sizes (0.31, 0.68, 1.05 and 1.42 pF for codes 0 to 3) the corner ratio between neighbouring codes was 1.28, 1.18 and 1.13 at tt. The three MIMs were resized on a copy of the project to spread the steps, with code 2 held at its former total. The best sizes gained about one point a step and were not adopted, because no binary pair can meet the band (below) and the change would have moved every extracted figure for that.
+
+### Why 15 to 25% a step cannot be met
+
+We fitted the extracted corner at the four former codes (tt) to f = k (C + c0)^-n and got c0 = 0.24 pF and n = 0.48 (rms error 0.08%). The fit stayed within 0.5% when the sizes were changed. The model bench's fitted hpf_c1 also sits above the drawn value (0.50 pF at code 0 against 0.32 pF), so part of the offset is the network's loading rather than a real capacitor.
+
+A binary code adds the same CU0 at the 0-to-1 step and at the 2-to-3 step. Let a, b and c be the ratios of (C + c0) across the three steps. Then x1 - x0 = x3 - x2 gives 1 - 1/a = b (c - 1). If steps 2 and 3 each move the corner by 15% (b, c at least 1.15^(1/n) = 1.34), step 1 must be at least 33%. If step 1 is held to 25%, steps 2 and 3 cannot both exceed about 12.8%. No sizes meet the band on all three steps, whatever the switches. The best split, by the fit and then by simulation, is about 26.5%, 13.5% and 13.5%.
+
+Exact 20% steps need the two bits to act on different elements. For example, bit 0 can switch part of C1 and bit 1 part of C2, so the factors multiply. That changes the topology and was not tried.
+
+### Sizes tried
+
+Every figure is the extracted core's, from aux_path (worst of the four phases). The step is the ratio of the corners of neighbouring codes, minus one.
+
+| Run | XC1 (um) | XCU0 (um) | XCU1 (um) | C1 by code (pF) | tt corner, codes 0 to 3 (MHz) | tt steps |
+|---|---|---|---|---|---|---|
+| former | 14.5 x 14.5 | 15.6 x 15.6 | 22.2 x 22.2 | 0.32, 0.68, 1.05, 1.42 | 62.56, 49.02, 41.70, 36.93 | 27.6, 17.6, 12.9% |
+| sweep | 15.7 x 15.7 | 16.0 x 16.0 | 21.4 x 21.4 | | 60.09, 47.34, 41.73, 36.72 | 26.9, 13.4, 13.6% |
+| sweep | 15.7 x 15.7 | 16.3 x 16.3 | 21.4 x 21.4 | | 60.09, 46.99, 41.73, 36.56 | 27.9, 12.6, 14.2% |
+| sweep | 15.9 x 15.9 | 16.0 x 16.0 | 21.25 x 21.25 | | 59.69, 47.14, 41.75, 36.73 | 26.6, 12.9, 13.7% |
+| sweep | 16.1 x 16.1 | 16.0 x 16.0 | 21.1 x 21.1 | | 59.28, 46.93, 41.76, 36.74 | 26.3, 12.4, 13.7% |
+| sweep | 15.9 x 15.9 | 15.8 x 15.8 | 21.25 x 21.25 | | 59.69, 47.36, 41.75, 36.84 | 26.0, 13.5, 13.3% |
+| sweep | 16.1 x 16.1 | 16.2 x 16.2 | 21.1 x 21.1 | | 59.28, 46.71, 41.76, 36.63 | 26.9, 11.9, 14.0% |
+| sweep | 15.5 x 15.5 | 16.0 x 16.0 | 21.55 x 21.55 | | 60.50, 47.53, 41.72, 36.72 | 27.3, 13.9, 13.6% |
+| sweep | 15.7 x 15.7 | 15.8 x 15.8 | 21.4 x 21.4 | | 60.09, 47.57, 41.73, 36.83 | 26.3, 14.0, 13.3% |
+| sweep | 15.5 x 15.5 | 15.8 x 15.8 | 21.55 x 21.55 | | 60.50, 47.77, 41.72, 36.82 | 26.6, 14.5, 13.3% |
+| sweep | 15.5 x 15.5 | 15.6 x 15.6 | 21.55 x 21.55 | | 60.50, 48.00, 41.72, 36.93 | 26.0, 15.1, 13.0% |
+| sweep | 15.3 x 15.3 | 15.6 x 15.6 | 21.7 x 21.7 | | 60.91, 48.21, 41.70, 36.92 | 26.3, 15.6, 12.9% |
+| sweep | 15.7 x 15.7 | 15.9 x 15.9 | 21.4 x 21.4 | | 60.09, 47.45, 41.73, 36.78 | 26.6, 13.7, 13.5% |
+| drawn 1 | 14.5 x 17.0 | 16.2 x 15.6 | 21.4 x 21.4 | 0.37, 0.75, 1.06, 1.43 | 60.38, 47.59, 41.75, 36.79 | 26.9, 14.0, 13.5% |
+| drawn 2 (best) | 14.5 x 17.0 | 16.0 x 15.6 | 21.4 x 21.4 | 0.37, 0.74, 1.06, 1.43 | 60.38, 47.71, 41.75, 36.85 | 26.6, 14.3, 13.3% |
+
+Sizes are w x l (w along x in the layout). The sweep rows were run on copies of the former extracted netlist with only the three MIM sizes edited (scratch script, square MIMs, extracted plate parasitics of the former layout). The drawn rows come from `make extract` on the changed layout.
+
+Square MIMs near 15.7 and 21.4 um did not fit the cell's 40 um width, and a wider CU0 came within 0.35 um of CU1 (Metal5 space 0.6 um). So XC1 is drawn 14.5 um wide and 17.0 um tall under C2, and XCU0 keeps its 15.6 um height and is widened to 16.0 um. Every MIM is far below the 5625 um2 of MIM.g. The cell's outline and the core's area (65180 um2) did not change. The switches were not changed (XSW0 about 150 ohm against 5.3 kohm at 80 MHz, XSW1 about 76 ohm against 2.9 kohm).
+
+One try with a resistive XSW0 (0.5, 0.3 and 0.2 um wide, to make CU0 weaker at the higher corners) made things worse. The loss moves the +90 degree point down at code 1 (tt steps 38.0, 4.4 and 16.8% at 0.5 um), so that idea was dropped.
+
+### Corner at every code and corner (extracted, best sizes, not adopted)
+
+| Corner | Code 0 | Code 1 | Code 2 | Code 3 | Steps | Code 2 before |
+|---|---|---|---|---|---|---|
+| tt | 60.38 | 47.71 | 41.75 | 36.85 | 26.6, 14.3, 13.3% | 41.70 |
+| slow | 86.42 | 68.36 | 60.04 | 53.03 | 26.4, 13.8, 13.2% | 59.92 |
+| fast | 42.97 | 33.98 | 29.70 | 26.24 | 26.4, 14.4, 13.2% | 29.67 |
+
+Corners are in MHz. Code 2's cap grew by 0.2% (704.5 against 703.1 um2), and its corner moved by 0.1% at tt, 0.2% at slow and 0.1% at fast. Before the change the steps were 27.4 to 27.6%, 17.0 to 17.8% and 12.8 to 12.9% over the three corners. Measured as a fall from the lower code instead (1 - f(k+1)/f(k)), the best sizes' steps are 21.0, 12.5 and 11.7% at tt (former 21.6, 14.9 and 11.4%). The schematic gives 63.95, 49.86, 43.27 and 38.03 MHz at tt (steps 28.3, 15.2 and 13.8%). Code 0 at slow is above 80 MHz both before (89.3) and after (86.4). The hpf_corner row judges code 2 only.
+
+### Receiver benches
+
+Loop bench, suppression in dB (extracted core):
+
+| Corner | Sizes | Code 0 | Code 1 | Code 2 | Code 3 |
+|---|---|---|---|---|---|
+| tt | former | 5.34 | 8.46 | 10.09 | 11.02 |
+| tt | best | 5.93 | 8.80 | 10.10 | 11.04 |
+| slow | former | 2.67 | 5.19 | 6.87 | 7.94 |
+| slow | best | 3.06 | 5.52 | 6.87 | 7.96 |
+| fast | former | 7.61 | 10.65 | 12.03 | 12.75 |
+| fast | best | 8.25 | 10.96 | 12.04 | 12.77 |
+
+At tt and code 2 the loop gain at 80 MHz went from 2.309 to 2.313, the in-band change from -0.555 to -0.558 dB and zt_off at 20 MHz from 922.33 to 922.29 ohm.
+
+Stab bench at the default code (degrees):
+
+| Corner | aux_pm before | aux_pm after | aux_lo_stopped_pm before | after | tia_pm | lnta_pm |
+|---|---|---|---|---|---|---|
+| tt | 69.16 | 69.36 | 36.73 | 36.93 | 99.32 (unchanged) | 158.4 (unchanged) |
+| slow | 76.38 | 76.60 | 43.78 | 44.00 | 99.43 | 155.6 |
+| fast | 66.59 | 66.79 | 34.42 | 34.62 | 99.94 | 153.97 |
+
+`signoff run signoff/core.toml` ends in SIGNOFF PASS (DRC, LVS, pex, hpf_corner 29.70 to 60.04 MHz over the corners), and `python3 -m pytest -q tests` passes (66 tests).
+
+### Commands
+
+The figures were made on copies of the project with `make extract`, `signoff sim signoff/core.toml aux_path --at cap_code=0,1,2,3` (with the cap code given as a deck parameter, as in the loop bench), `signoff sim signoff/isaro.toml loop --at cap_code=0,1,2,3`, the stab bench at each corner and `signoff run signoff/core.toml`. The sweep rows came from a scratch script that edited only the three MIM sizes in a copy of the extracted netlist.
 
 ## Time
 
