@@ -23,26 +23,23 @@ XCFN xn yn cap_cmim w=13.2u l=13.2u
 
 * common-mode control, self-connected
 * Each stage sits at the amplifier's nMOS current density, so its Vgs equals the output level.
-* The cross-coupled stages are 20% stronger than the self-connected ones. In differential mode
-* the difference cancels most of the output conductance, which lifts the amplifier gain from
-* about 8 to 26. Matched stages would leave the gds of all four on y.
-XMNSP yp yp vss vss sg13_lv_nmos w=12.5u l=0.25u ng=5 ad=2.75p as=2.75p pd=17.2u ps=17.2u       ; 0.25 mA
-XMPSP yp gsp vdd vdd sg13_lv_pmos w=80u l=0.25u ng=20 ad=15.2p as=16.4p pd=87.6u ps=96.2u      ; 5x mirror
-XCSP yp gsp cap_cmim w=30.5u l=30.5u            ; 1.4 pF, scaled with the pMOS
+XMNSP yp yp vss vss sg13_lv_nmos w=13.75u l=0.25u ng=5 ad=3.02p as=3.02p pd=18.7u ps=18.7u       ; 0.29 mA
+XMPSP yp gsp vdd vdd sg13_lv_pmos w=88u l=0.25u ng=22 ad=16.7p as=17.9p pd=96.4u ps=105u      ; 5.5x mirror
+XCSP yp gsp cap_cmim w=32u l=32u                ; 1.5 pF
 XRSP ib gsp vss rhigh w=0.5u l=4.25u b=0
-XMNSN yn yn vss vss sg13_lv_nmos w=12.5u l=0.25u ng=5 ad=2.75p as=2.75p pd=17.2u ps=17.2u
-XMPSN yn gsn vdd vdd sg13_lv_pmos w=80u l=0.25u ng=20 ad=15.2p as=16.4p pd=87.6u ps=96.2u
-XCSN yn gsn cap_cmim w=30.5u l=30.5u
+XMNSN yn yn vss vss sg13_lv_nmos w=13.75u l=0.25u ng=5 ad=3.02p as=3.02p pd=18.7u ps=18.7u
+XMPSN yn gsn vdd vdd sg13_lv_pmos w=88u l=0.25u ng=22 ad=16.7p as=17.9p pd=96.4u ps=105u
+XCSN yn gsn cap_cmim w=32u l=32u
 XRSN ib gsn vss rhigh w=0.5u l=4.25u b=0
 
 * common-mode control, cross-coupled
-XMNCP yn yp vss vss sg13_lv_nmos w=15u l=0.25u ng=5 ad=3.3p as=3.3p pd=20.2u ps=20.2u           ; 0.30 mA
-XMPCP yn gcp vdd vdd sg13_lv_pmos w=96u l=0.25u ng=24 ad=18.2p as=19.4p pd=105u ps=114u         ; 6x mirror
-XCCP yp gcp cap_cmim w=33.4u l=33.4u            ; 1.7 pF
+XMNCP yn yp vss vss sg13_lv_nmos w=13.75u l=0.25u ng=5 ad=3.02p as=3.02p pd=18.7u ps=18.7u
+XMPCP yn gcp vdd vdd sg13_lv_pmos w=88u l=0.25u ng=22 ad=16.7p as=17.9p pd=96.4u ps=105u
+XCCP yp gcp cap_cmim w=32u l=32u
 XRCP ib gcp vss rhigh w=0.5u l=4.25u b=0
-XMNCN yp yn vss vss sg13_lv_nmos w=15u l=0.25u ng=5 ad=3.3p as=3.3p pd=20.2u ps=20.2u
-XMPCN yp gcn vdd vdd sg13_lv_pmos w=96u l=0.25u ng=24 ad=18.2p as=19.4p pd=105u ps=114u
-XCCN yn gcn cap_cmim w=33.4u l=33.4u
+XMNCN yp yn vss vss sg13_lv_nmos w=13.75u l=0.25u ng=5 ad=3.02p as=3.02p pd=18.7u ps=18.7u
+XMPCN yp gcn vdd vdd sg13_lv_pmos w=88u l=0.25u ng=22 ad=16.7p as=17.9p pd=96.4u ps=105u
+XCCN yn gcn cap_cmim w=32u l=32u
 XRCN ib gcn vss rhigh w=0.5u l=4.25u b=0
 
 * common-mode control at the inputs

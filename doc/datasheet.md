@@ -89,18 +89,18 @@ From `make currents` (benches/currents.sp, each block on its own supply, LO runn
 
 ## Codes
 
-From `make codes` (the loop bench at each code, extracted core, on commit c7b6f38). The loop bench feeds both TIAs and the four aux paths through the mixer's baseband source impedance and compares the aux path on and off. suppression is at 80 MHz, loop gain is |L| at 80 MHz, and in-band is the change at 20 MHz (negative when the gain rises). Each sweep keeps the other code at 2.
+From `make codes` (the loop bench at each code, extracted core, on the commit of this datasheet). The loop bench feeds both TIAs and the four aux paths through the mixer's baseband source impedance and compares the aux path on and off. suppression is at 80 MHz, loop gain is |L| at 80 MHz, and in-band is the change at 20 MHz (negative when the gain rises). Each sweep keeps the other code at 2.
 
 | code | suppression tt | slow | fast | loop gain tt | slow | fast | in-band tt | slow | fast |
 |---|---|---|---|---|---|---|---|---|---|
-| gm 0 | 7.9 dB | 5.1 dB | 9.6 dB | 1.58 | 1.02 | 2.05 | −0.73 dB | −0.73 dB | 1.19 dB |
-| gm 1 | 9.1 dB | 6.1 dB | 10.9 dB | 1.96 | 1.25 | 2.55 | −0.69 dB | −0.88 dB | 1.94 dB |
+| gm 0 | 7.9 dB | 5.1 dB | 9.6 dB | 1.58 | 1.02 | 2.05 | −0.73 dB | −0.73 dB | 1.18 dB |
+| gm 1 | 9.1 dB | 6.1 dB | 11.0 dB | 1.96 | 1.25 | 2.55 | −0.69 dB | −0.88 dB | 1.94 dB |
 | gm 2 (default) | 10.1 dB | 6.9 dB | 12.0 dB | 2.31 | 1.45 | 3.02 | −0.55 dB | −1.01 dB | 2.70 dB |
-| gm 3 | 10.9 dB | 7.6 dB | 12.9 dB | 2.64 | 1.65 | 3.46 | −0.36 dB | −1.13 dB | 3.43 dB |
+| gm 3 | 10.9 dB | 7.6 dB | 12.9 dB | 2.64 | 1.65 | 3.46 | −0.36 dB | −1.12 dB | 3.43 dB |
 | cap 0 | 5.3 dB | 2.7 dB | 7.6 dB | 1.04 | 0.60 | 1.50 | −0.43 dB | −0.08 dB | −0.13 dB |
 | cap 1 | 8.5 dB | 5.2 dB | 10.7 dB | 1.80 | 1.09 | 2.46 | −0.85 dB | −0.61 dB | 0.98 dB |
 | cap 2 (default) | 10.1 dB | 6.9 dB | 12.0 dB | 2.31 | 1.45 | 3.02 | −0.55 dB | −1.01 dB | 2.70 dB |
-| cap 3 | 11.0 dB | 7.9 dB | 12.8 dB | 2.64 | 1.71 | 3.35 | 0.15 dB | −1.23 dB | 4.16 dB |
+| cap 3 | 11.0 dB | 7.9 dB | 12.8 dB | 2.64 | 1.71 | 3.36 | 0.15 dB | −1.23 dB | 4.15 dB |
 
 A higher gm code raises the loop gain by 14 to 24% a step. A higher capacitor code lowers the high-pass corner, which raises the suppression and the in-band change together. Its steps are uneven (the first series capacitor is 0.31, 0.68, 1.05 and 1.42 pF), and codes 0 and 1 give less than 6 dB of suppression at slow. A lower capacitor code is the way to trade suppression for in-band flatness at the fast corner.
 

@@ -22,7 +22,7 @@ An earlier slip is kept here because it is easy to repeat. The shunt resistor wa
 - The x inputs went to 0.095 V on the first bench run. The bench's 300 Ω shunt standing for the mixer returned to ground at DC and pulled x down through RF. The real mixer gives x no DC path, so the bench shunt now returns through 1 µF.
 - A pair drew 2.55 mA against 2.5 mA, because the output pMOS sit at a higher Vsd than their mirror diode. The mirror ratios went from 12 and 6 to 11 and 5.5.
 - The amplifier gain came out lower than the devices' gm/gds. The pMOS Cgd couples the output into its own AC-coupled gate. Coupling caps of 2 pF on the amplifiers and 1.5 pF on the control inverters lifted the open-loop gain from 8 to 9.
-- The open-loop gain of about 9 (5.5 with RF loading) is well short of the 20 the budget assumed. The control inverters must have 2 gm_c near gm to hold the common-mode transimpedance down, and their output conductance adds to the amplifier's in differential mode. The input impedance is then about 170 Ω and only about 57% of the mixer current enters the TIA. The gain was later raised to about 27 by making the cross-coupled output stages stronger than the self-connected ones (TIA open-loop gain, below).
+- The open-loop gain of about 9 (5.5 with RF loading) is well short of the 20 the budget assumed. The control inverters must have 2 gm_c near gm to hold the common-mode transimpedance down, and their output conductance adds to the amplifier's in differential mode. The input impedance is then about 170 Ω and only about 57% of the mixer current enters the TIA. A variant that raises it to about 27 was tried in the project and withdrawn (TIA open-loop gain, below).
 
 ## High-pass and aux Gm
 
@@ -287,7 +287,7 @@ Only one design attempt was needed. Two longer-L trials came before it, and they
 | self-connected x0.90, cross-coupled x1.10 | 33.3 | output conductance 0.18 mS |
 | self-connected x0.88, cross-coupled x1.12 | 43.5 | output conductance negative |
 
-Attempt 1, kept. The cross-coupled common-mode stages at the outputs are made 20% stronger than the self-connected ones (nMOS 15 µm against 12.5 µm, pMOS 96 µm against 80 µm, mirror ratios 6 and 5, coupling caps scaled with the pMOS). The common-mode load and the total current stay the same, and the density (20 µA/µm) and the level stay too (vx 0.526 V at tt, unchanged to 0.1 mV). In differential mode the extra cross-coupled gm cancels most of the conductance on y, and the net real part stays positive at every corner (0.27, 0.32 and 0.29 mS in the scratch deck).
+Attempt 1, tried in the project and then withdrawn. The cross-coupled common-mode stages at the outputs are made 20% stronger than the self-connected ones (nMOS 15 µm against 12.5 µm, pMOS 96 µm against 80 µm, mirror ratios 6 and 5, coupling caps scaled with the pMOS). The common-mode load and the total current stay the same, and the density (20 µA/µm) and the level stay too (vx 0.526 V at tt, unchanged to 0.1 mV). In differential mode the extra cross-coupled gm cancels most of the conductance on y, and the net real part stays positive at every corner (0.27, 0.32 and 0.29 mS in the scratch deck).
 
 | figure | bench | before (0a43289) tt / slow / fast | attempt 1 tt / slow / fast |
 |---|---|---|---|
@@ -318,6 +318,12 @@ The stronger amplifier carries more of the aux loop gain into band. At fast the 
 The following were not run: the mismatch row (loop, 20 samples at slow), startup (the common-mode stages' gate RC moves from 21 to 23 ns), model, noise and the crossings. The gain now rests on the difference between the self-connected and cross-coupled stages, and the mismatch row should be run before the change is signed off.
 
 Conclusion: a_ol 27.6, 26.7 and 26.2 at tt, slow and fast, against the 20 that was asked for. The lowest is 26.2 at fast.
+
+The change went into the project as commit 8889efa and through a whole CI run there (bash .ci/run on a fresh clone, core extracted). Every row passed, with cancellation 13.5, 10.5 and 14.7 dB, gain 27.9, 27.1 and 24.5 dB and compression 0.02, 0.11 and 0.73 dB at tt, slow and fast. Twenty mismatch samples of the stab bench gave an aux margin of 66.7 to 70.4° at slow and 59.3 to 63.2° at fast, and twenty of tia_op at fast an open-loop gain of 23.0 to 28.0. But the model's agreement at fast fell from 0.70 to 1.44 dB, against the 1.5 dB row. The model gives 16.09 dB of improvement there and the transistors 14.65 dB.
+
+A rerun of the two blocker transients at fast with the blocker 10 dB lower (−35 dBm, the model bench's decks with only the level changed) showed why. With the aux off the blocker's gain was 29.04 dB at −35 dBm and 27.94 dB at −25 dBm, while with the aux on it was 12.74 and 12.72 dB. So the stronger TIA compresses the aux-off blocker by 1.1 dB at −25 dBm, and the linear model, which agrees within 0.2 dB with the small-signal improvement (16.30 dB), cannot follow. The conductance cancellation rests on the difference of two inverter pairs whose gm falls with a large output swing.
+
+We withdrew the change. It bought open-loop gain by making the TIA less linear, in a receiver whose purpose is to tolerate blockers: compression at fast went from 0.05 to 0.73 dB of the 1 dB row, the in-band loss at fast from 2.95 to 5.27 dB, and the aux margin fell by 7°. None of the rows needs the higher gain. signoff/pending keeps the architecture's open-loop gain of 20 as unmet, with these attempts and the best figure.
 
 ## High-pass capacitor code
 
