@@ -76,7 +76,7 @@ The two stretch rows gate nothing. The in-band change misses at fast, where the 
 
 ## Supply current by block
 
-From `make currents` (benches/currents.sp, each block on its own supply, LO running, default code, extracted core), on commit c7b6f38, whose circuits are those of this datasheet. The total agrees with the rx bench's supply current within 0.01 mA.
+From `make currents` (benches/currents.sp, each block on its own supply, LO running, default code, extracted core), on commit ac20acc, whose circuits are those of this datasheet. The total agrees with the rx bench's supply current within 0.01 mA.
 
 | block | tt (mA) | slow (mA) | fast (mA) |
 |---|---|---|---|
