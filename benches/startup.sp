@@ -6,7 +6,9 @@ ISARO start-up bench: 100 ns supply ramp with the clock running
 .include ../spice/tia.spice
 .include ../spice/isaro_rx.spice
 
-.options method=gear reltol=1e-4 gmin=1e-11
+* reltol 1e-3 against the other benches' 1e-4: the bands are 20 to 50 mV, the settle time moved
+* by less than 0.05 ns, and the run takes a third of the time
+.options method=gear reltol=1e-3 gmin=1e-11
 
 * The DC value gives the correct operating point, the ramp the transient
 vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})

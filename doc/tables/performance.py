@@ -17,36 +17,37 @@ BEGIN = "<!-- performance table, written by doc/tables/performance.py -->"
 END = "<!-- end of performance table -->"
 CORNERS = ("tt", "slow", "fast")
 
-# row, configuration, what is simulated, limit as printed, format
+# row, what it measures, configuration, what is simulated, limit as printed, format
 EXTRACTED = "extracted core"
 ROWS = [
-    ("function_typical", "isaro", EXTRACTED, "≥ 6 dB", "{:.1f} dB"),
-    ("cancellation", "isaro", EXTRACTED, "≥ 6 dB", "{:.1f} dB"),
-    ("gain", "isaro", EXTRACTED, "≥ 22 dB", "{:.1f} dB"),
-    ("s11_820", "isaro", EXTRACTED, "≤ −7 dB", "{:.1f} dB"),
-    ("s11_880", "isaro", EXTRACTED, "≤ −7 dB", "{:.1f} dB"),
-    ("blocker_tolerance", "isaro", EXTRACTED, "≤ 1 dB", "{:.2f} dB"),
-    ("supply_current", "isaro", EXTRACTED, "≤ 22 mA", "{:.1f} mA"),
-    ("mismatch", "isaro", EXTRACTED, "≥ 4 dB, every sample", "{:.2f} dB"),
-    ("loop_suppression", "isaro", EXTRACTED, "≥ 6 dB", "{:.1f} dB"),
-    ("loop_phase_margin", "isaro", EXTRACTED, "≥ 45°", "{:.1f}°"),
-    ("tia_phase_margin", "isaro", EXTRACTED, "≥ 45°", "{:.1f}°"),
-    ("lnta_phase_margin", "isaro", EXTRACTED, "≥ 45°", "{:.1f}°"),
-    ("startup", "isaro", EXTRACTED, "≤ 500 ns", "{:.0f} ns"),
-    ("bias_slow_ramp", "isaro", "schematic", "40 to 60 µA", "{:.1f} µA"),
-    ("lo_frequency", "isaro", EXTRACTED, "799.5 to 800.5 MHz", "{:.2f} MHz"),
-    ("lo_nonoverlap", "isaro", EXTRACTED, "≥ 0 ps", "{:.1f} ps"),
-    ("tia_cm_transimpedance", "isaro", "schematic", "≤ 200 Ω", "{:.1f} Ω"),
-    ("hpf_corner", "core", "extracted", "20 to 80 MHz", "{:.1f} MHz"),
-    ("model_agreement", "isaro", "model against extracted core", "≤ 1.5 dB", "{:.2f} dB"),
-    ("ctrl_bench", "isaro", "model and RTL", "0", "{:.0f}"),
-    ("ctrl_reset", "isaro", "RTL", "0", "{:.0f}"),
-    ("flow_setup_slack", "isaro", "routed, slow and fast", "≥ 0 ns", "{:.3f} ns"),
-    ("flow_hold_slack", "isaro", "routed, slow and fast", "≥ 0 ns", "{:.3f} ns"),
-    ("flow_violations", "isaro", "routed", "0", "{:.0f}"),
-    ("inband_loss", "isaro", EXTRACTED, "≤ 1 dB (stretch)", "{:.2f} dB"),
-    ("noise_figure", "isaro", EXTRACTED, "≤ 8 dB (stretch, .noise estimate)", "{:.1f} dB"),
+    ("function_typical", "blocker cancellation at 80 MHz offset, aux on against off", "isaro", EXTRACTED, "≥ 6 dB", "{:.1f} dB"),
+    ("cancellation", "the same at every corner", "isaro", EXTRACTED, "≥ 6 dB", "{:.1f} dB"),
+    ("gain", "conversion gain at 20 MHz offset", "isaro", EXTRACTED, "≥ 22 dB", "{:.1f} dB"),
+    ("s11_820", "S11 at 820 MHz, LO running", "isaro", EXTRACTED, "≤ −7 dB", "{:.1f} dB"),
+    ("s11_880", "S11 at 880 MHz, LO running", "isaro", EXTRACTED, "≤ −7 dB", "{:.1f} dB"),
+    ("blocker_tolerance", "gain lost to the −25 dBm blocker", "isaro", EXTRACTED, "≤ 1 dB", "{:.2f} dB"),
+    ("supply_current", "supply current, LO generator included", "isaro", EXTRACTED, "≤ 22 mA", "{:.1f} mA"),
+    ("mismatch", "80 MHz suppression of the aux loop, worst of 20 mismatch samples", "isaro", EXTRACTED, "≥ 4 dB", "{:.2f} dB"),
+    ("loop_suppression", "80 MHz suppression of the aux loop, nominal", "isaro", EXTRACTED, "≥ 6 dB", "{:.1f} dB"),
+    ("loop_phase_margin", "aux loop phase margin, smaller of DM and CM", "isaro", EXTRACTED, "≥ 45°", "{:.1f}°"),
+    ("tia_phase_margin", "TIA phase margin, aux off", "isaro", EXTRACTED, "≥ 45°", "{:.1f}°"),
+    ("lnta_phase_margin", "LNTA phase margin", "isaro", EXTRACTED, "≥ 45°", "{:.1f}°"),
+    ("startup", "supply ramp to every self-biased node settled", "isaro", EXTRACTED, "≤ 500 ns", "{:.0f} ns"),
+    ("bias_slow_ramp", "reference current after a 1 ms ramp, no clock", "isaro", "schematic", "40 to 60 µA", "{:.1f} µA"),
+    ("lo_frequency", "LO frequency", "isaro", EXTRACTED, "799.5 to 800.5 MHz", "{:.2f} MHz"),
+    ("lo_nonoverlap", "LO gap between phases", "isaro", EXTRACTED, "≥ 0 ps", "{:.1f} ps"),
+    ("tia_cm_transimpedance", "TIA common-mode transimpedance, 40 to 200 MHz", "isaro", "schematic", "≤ 200 Ω", "{:.1f} Ω"),
+    ("hpf_corner", "high-pass natural frequency, worst phase", "core", "extracted", "20 to 80 MHz", "{:.1f} MHz"),
+    ("model_agreement", "blocker improvement, model against transistors", "isaro", "model against extracted core", "≤ 1.5 dB", "{:.2f} dB"),
+    ("ctrl_bench", "failed checks of the register's bench", "isaro", "model and RTL", "0", "{:.0f}"),
+    ("ctrl_reset", "outputs unknown after reset", "isaro", "RTL", "0", "{:.0f}"),
+    ("flow_setup_slack", "register's worst setup slack, 5% derate", "isaro", "routed, slow and fast", "≥ 0 ns", "{:.3f} ns"),
+    ("flow_hold_slack", "register's worst hold slack, 5% derate", "isaro", "routed, slow and fast", "≥ 0 ns", "{:.3f} ns"),
+    ("flow_violations", "register's routing violations", "isaro", "routed", "0", "{:.0f}"),
+    ("inband_loss", "wanted gain lost by turning the aux on (stretch)", "isaro", EXTRACTED, "≤ 1 dB", "{:.2f} dB"),
+    ("noise_figure", "noise figure, .noise estimate (stretch)", "isaro", EXTRACTED, "≤ 8 dB", "{:.1f} dB"),
 ]
+MODEL_FIGURES = (("improvement_model_db", "model"), ("improvement_transistors_db", "transistors"))
 
 
 def read_values(run):
@@ -62,6 +63,25 @@ def read_values(run):
     return values
 
 
+def minus(text):
+    return text.replace("-", "−")
+
+
+def model_lines():
+    """The two blocker improvements behind model_agreement, from the model bench's logs."""
+    lines = ["| blocker improvement at 80 MHz | tt | slow | fast |", "|---|---|---|---|"]
+    for name, label in MODEL_FIGURES:
+        cells = []
+        for corner in CORNERS:
+            log = RUNS["isaro"] / "spec" / "model" / corner / "command.log"
+            match = re.search(rf"^{name} = (\S+)$", log.read_text(), re.M)
+            if not match:
+                raise ValueError(f"{log}: no {name}")
+            cells.append(f"{float(match.group(1)):.2f} dB")
+        lines.append(f"| {label} | {' | '.join(cells)} |")
+    return lines
+
+
 def worst(samples, limit):
     """The worst of a corner's values: several are mismatch samples."""
     return min(samples) if limit.startswith("≥") else max(samples)
@@ -69,15 +89,17 @@ def worst(samples, limit):
 
 def build(run_name):
     values = {name: read_values(path) for name, path in RUNS.items()}
-    lines = ["| row | limit | tt | slow | fast | simulated |", "|---|---|---|---|---|---|"]
-    for row, config, simulated, limit, form in ROWS:
+    lines = ["| row | figure | limit | tt | slow | fast | simulated |", "|---|---|---|---|---|---|---|"]
+    for row, label, config, simulated, limit, form in ROWS:
         if row not in values[config]:
             raise ValueError(f"{row}: no value in the {config} run")
         cells = []
         for corner in CORNERS:
             samples = values[config][row].get(corner)
-            cells.append(form.format(worst(samples, limit)) if samples else "")
-        lines.append(f"| {row} | {limit} | {' | '.join(cells)} | {simulated} |")
+            cells.append(minus(form.format(worst(samples, limit))) if samples else "")
+        lines.append(f"| {row} | {label} | {limit} | {' | '.join(cells)} | {simulated} |")
+    lines.append("")
+    lines += model_lines()
     lines.append("")
     lines.append(f"Figures from the {run_name}.")
     return "\n".join(lines)

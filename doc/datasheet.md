@@ -2,7 +2,7 @@
 
 ISARO is a blocker-tolerant receiver front-end for the sub-2 GHz band on IHP SG13G2, built from sg13_lv MOS at 1.2 V with the kit's rsil resistors and cap_cmim capacitors. It takes a 50 Ω RF input and a 3.2 GHz clock and gives I and Q baseband voltages around an 800 MHz LO. An inverter LNTA with resistive shunt feedback turns the RF input into a current, a four-phase passive switch mixer with 25% LO phases moves it to baseband, and two inverter-based TIAs turn it into voltage.
 
-A band-limited aux path per phase feeds each TIA input from the opposite output through a two-pole high-pass near 40 MHz and an inverter Gm. Above the corner it lowers the baseband impedance, and because the passive mixer is transparent, it also lowers an out-of-band blocker at the LNTA output. At the default code a blocker 80 MHz from the LO is 8.7 to 13.2 dB weaker at baseband with the aux path on than with it off, while the wanted signal 20 MHz from the LO keeps its gain.
+A band-limited aux path per phase feeds each TIA input from the opposite output through a two-pole high-pass near 40 MHz and an inverter Gm. Above the corner it lowers the baseband impedance, and because the passive mixer is transparent, it also lowers an out-of-band blocker at the LNTA output. At the default code a blocker 80 MHz from the LO is 8.7 to 13.2 dB weaker at baseband with the aux path on than with it off, while the wanted signal 20 MHz from the LO changes by 1.2 dB or less at tt and slow and loses 2.9 dB at fast, where the high-pass corner falls to 30 MHz.
 
 ```
                        lnta             cc            core (drawn)                          tia_i / tia_q
@@ -70,6 +70,41 @@ The register is 20 flip-flops. Through the kit's stock OpenROAD flow it routes w
 Each row of the specification at each corner. The receiver's analog rows run with every block as transistors: the drawn core (switch quad, high-pass networks and aux stages) extracted with capacitance only, and the bias, LNTA, LO generator and TIAs as schematics with estimated wire loads. The column "simulated" says so. The signoff table itself labels the receiver's rows "schematic", because those four blocks have no layout. The mismatch row gives the worst of 20 samples at slow. model_agreement compares the real-number model's blocker improvement with that of the transistors at the same corner, both from the model bench.
 
 <!-- performance table, written by doc/tables/performance.py -->
+| row | figure | limit | tt | slow | fast | simulated |
+|---|---|---|---|---|---|---|
+| function_typical | blocker cancellation at 80 MHz offset, aux on against off | ≥ 6 dB | 11.7 dB |  |  | extracted core |
+| cancellation | the same at every corner | ≥ 6 dB | 11.7 dB | 8.7 dB | 13.2 dB | extracted core |
+| gain | conversion gain at 20 MHz offset | ≥ 22 dB | 26.3 dB | 23.6 dB | 24.2 dB | extracted core |
+| s11_820 | S11 at 820 MHz, LO running | ≤ −7 dB | −27.5 dB | −18.0 dB | −16.9 dB | extracted core |
+| s11_880 | S11 at 880 MHz, LO running | ≤ −7 dB | −20.9 dB | −20.0 dB | −14.3 dB | extracted core |
+| blocker_tolerance | gain lost to the −25 dBm blocker | ≤ 1 dB | 0.09 dB | 0.15 dB | 0.04 dB | extracted core |
+| supply_current | supply current, LO generator included | ≤ 22 mA | 15.3 mA |  |  | extracted core |
+| mismatch | 80 MHz suppression of the aux loop, worst of 20 mismatch samples | ≥ 4 dB |  | 6.50 dB |  | extracted core |
+| loop_suppression | 80 MHz suppression of the aux loop, nominal | ≥ 6 dB | 10.1 dB | 6.9 dB | 12.0 dB | extracted core |
+| loop_phase_margin | aux loop phase margin, smaller of DM and CM | ≥ 45° | 69.1° | 76.3° | 66.5° | extracted core |
+| tia_phase_margin | TIA phase margin, aux off | ≥ 45° | 99.3° | 99.4° | 100.0° | extracted core |
+| lnta_phase_margin | LNTA phase margin | ≥ 45° | 158.4° | 155.6° | 154.0° | extracted core |
+| startup | supply ramp to every self-biased node settled | ≤ 500 ns | 396 ns | 453 ns | 390 ns | extracted core |
+| bias_slow_ramp | reference current after a 1 ms ramp, no clock | 40 to 60 µA | 49.4 µA | 51.2 µA | 47.9 µA | schematic |
+| lo_frequency | LO frequency | 799.5 to 800.5 MHz | 800.00 MHz | 799.99 MHz | 800.00 MHz | extracted core |
+| lo_nonoverlap | LO gap between phases | ≥ 0 ps | 37.1 ps | 57.5 ps | 26.6 ps | extracted core |
+| tia_cm_transimpedance | TIA common-mode transimpedance, 40 to 200 MHz | ≤ 200 Ω | 68.3 Ω | 64.7 Ω | 72.3 Ω | schematic |
+| hpf_corner | high-pass natural frequency, worst phase | 20 to 80 MHz | 41.7 MHz | 59.9 MHz | 29.7 MHz | extracted |
+| model_agreement | blocker improvement, model against transistors | ≤ 1.5 dB | 0.13 dB | 0.21 dB | 0.69 dB | model against extracted core |
+| ctrl_bench | failed checks of the register's bench | 0 | 0 |  |  | model and RTL |
+| ctrl_reset | outputs unknown after reset | 0 | 0 |  |  | RTL |
+| flow_setup_slack | register's worst setup slack, 5% derate | ≥ 0 ns | 0.768 ns |  |  | routed, slow and fast |
+| flow_hold_slack | register's worst hold slack, 5% derate | ≥ 0 ns | 0.115 ns |  |  | routed, slow and fast |
+| flow_violations | register's routing violations | 0 | 0 |  |  | routed |
+| inband_loss | wanted gain lost by turning the aux on (stretch) | ≤ 1 dB | −0.41 dB | −1.15 dB | 2.94 dB | extracted core |
+| noise_figure | noise figure, .noise estimate (stretch) | ≤ 8 dB | 22.3 dB | 23.5 dB | 21.5 dB | extracted core |
+
+| blocker improvement at 80 MHz | tt | slow | fast |
+|---|---|---|---|
+| model | 11.79 dB | 8.50 dB | 13.89 dB |
+| transistors | 11.66 dB | 8.71 dB | 13.20 dB |
+
+Figures from the CI run of commit 018c3f0.
 <!-- end of performance table -->
 
 The two stretch rows gate nothing. The in-band change misses at fast, where the wcs passives put the high-pass corner near 28 MHz, close to the wanted offset. The noise figure misses at every corner, because the second shunt resistor of the high-pass adds its noise at the aux gate in band. The noise figure is an estimate from .noise with the switches frozen in phase 0, scaled to the 25% duty, since ngspice has no periodic noise analysis.

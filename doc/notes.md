@@ -406,6 +406,8 @@ The figures were made on copies of the project with `make extract`, `signoff sim
 
 ## Time
 
-A whole CI run (bash .ci/run on a fresh clone of commit 9fd43a9 with the shared lock beside it, HOME empty, CI=true) took 25 min 30 s of wall time on this machine's eight cores. pytest, the layout, the extraction and the core's sign-off took about 40 s, and the receiver's sign-off 24.5 minutes, of which the fault run took 36 s. The rx bench finished in 10 to 15.5 minutes a corner, and the startup bench was the last, 24 minutes at fast. A second run on commit 5b8f79d, which changed only comments, notes and the scope of the finger merge (its output file was byte for byte the same), took 25 min 8 s, passed, and gave the same figures.
+The first whole CI run with the model, the register and the flow (bash .ci/run on a fresh clone of commit f0b19f5 beside the shared lock, HOME empty, CI=true) passed in 39 min 10 s, while other simulations shared the machine. The run of commit 018c3f0, with the machine otherwise idle, passed in 34 min 34 s: 1.5 minutes of pytest, layout, extraction and the core's sign-off, 32.2 minutes of the receiver's benches and 1.3 minutes of its three faults. The startup bench was the last to finish, about 30 minutes at fast, after the aux stages' keepers had added 24 devices to the extracted core. It now runs with reltol 1e-3. Its settle times moved from 395.58, 452.65 and 389.98 ns to 395.57, 452.68 and 390.02 ns (signoff sim, startup bench, each corner), and its runs took 10.3, 7.6 and 12 minutes with the three corners side by side.
 
-The first CI run of the first cut took 22 min 21 s (84 min of CPU time), with the start-up bench at fast the longest single run (about 22 min). One 150 ns rx transient of the whole receiver then took 3 min 21 s while the machine ran seven other simulations, and about 2 min alone.
+TIME_PLACEHOLDER
+
+Before the model, a whole CI run (commit 9fd43a9) took 25 min 30 s, of which the startup bench at fast took 24 minutes. The first CI run of the first cut took 22 min 21 s (84 min of CPU time).
