@@ -85,7 +85,7 @@ Second review
      - An AC-coupled switch gate biased near the channel level plus a threshold conducts from about a quarter of its driver's swing. A zero gap at half supply then still lets two switches conduct together.
      - false pass of a binding row
      - The lo bench also measures the gap between successive switch gates at their turn-on level, overlap negative, and prints the smaller gap as gap_ps.
-     - lo bench gap_ps at every corner (exists); the planted decoder fault is not built yet (listed as pending)
+     - lo bench gap_ps at every corner; the planted fault lo_decoder_swap, caught by lo_nonoverlap (both exist)
    * - R13
      - A 100 ns supply ramp injects enough current through supply capacitance to start the reference by itself, so the start-up bench can pass with a start-up circuit that does not work from a real, slow supply.
      - false pass of a binding row
@@ -159,7 +159,7 @@ Review of the first cut
      - The TIAs draw 6.3 mA against the plan's 5 mA.
      - minor
      - The budget follows the circuit; the datasheet will give the current by block.
-     - rx idd_ma (exists); current by block (not built)
+     - rx idd_ma; make currents, the datasheet's current by block (both exist)
    * - R23
      - The high-pass corner was ambiguous: its −3 dB point lies near three times its natural frequency.
      - ambiguity

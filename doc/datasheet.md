@@ -2,7 +2,7 @@
 
 ISARO is a blocker-tolerant receiver front-end for the sub-2 GHz band on IHP SG13G2, built from sg13_lv MOS at 1.2 V with the kit's rsil resistors and cap_cmim capacitors. It takes a 50 Ω RF input and a 3.2 GHz clock and gives I and Q baseband voltages around an 800 MHz LO. An inverter LNTA with resistive shunt feedback turns the RF input into a current, a four-phase passive switch mixer with 25% LO phases moves it to baseband, and two inverter-based TIAs turn it into voltage.
 
-A band-limited aux path per phase feeds each TIA input from the opposite output through a two-pole high-pass near 40 MHz and an inverter Gm. Above the corner it lowers the baseband impedance, and because the passive mixer is transparent, it also lowers an out-of-band blocker at the LNTA output. At the default code a blocker 80 MHz from the LO is 8.7 to 13.2 dB weaker at baseband with the aux path on than with it off, while the wanted signal 20 MHz from the LO changes by 1.2 dB or less at tt and slow and loses 2.9 dB at fast, where the high-pass corner falls to 30 MHz.
+A band-limited aux path per phase feeds each TIA input from the opposite output through a two-pole high-pass near 40 MHz and an inverter Gm. Above the corner it lowers the baseband impedance, and because the passive mixer is transparent, it also lowers an out-of-band blocker at the LNTA output. At the default code a blocker 80 MHz from the LO is 8.7 to 13.2 dB weaker at baseband with the aux path on than with it off, while the wanted signal 20 MHz from the LO changes by 1.2 dB or less at tt and slow and loses 2.9 dB at fast, where the high-pass corner falls to 30 MHz (rx and aux_path benches, extracted core, CI run of commit 7390cbd).
 
 ```
                        lnta             cc            core (drawn)                          tia_i / tia_q
@@ -104,7 +104,7 @@ Each row of the specification at each corner. The receiver's analog rows run wit
 | model | 11.79 dB | 8.50 dB | 13.89 dB |
 | transistors | 11.66 dB | 8.71 dB | 13.20 dB |
 
-Figures from the CI run of commit 018c3f0.
+Figures from the CI run of commit 7390cbd.
 <!-- end of performance table -->
 
 The two stretch rows gate nothing. The in-band change misses at fast, where the wcs passives put the high-pass corner near 28 MHz, close to the wanted offset. The noise figure misses at every corner, because the second shunt resistor of the high-pass adds its noise at the aux gate in band. The noise figure is an estimate from .noise with the switches frozen in phase 0, scaled to the 25% duty, since ngspice has no periodic noise analysis.
@@ -124,7 +124,7 @@ From `make currents` (benches/currents.sp, each block on its own supply, LO runn
 
 ## Codes
 
-From `make codes` (the loop bench at each code, extracted core, on the commit of this datasheet). The loop bench feeds both TIAs and the four aux paths through the mixer's baseband source impedance and compares the aux path on and off. suppression is at 80 MHz, loop gain is |L| at 80 MHz, and in-band is the change at 20 MHz (negative when the gain rises). Each sweep keeps the other code at 2.
+From `make codes` (the loop bench at each code, extracted core, run on commit 7390cbd). The loop bench feeds both TIAs and the four aux paths through the mixer's baseband source impedance and compares the aux path on and off. suppression is at 80 MHz, loop gain is |L| at 80 MHz, and in-band is the change at 20 MHz (negative when the gain rises). Each sweep keeps the other code at 2.
 
 | code | suppression tt | slow | fast | loop gain tt | slow | fast | in-band tt | slow | fast |
 |---|---|---|---|---|---|---|---|---|---|
