@@ -257,8 +257,7 @@ def core_parameters(directory):
         else:
             raise BenchError(f"aux stage {k} reads y{j}, neither its own nor the opposite output")
         readers[j].append(k)
-        gm = -transfer[j, k][keep_gm] / gate[j, k][keep_gm]
-        result[f"aux_gm_phase{k}"] = float(np.mean(np.real(gm)))
+    residuals = []
     for j, phases in readers.items():
         # an output read by one phase alone gives that network's input current
         if len(phases) == 1:
@@ -266,11 +265,12 @@ def core_parameters(directory):
             values, residual = fit_hpf(frequency[keep_hpf], gate[j, k][keep_hpf],
                                        source_current[j][keep_hpf])
             fits.append(values)
-            result[f"hpf_fit_residual{k}"] = residual
+            residuals.append(residual)
     if not fits:
         raise BenchError("no high-pass network could be fitted")
     for name in ("hpf_r1", "hpf_c2", "hpf_r2", "hpf_cg"):
         result[name] = float(np.mean([fit[name] for fit in fits]))
+    result["hpf_fit_residual"] = max(residuals)
 
     for code in range(4):
         frequency, (into_x, from_y, h) = wrdata(directory / f"core_gm{code}", 3)
@@ -396,9 +396,9 @@ def main():
               file=sys.stderr)
         return 2
 
+    jobs = []
     try:
         # the two long transients run beside the block decks
-        jobs = []
         for aux in (1, 0):
             deck = directory / f"blocker_aux{aux}.sp"
             prepare(RX_DECK, deck, header, netlist, blocker_control(aux))
@@ -435,6 +435,13 @@ def main():
     except (BenchError, RawFileError, ValueError, OSError, np.linalg.LinAlgError) as error:
         print(f"isaro.model_bench: {error}", file=sys.stderr)
         return 1
+    finally:
+        # a failure before the transients were collected must not leave them running
+        for (process, log), deck in jobs:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            log.close()
 
     figures = {
         "agreement_db": abs(model - transistors),
@@ -443,6 +450,7 @@ def main():
         "inband_loss_model_db": model_inband,
         "inband_loss_transistors_db": transistors_inband,
         "tia_fit_residual": tia_residual,
+        "hpf_fit_residual": values["hpf_fit_residual"],
     }
     # the main parameters, in the units of the field
     for name, scale, unit in (("mix_g0", 1e3, "ms"), ("mix_g1", 1e3, "ms"), ("tia_gm", 1e3, "ms"),
