@@ -408,6 +408,6 @@ The figures were made on copies of the project with `make extract`, `signoff sim
 
 The first whole CI run with the model, the register and the flow (bash .ci/run on a fresh clone of commit f0b19f5 beside the shared lock, HOME empty, CI=true) passed in 39 min 10 s, while other simulations shared the machine. The run of commit 018c3f0, with the machine otherwise idle, passed in 34 min 34 s: 1.5 minutes of pytest, layout, extraction and the core's sign-off, 32.2 minutes of the receiver's benches and 1.3 minutes of its three faults. The startup bench was the last to finish, about 30 minutes at fast, after the aux stages' keepers had added 24 devices to the extracted core. It now runs with reltol 1e-3. Its settle times moved from 395.58, 452.65 and 389.98 ns to 395.57, 452.68 and 390.02 ns (signoff sim, startup bench, each corner), and its runs took 10.3, 7.6 and 12 minutes with the three corners side by side.
 
-The run of commit 7390cbd, the last of this work (bash .ci/run on a fresh clone beside the shared lock, HOME empty, CI=true, the machine otherwise idle), passed in 25 min 5 s, within the 30 minutes that the specification aims at: 38 s of pytest, about 40 s of layout, extraction and the core's sign-off, 22.9 minutes of the receiver's benches and 67 s of its three faults. Both configurations gave SIGNOFF PASS, with the same figures as the run of commit 018c3f0. The startup bench's three corners now finish by about 17 minutes into the receiver's benches, and the last to finish is the rx bench at fast, about 23 minutes in (file times in that run's build folder).
+The run of commit 7390cbd (bash .ci/run on a fresh clone beside the shared lock, HOME empty, CI=true, the machine otherwise idle), passed in 25 min 5 s, within the 30 minutes that the specification aims at: 38 s of pytest, about 40 s of layout, extraction and the core's sign-off, 22.9 minutes of the receiver's benches and 67 s of its three faults. Both configurations gave SIGNOFF PASS, with the same figures as the run of commit 018c3f0. The startup bench's three corners now finish by about 17 minutes into the receiver's benches, and the last to finish is the rx bench at fast, about 23 minutes in (file times in that run's build folder). After two changes to the model's benches (the two-tone measurement shared by the blocker and ctrl benches, and the model bench stopping its transients on a failure), the run of commit d4a66a0, set up the same way, passed in 21 min 41 s, with both configurations at SIGNOFF PASS and every figure in both values files equal to that of the run of commit 7390cbd. The receiver's benches took 19.7 minutes there.
 
 Before the model, a whole CI run (commit 9fd43a9) took 25 min 30 s, of which the startup bench at fast took 24 minutes. The first CI run of the first cut took 22 min 21 s (84 min of CPU time).
