@@ -45,22 +45,19 @@ XRCN ib gcn vss rhigh w=0.5u l=4.25u b=0
 * common-mode control at the inputs
 * The aux stages inject common-mode current into x. With x unloaded in common mode,
 * the y-side control alone leaves Z_cm near 700 ohm, so small Nauta pairs load x too.
+* Their pMOS share one gate, coupled from xp and xn alike, so it follows the input
+* common mode only and the feed's noise reaches xp and xn equally.
 XMNXSP xp xp vss vss sg13_lv_nmos w=9.5u l=0.25u ng=4 ad=1.62p as=2.43p pd=10.4u ps=15.7u
-XMPXSP xp gxsp vdd vdd sg13_lv_pmos w=60u l=0.25u ng=12 ad=10.2p as=11.9p pd=62.7u ps=71.8u
-XCXSP xp gxsp cap_cmim w=24u l=24u
-XRXSP ib gxsp vss rhigh w=0.5u l=4.25u b=0
+XMPXSP xp gx vdd vdd sg13_lv_pmos w=60u l=0.25u ng=12 ad=10.2p as=11.9p pd=62.7u ps=71.8u
 XMNXSN xn xn vss vss sg13_lv_nmos w=9.5u l=0.25u ng=4 ad=1.62p as=2.43p pd=10.4u ps=15.7u
-XMPXSN xn gxsn vdd vdd sg13_lv_pmos w=60u l=0.25u ng=12 ad=10.2p as=11.9p pd=62.7u ps=71.8u
-XCXSN xn gxsn cap_cmim w=24u l=24u
-XRXSN ib gxsn vss rhigh w=0.5u l=4.25u b=0
+XMPXSN xn gx vdd vdd sg13_lv_pmos w=60u l=0.25u ng=12 ad=10.2p as=11.9p pd=62.7u ps=71.8u
 XMNXCP xn xp vss vss sg13_lv_nmos w=9.5u l=0.25u ng=4 ad=1.62p as=2.43p pd=10.4u ps=15.7u
-XMPXCP xn gxcp vdd vdd sg13_lv_pmos w=60u l=0.25u ng=12 ad=10.2p as=11.9p pd=62.7u ps=71.8u
-XCXCP xp gxcp cap_cmim w=24u l=24u
-XRXCP ib gxcp vss rhigh w=0.5u l=4.25u b=0
+XMPXCP xn gx vdd vdd sg13_lv_pmos w=60u l=0.25u ng=12 ad=10.2p as=11.9p pd=62.7u ps=71.8u
 XMNXCN xp xn vss vss sg13_lv_nmos w=9.5u l=0.25u ng=4 ad=1.62p as=2.43p pd=10.4u ps=15.7u
-XMPXCN xp gxcn vdd vdd sg13_lv_pmos w=60u l=0.25u ng=12 ad=10.2p as=11.9p pd=62.7u ps=71.8u
-XCXCN xn gxcn cap_cmim w=24u l=24u
-XRXCN ib gxcn vss rhigh w=0.5u l=4.25u b=0
+XMPXCN xp gx vdd vdd sg13_lv_pmos w=60u l=0.25u ng=12 ad=10.2p as=11.9p pd=62.7u ps=71.8u
+XCXP xp gx cap_cmim w=18u l=18u
+XCXN xn gx cap_cmim w=18u l=18u
+XRX ib gx vss rhigh w=0.5u l=2u b=0             ; 7 kohm, 16 ns with both caps and the pMOS Cgs
 
 * wire estimates
 Cw_xp xp vss 20f

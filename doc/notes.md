@@ -24,6 +24,46 @@ An earlier slip is kept here because it is easy to repeat. The shunt resistor wa
 - The amplifier gain came out lower than the devices' gm/gds. The pMOS Cgd couples the output into its own AC-coupled gate. Coupling caps of 2 pF on the amplifiers and 1.5 pF on the control inverters lifted the open-loop gain from 8 to 9.
 - The open-loop gain of about 9 (5.5 with RF loading) is well short of the 20 the budget assumed. The control inverters must have 2 gm_c near gm to hold the common-mode transimpedance down, and their output conductance adds to the amplifier's in differential mode. The input impedance is then about 170 Ω and only about 57% of the mixer current enters the TIA. A variant that raises it to about 27 was tried in the project and withdrawn (TIA open-loop gain, below).
 
+### Noise of the input-side control
+
+The input-side Nauta pairs first had eight pMOS gates, each AC-coupled from its own input and fed through its own 14 kΩ rhigh from ib. Each feed's noise reached one x node alone, so it came out as differential noise. We now give the four pMOS one gate, gx, coupled from xp and from xn through equal 0.49 pF caps and fed through one 7 kΩ rhigh. The gate follows the input common mode only, so the pMOS still add their gm to the common-mode load, while in differential mode gx is an AC ground and the pairs cancel as before. The feed's noise current now enters xp and xn equally. The feed's RC with both caps and the pMOS Cgs is about 16 ns, below the 28 ns of the other gate feeds.
+
+A first try put gx on a 2 pF cap to vdd, which made the pMOS plain current sources. The noise was the same, but the common-mode load at x lost the pMOS gm: zt_cm_max_ohm rose from 68.3 to 100.5 Ω and the common-mode aux loop gain from −8.6 to −4.1 dB at tt (tia_op and stab benches), so the coupling from x was put back. With 0.86 pF coupling caps the TIA pole fell to 147.8 MHz at tt, and 0.49 pF keeps it at 159.3 MHz.
+
+The noise figures come from a scratch .noise deck outside the repository: one pair as in tia_op, each x fed through 300 Ω returned by 1 µF (x has no DC path, and the source is AC ground in differential mode), the outputs loaded as in tia_op, 50 µA into ib from a noiseless source. It prints the differential output noise at 20 MHz and each device's share.
+
+| device group | before, tt | after, tt | before, slow | after, slow |
+|---|---|---|---|---|
+| input-side control feeds (rhigh) | 52.5% | 0.0% | 53.7% | 0.0% |
+| input-side control MOS | 17.3% | 38.2% | 14.5% | 33.1% |
+| amplifier pMOS feeds | 8.0% | 16.2% | 9.8% | 20.4% |
+| output control feeds | 7.6% | 15.3% | 9.2% | 19.1% |
+| 300 Ω source | 4.9% | 10.6% | 3.8% | 8.6% |
+| output control MOS | 4.3% | 8.6% | 3.8% | 8.0% |
+| amplifier MOS | 4.3% | 8.6% | 3.8% | 8.0% |
+| RF | 1.2% | 2.5% | 1.3% | 2.8% |
+| differential output noise | 43.6 nV/√Hz | 30.3 nV/√Hz | 36.4 nV/√Hz | 24.8 nV/√Hz |
+
+The mirror diode and the shared feed give no differential noise. What is left of the input-side control is the channel noise of its own MOS, which no arrangement of the gates can move into common mode. The next largest share is in the per-side gate feeds of the amplifiers and the output control stages.
+
+The benches with the change, run with `signoff sim signoff/isaro.toml BENCH --corner C --samples 0 --out DIR` (core extracted):
+
+| figure | bench | before tt / slow / fast | after tt / slow / fast |
+|---|---|---|---|
+| vx_v | tia_op | 0.526 / 0.588 / 0.460 | 0.526 / 0.588 / 0.460 |
+| zt_dm_ohm | tia_op | 1830 / 1355 / 2370 | 1922 / 1412 / 2515 |
+| zt_cm_max_ohm (row at most 200) | tia_op | 68.3 / 64.7 / 72.3 | 74.3 / 70.8 / 78.4 |
+| tia_pole_mhz | tia_op | 160.8 / 221.2 / 117.3 | 159.3 / 223.4 / 113.7 |
+| a_ol | tia_op | 8.31 / 7.92 / 8.17 | 8.31 / 7.92 / 8.17 |
+| aux_pm_deg (row at least 45) | stab | 69.1 / 76.3 / 66.5 | 64.5 / 72.8 / 63.4 |
+| tia_pm_deg (row at least 45) | stab | 99.3 / 99.4 / 100.0 | 102.7 / 103.0 / 103.2 |
+| cm_loop_gain_db | stab | −8.6 / −10.1 / −7.6 | −7.8 / −9.3 / −6.8 |
+| aux_lo_stopped_pm_deg | stab | 36.7 / 43.7 / 34.4 | 35.4 / 41.2 / 32.7 |
+| suppression_db (row at least 6) | loop | 10.09 / 6.87 / 12.04 | 10.32 / 7.08 / 12.25 |
+| inband_change_db | loop | −0.55 / −1.01 / 2.70 | −0.57 / −1.06 / 2.79 |
+
+The supply current is unchanged (tia_idd_ma 3.11 at tt). The aux loop loses about 4° at every corner, because gx is an AC ground in differential mode and each coupling cap loads its x node with 0.49 pF there. The rx, startup and noise benches were not run on this step.
+
 ## High-pass and aux Gm
 
 - The first loop gain at 80 MHz was 1.1 (6.3 dB of suppression at tt), because the TIA's input swing is a fifth of its output. The aux stages went to 0.5 mA each (nMOS at gm/ID 12, pMOS at 8) and the high-pass to a lower impedance.
