@@ -365,6 +365,46 @@ A rerun of the two blocker transients at fast with the blocker 10 dB lower (−3
 
 We withdrew the change. It bought open-loop gain by making the TIA less linear, in a receiver whose purpose is to tolerate blockers: compression at fast went from 0.05 to 0.73 dB of the 1 dB row, the in-band loss at fast from 2.95 to 5.27 dB, and the aux margin fell by 7°. None of the rows needs the higher gain. signoff/pending keeps the architecture's open-loop gain of 20 as unmet, with these attempts and the best figure.
 
+### Two-stage amplifier attempts
+
+After the input-side control change, the two-stage route was tried on scratch copies of the TIA, with the tia_op and stab decks run on them outside the repository and the chosen one run through the benches of the project. None went into the project. Each attempt adds a preamplifier per side in front of the amplifier pMOS, crossed so that the DM gain adds: the preamplifier of side p drives the pMOS gate of side n. The preamplifier is an nMOS common-source stage on x (DC-coupled, so it adds no gate feed of its own) with a pMOS load whose gate, g1, is the midpoint of two resistors from ap and an. The loads are current sources in differential mode and diodes in common mode, so the preamplifier's common-mode gain stays below one and its output level needs no bias. The amplifier nMOS stays on x, which keeps the DC level of x.
+
+| attempt | change | a_ol tt | aux_pm_deg tt | note |
+|---|---|---|---|---|
+| 2 | preamplifier (nMOS 12 µm, pMOS 48 µm, L 0.25 µm, 7.5 kΩ rppd) drives the amplifier pMOS gate through the 2 pF cap alone | 33.0 | 20.7 | aux_lo_stopped −7.9 (T outside −1), same with CF 0.40 pF (21.6°) |
+| 2b | as 2, with 0.1 pF Miller caps from each output to the preamplifier that drives it | 30.6 | 31.4 | aux_lo_stopped −1.8 |
+| 3 | the amplifier pMOS gate summed from x (1.0 pF) and from the crossed preamplifier (1.0 pF), 0.22 pF between ap and an | 20.9 | 52.0 | the boost fades above the preamplifier pole, so the TIA keeps the old HF behaviour |
+| 4 | as 3, preamplifier at L 0.5 µm (nMOS 18 µm, pMOS 72 µm, 36 kΩ rppd), pMOS gate summed 0.49 pF from x and 1.54 pF from the preamplifier, 0.38 pF between ap and an | 35.3 | 52.1 | below |
+
+The aux loop's crossover lies near 600 MHz (stab deck's T at tt). A preamplifier that raises the TIA's gain up there moves the crossover out to where the phase is gone, and a Miller cap only trades gain for margin. In attempts 3 and 4 the boost fades above the preamplifier's pole, so the TIA keeps its single-stage behaviour at high frequency.
+
+Attempt 4 on the benches of the project (`signoff sim signoff/isaro.toml BENCH --corner C --samples 0`, core extracted):
+
+| figure | bench | committed TIA tt / slow / fast | attempt 4 tt / slow / fast |
+|---|---|---|---|
+| a_ol | tia_op | 8.31 / 7.92 / 8.17 | 35.3 / 34.5 / 31.7 |
+| tia_pole_mhz | tia_op | 159.3 / 223.4 / 113.7 | 249.5 / 316.8 / 185.3 |
+| tia_pole_src_mhz | tia_op | 145.7 / 188.1 / 117.4 | 95.5 / 137.4 / 65.7 |
+| zt_cm_max_ohm (row at most 200) | tia_op | 74.3 / 70.8 / 78.4 | 132.8 / 123.6 / 134.7 |
+| tia_idd_ma | tia_op | 3.11 / 2.92 / 3.26 | 3.84 / 3.64 / 3.97 |
+| aux_pm_deg (row at least 45) | stab | 64.5 / 72.8 / 63.4 | 52.1 / 56.9 / 49.9 |
+| tia_pm_deg (row at least 45) | stab | 102.7 / 103.0 / 103.2 | 102.4 / 95.8 / 111.1 |
+| cm_loop_gain_db | stab | −7.8 / −9.3 / −6.8 | −10.6 / −11.9 / −9.5 |
+| aux_lo_stopped_pm_deg | stab | 35.4 / 41.2 / 32.7 | 18.2 / 23.2 / 16.3 |
+| suppression_db (row at least 6) | loop | 10.32 / 7.08 / 12.25 | 14.66 / 11.21 / 15.86 |
+| inband_change_db | loop | −0.57 / −1.06 / 2.79 | 1.77 / −2.37 / 8.24 |
+| gain_db (row at least 22) | rx, fast | 24.62 | 25.20 |
+| cancel_db (row at least 6) | rx, fast | 13.15 | 16.10 |
+| compression_db (row at most 1) | rx, fast | 0.04 | 1.09 |
+| inband_loss_db (stretch, at most 1) | rx, fast | 2.86 | 8.65 |
+| idd_ma | rx, fast | 16.33 | 17.70 |
+
+The gain goal is met at every corner and so are the stability rows, but the rx bench at fast misses the blocker-tolerance row (1.09 dB against 1 dB), so attempt 4 was not taken. As in the withdrawn attempt, the higher gain also carries the aux loop gain into band (in-band loss 8.65 dB at fast), and the aux stages would need less gm for the same loop gain at 80 MHz.
+
+The pair was also driven alone at fast in a scratch transient: an 80 MHz differential tone through 300 Ω, the outputs loaded as in tia_op, its amplitude read over 200 to 300 ns. At about 0.22 V on each output against a tone 10 dB smaller, the committed TIA loses 1.02 dB and attempt 4 1.04 dB, and the committed TIA already loses 0.10 dB at 78 mV. So neither meets a 0.1 dB loss at 0.25 V in this test, while the committed TIA compresses the wanted tone by only 0.04 dB in the rx bench at fast.
+
+Conclusion: a_ol of at least 30 was reached (35.3, 34.5 and 31.7 at tt, slow and fast, attempt 4) but not linearly. The best linear figure stays 8.3 at tt (committed TIA). The noise deck, startup, the mismatch row and rx at tt and slow were not run on attempt 4.
+
 ## High-pass capacitor code
 
 The capacitor code sets the first series cap of the high-pass (XC1 always in, XCU0 on code bit 0, XCU1 on code bit 1). ISARO architecture (Ports) asks for about 20% a code step. With the former sizes (0.31, 0.68, 1.05 and 1.42 pF for codes 0 to 3) the corner ratio between neighbouring codes was 1.28, 1.18 and 1.13 at tt. The three MIMs were resized on a copy of the project to spread the steps, with code 2 held at its former total. The best sizes gained about one point a step and were not adopted, because no binary pair can meet the band (below) and the change would have moved every extracted figure for that.
