@@ -62,7 +62,7 @@ The benches with the change, run with `signoff sim signoff/isaro.toml BENCH --co
 | suppression_db (row at least 6) | loop | 10.09 / 6.87 / 12.04 | 10.32 / 7.08 / 12.25 |
 | inband_change_db | loop | −0.55 / −1.01 / 2.70 | −0.57 / −1.06 / 2.79 |
 
-The supply current is unchanged (tia_idd_ma 3.11 at tt). The aux loop loses about 4° at every corner, because gx is an AC ground in differential mode and each coupling cap loads its x node with 0.49 pF there. The rx, startup and noise benches were not run on this step.
+The supply current is unchanged (tia_idd_ma 3.11 at tt). The aux loop loses about 4° at every corner, because gx is an AC ground in differential mode and each coupling cap loads its x node with 0.49 pF there. The rx bench at fast gives gain 24.62 dB, cancellation 13.15 dB, compression 0.04 dB, in-band loss 2.86 dB and 16.33 mA, against 24.23, 13.19, 0.05 and 2.95 dB before. The rx bench at tt and slow, startup and the noise bench were not run on this step.
 
 ## High-pass and aux Gm
 
