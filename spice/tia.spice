@@ -57,7 +57,7 @@ XMNXCN xp xn vss vss sg13_lv_nmos w=9.5u l=0.25u ng=4 ad=1.62p as=2.43p pd=10.4u
 XMPXCN xp gx vdd vdd sg13_lv_pmos w=60u l=0.25u ng=12 ad=10.2p as=11.9p pd=62.7u ps=71.8u
 XCXP xp gx cap_cmim w=18u l=18u
 XCXN xn gx cap_cmim w=18u l=18u
-XRX ib gx vss rhigh w=0.5u l=2u b=0             ; 7 kohm, 16 ns with both caps and the pMOS Cgs
+XRX ib gx vss rhigh w=0.5u l=2u b=0             ; 6.8 kohm, about 10 ns with both caps and the pMOS Cgs
 
 * wire estimates
 Cw_xp xp vss 20f

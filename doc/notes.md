@@ -26,7 +26,7 @@ An earlier slip is kept here because it is easy to repeat. The shunt resistor wa
 
 ### Noise of the input-side control
 
-The input-side Nauta pairs first had eight pMOS gates, each AC-coupled from its own input and fed through its own 14 kΩ rhigh from ib. Each feed's noise reached one x node alone, so it came out as differential noise. We now give the four pMOS one gate, gx, coupled from xp and from xn through equal 0.49 pF caps and fed through one 7 kΩ rhigh. The gate follows the input common mode only, so the pMOS still add their gm to the common-mode load, while in differential mode gx is an AC ground and the pairs cancel as before. The feed's noise current now enters xp and xn equally. The feed's RC with both caps and the pMOS Cgs is about 16 ns, below the 28 ns of the other gate feeds.
+The input-side Nauta pairs first had eight pMOS gates, each AC-coupled from its own input and fed through its own 14 kΩ rhigh from ib. Each feed's noise reached one x node alone, so it came out as differential noise. We now give the four pMOS one gate, gx, coupled from xp and from xn through equal 0.49 pF caps and fed through one 6.8 kΩ rhigh. The gate follows the input common mode only, so the pMOS still add their gm to the common-mode load, while in differential mode gx is an AC ground and the pairs cancel as before. The feed's noise current now enters xp and xn equally. The feed's RC with both caps and the pMOS Cgs is about 10 ns, below the 28 ns of the other gate feeds.
 
 A first try put gx on a 2 pF cap to vdd, which made the pMOS plain current sources. The noise was the same, but the common-mode load at x lost the pMOS gm: zt_cm_max_ohm rose from 68.3 to 100.5 Ω and the common-mode aux loop gain from −8.6 to −4.1 dB at tt (tia_op and stab benches), so the coupling from x was put back. With 0.86 pF coupling caps the TIA pole fell to 147.8 MHz at tt, and 0.49 pF keeps it at 159.3 MHz.
 
