@@ -24,6 +24,46 @@ An earlier slip is kept here because it is easy to repeat. The shunt resistor wa
 - The amplifier gain came out lower than the devices' gm/gds. The pMOS Cgd couples the output into its own AC-coupled gate. Coupling caps of 2 pF on the amplifiers and 1.5 pF on the control inverters lifted the open-loop gain from 8 to 9.
 - The open-loop gain of about 9 (5.5 with RF loading) is well short of the 20 the budget assumed. The control inverters must have 2 gm_c near gm to hold the common-mode transimpedance down, and their output conductance adds to the amplifier's in differential mode. The input impedance is then about 170 Ω and only about 57% of the mixer current enters the TIA. A variant that raises it to about 27 was tried in the project and withdrawn (TIA open-loop gain, below).
 
+### Noise of the input-side control
+
+The input-side Nauta pairs first had eight pMOS gates, each AC-coupled from its own input and fed through its own 14 kΩ rhigh from ib. Each feed's noise reached one x node alone, so it came out as differential noise. We now give the four pMOS one gate, gx, coupled from xp and from xn through equal 0.49 pF caps and fed through one 6.8 kΩ rhigh. The gate follows the input common mode only, so the pMOS still add their gm to the common-mode load, while in differential mode gx is an AC ground and the pairs cancel as before. The feed's noise current now enters xp and xn equally. The feed's RC with both caps and the pMOS Cgs is about 10 ns, below the 28 ns of the other gate feeds.
+
+A first try put gx on a 2 pF cap to vdd, which made the pMOS plain current sources. The noise was the same, but the common-mode load at x lost the pMOS gm: zt_cm_max_ohm rose from 68.3 to 100.5 Ω and the common-mode aux loop gain from −8.6 to −4.1 dB at tt (tia_op and stab benches), so the coupling from x was put back. With 0.86 pF coupling caps the TIA pole fell to 147.8 MHz at tt, and 0.49 pF keeps it at 159.3 MHz.
+
+The noise figures come from a scratch .noise deck outside the repository: one pair as in tia_op, each x fed through 300 Ω returned by 1 µF (x has no DC path, and the source is AC ground in differential mode), the outputs loaded as in tia_op, 50 µA into ib from a noiseless source. It prints the differential output noise at 20 MHz and each device's share.
+
+| device group | before, tt | after, tt | before, slow | after, slow |
+|---|---|---|---|---|
+| input-side control feeds (rhigh) | 52.5% | 0.0% | 53.7% | 0.0% |
+| input-side control MOS | 17.3% | 38.2% | 14.5% | 33.1% |
+| amplifier pMOS feeds | 8.0% | 16.2% | 9.8% | 20.4% |
+| output control feeds | 7.6% | 15.3% | 9.2% | 19.1% |
+| 300 Ω source | 4.9% | 10.6% | 3.8% | 8.6% |
+| output control MOS | 4.3% | 8.6% | 3.8% | 8.0% |
+| amplifier MOS | 4.3% | 8.6% | 3.8% | 8.0% |
+| RF | 1.2% | 2.5% | 1.3% | 2.8% |
+| differential output noise | 43.6 nV/√Hz | 30.3 nV/√Hz | 36.4 nV/√Hz | 24.8 nV/√Hz |
+
+The mirror diode and the shared feed give no differential noise. What is left of the input-side control is the channel noise of its own MOS, which no arrangement of the gates can move into common mode. The next largest share is in the per-side gate feeds of the amplifiers and the output control stages.
+
+The benches with the change, run with `signoff sim signoff/isaro.toml BENCH --corner C --samples 0 --out DIR` (core extracted):
+
+| figure | bench | before tt / slow / fast | after tt / slow / fast |
+|---|---|---|---|
+| vx_v | tia_op | 0.526 / 0.588 / 0.460 | 0.526 / 0.588 / 0.460 |
+| zt_dm_ohm | tia_op | 1830 / 1355 / 2370 | 1922 / 1412 / 2515 |
+| zt_cm_max_ohm (row at most 200) | tia_op | 68.3 / 64.7 / 72.3 | 74.3 / 70.8 / 78.4 |
+| tia_pole_mhz | tia_op | 160.8 / 221.2 / 117.3 | 159.3 / 223.4 / 113.7 |
+| a_ol | tia_op | 8.31 / 7.92 / 8.17 | 8.31 / 7.92 / 8.17 |
+| aux_pm_deg (row at least 45) | stab | 69.1 / 76.3 / 66.5 | 64.5 / 72.8 / 63.4 |
+| tia_pm_deg (row at least 45) | stab | 99.3 / 99.4 / 100.0 | 102.7 / 103.0 / 103.2 |
+| cm_loop_gain_db | stab | −8.6 / −10.1 / −7.6 | −7.8 / −9.3 / −6.8 |
+| aux_lo_stopped_pm_deg | stab | 36.7 / 43.7 / 34.4 | 35.4 / 41.2 / 32.7 |
+| suppression_db (row at least 6) | loop | 10.09 / 6.87 / 12.04 | 10.32 / 7.08 / 12.25 |
+| inband_change_db | loop | −0.55 / −1.01 / 2.70 | −0.57 / −1.06 / 2.79 |
+
+The supply current is unchanged (tia_idd_ma 3.11 at tt). The aux loop loses about 4° at every corner, because gx is an AC ground in differential mode and each coupling cap loads its x node with 0.49 pF there. The rx bench at fast gives gain 24.62 dB, cancellation 13.15 dB, compression 0.04 dB, in-band loss 2.86 dB and 16.33 mA, against 24.23, 13.19, 0.05 and 2.95 dB before. The rx bench at tt and slow, startup and the noise bench were not run on this step.
+
 ## High-pass and aux Gm
 
 - The first loop gain at 80 MHz was 1.1 (6.3 dB of suppression at tt), because the TIA's input swing is a fifth of its output. The aux stages went to 0.5 mA each (nMOS at gm/ID 12, pMOS at 8) and the high-pass to a lower impedance.
@@ -324,6 +364,46 @@ The change went into the project as commit 8889efa and through a whole CI run th
 A rerun of the two blocker transients at fast with the blocker 10 dB lower (−35 dBm, the model bench's decks with only the level changed) showed why. With the aux off the blocker's gain was 29.04 dB at −35 dBm and 27.94 dB at −25 dBm, while with the aux on it was 12.74 and 12.72 dB. So the stronger TIA compresses the aux-off blocker by 1.1 dB at −25 dBm, and the linear model, which agrees within 0.2 dB with the small-signal improvement (16.30 dB), cannot follow. The conductance cancellation rests on the difference of two inverter pairs whose gm falls with a large output swing.
 
 We withdrew the change. It bought open-loop gain by making the TIA less linear, in a receiver whose purpose is to tolerate blockers: compression at fast went from 0.05 to 0.73 dB of the 1 dB row, the in-band loss at fast from 2.95 to 5.27 dB, and the aux margin fell by 7°. None of the rows needs the higher gain. signoff/pending keeps the architecture's open-loop gain of 20 as unmet, with these attempts and the best figure.
+
+### Two-stage amplifier attempts
+
+After the input-side control change, the two-stage route was tried on scratch copies of the TIA, with the tia_op and stab decks run on them outside the repository and the chosen one run through the benches of the project. None went into the project. Each attempt adds a preamplifier per side in front of the amplifier pMOS, crossed so that the DM gain adds: the preamplifier of side p drives the pMOS gate of side n. The preamplifier is an nMOS common-source stage on x (DC-coupled, so it adds no gate feed of its own) with a pMOS load whose gate, g1, is the midpoint of two resistors from ap and an. The loads are current sources in differential mode and diodes in common mode, so the preamplifier's common-mode gain stays below one and its output level needs no bias. The amplifier nMOS stays on x, which keeps the DC level of x.
+
+| attempt | change | a_ol tt | aux_pm_deg tt | note |
+|---|---|---|---|---|
+| 2 | preamplifier (nMOS 12 µm, pMOS 48 µm, L 0.25 µm, 7.5 kΩ rppd) drives the amplifier pMOS gate through the 2 pF cap alone | 33.0 | 20.7 | aux_lo_stopped −7.9 (T outside −1), same with CF 0.40 pF (21.6°) |
+| 2b | as 2, with 0.1 pF Miller caps from each output to the preamplifier that drives it | 30.6 | 31.4 | aux_lo_stopped −1.8 |
+| 3 | the amplifier pMOS gate summed from x (1.0 pF) and from the crossed preamplifier (1.0 pF), 0.22 pF between ap and an | 20.9 | 52.0 | the boost fades above the preamplifier pole, so the TIA keeps the old HF behaviour |
+| 4 | as 3, preamplifier at L 0.5 µm (nMOS 18 µm, pMOS 72 µm, 36 kΩ rppd), pMOS gate summed 0.49 pF from x and 1.54 pF from the preamplifier, 0.38 pF between ap and an | 35.3 | 52.1 | below |
+
+The aux loop's crossover lies near 600 MHz (stab deck's T at tt). A preamplifier that raises the TIA's gain up there moves the crossover out to where the phase is gone, and a Miller cap only trades gain for margin. In attempts 3 and 4 the boost fades above the preamplifier's pole, so the TIA keeps its single-stage behaviour at high frequency.
+
+Attempt 4 on the benches of the project (`signoff sim signoff/isaro.toml BENCH --corner C --samples 0`, core extracted):
+
+| figure | bench | committed TIA tt / slow / fast | attempt 4 tt / slow / fast |
+|---|---|---|---|
+| a_ol | tia_op | 8.31 / 7.92 / 8.17 | 35.3 / 34.5 / 31.7 |
+| tia_pole_mhz | tia_op | 159.3 / 223.4 / 113.7 | 249.5 / 316.8 / 185.3 |
+| tia_pole_src_mhz | tia_op | 145.7 / 188.1 / 117.4 | 95.5 / 137.4 / 65.7 |
+| zt_cm_max_ohm (row at most 200) | tia_op | 74.3 / 70.8 / 78.4 | 132.8 / 123.6 / 134.7 |
+| tia_idd_ma | tia_op | 3.11 / 2.92 / 3.26 | 3.84 / 3.64 / 3.97 |
+| aux_pm_deg (row at least 45) | stab | 64.5 / 72.8 / 63.4 | 52.1 / 56.9 / 49.9 |
+| tia_pm_deg (row at least 45) | stab | 102.7 / 103.0 / 103.2 | 102.4 / 95.8 / 111.1 |
+| cm_loop_gain_db | stab | −7.8 / −9.3 / −6.8 | −10.6 / −11.9 / −9.5 |
+| aux_lo_stopped_pm_deg | stab | 35.4 / 41.2 / 32.7 | 18.2 / 23.2 / 16.3 |
+| suppression_db (row at least 6) | loop | 10.32 / 7.08 / 12.25 | 14.66 / 11.21 / 15.86 |
+| inband_change_db | loop | −0.57 / −1.06 / 2.79 | 1.77 / −2.37 / 8.24 |
+| gain_db (row at least 22) | rx, fast | 24.62 | 25.20 |
+| cancel_db (row at least 6) | rx, fast | 13.15 | 16.10 |
+| compression_db (row at most 1) | rx, fast | 0.04 | 1.09 |
+| inband_loss_db (stretch, at most 1) | rx, fast | 2.86 | 8.65 |
+| idd_ma | rx, fast | 16.33 | 17.70 |
+
+The gain goal is met at every corner and so are the stability rows, but the rx bench at fast misses the blocker-tolerance row (1.09 dB against 1 dB), so attempt 4 was not taken. As in the withdrawn attempt, the higher gain also carries the aux loop gain into band (in-band loss 8.65 dB at fast), and the aux stages would need less gm for the same loop gain at 80 MHz.
+
+The pair was also driven alone at fast in a scratch transient: an 80 MHz differential tone through 300 Ω, the outputs loaded as in tia_op, its amplitude read over 200 to 300 ns. At about 0.22 V on each output against a tone 10 dB smaller, the committed TIA loses 1.02 dB and attempt 4 1.04 dB, and the committed TIA already loses 0.10 dB at 78 mV. So neither meets a 0.1 dB loss at 0.25 V in this test, while the committed TIA compresses the wanted tone by only 0.04 dB in the rx bench at fast.
+
+Conclusion: a_ol of at least 30 was reached (35.3, 34.5 and 31.7 at tt, slow and fast, attempt 4) but not linearly. The best linear figure stays 8.3 at tt (committed TIA). The noise deck, startup, the mismatch row and rx at tt and slow were not run on attempt 4.
 
 ## High-pass capacitor code
 
