@@ -35,15 +35,20 @@ def build(ly):
     y = plate_top + 5.6
     pdh = Mos(c, "pmos", 9.0, 0.13, 2, 3.0, y)
     pd = Mos(c, "pmos", 6.24, 0.25, 4, 5.2, y)
-    pm = Mos(c, "pmos", 3.12, 0.25, 2, 8.7, y)
-    pmh = Mos(c, "pmos", 4.5, 0.13, 1, 11.2, y)
-    nd = Mos(c, "nmos", 2.48, 0.25, 2, 13.5, y)
-    ndf = Mos(c, "nmos", 1.5, 0.13, 1, 15.8, y)
+    pm = Mos(c, "pmos", 24.96, 0.25, 16, 8.7, y)
+    pmh = Mos(c, "pmos", 36.0, 0.13, 8, pm.right + 0.94, y)
+    ntap_x = pmh.right + 0.5
+    nd = Mos(c, "nmos", 19.84, 0.25, 16, ntap_x + 1.0 + 1.49, y)
+    ndf = Mos(c, "nmos", 12.0, 0.13, 8, nd.right + 0.74, y)
+    tap_x = ndf.right + 0.69
+    vb_x, vss_x = 12.72, tap_x + 0.5
 
     # wells and taps
-    c.rect("NWell", 0.5, y - 0.31, pmh.right + 0.31, pdh.top + 0.31)
+    # a tap at each end of the n-well, since the mirror row is longer than the latch-up reach
+    c.rect("NWell", 0.5, y - 0.31, ntap_x + 1.0 + 0.31, pdh.top + 0.31)
     c.pcell("ntap1", {"w": "1u", "l": "4.5u"}, 1.0, y)
-    c.pcell("ptap1", {"w": "1u", "l": "2.4u"}, 17.3, y - 0.9)
+    c.pcell("ntap1", {"w": "1u", "l": "4.5u"}, ntap_x, y)
+    c.pcell("ptap1", {"w": "1u", "l": "2.4u"}, tap_x, y - 0.9)
 
     # gates
     pdh.gate_bar("bottom")
@@ -55,9 +60,10 @@ def build(ly):
     vb_gate = nd.gate_bar("top")
     vdd_gate = ndf.gate_bar("top")
 
-    # header gates and footer source to vss
-    hwire(c, "Metal1", pdh.gate(0), 17.8, y - 0.40, 0.30)
-    c.rect("Metal1", ndf.strip(1) - 0.08, y + 0.30, 17.5, y + 0.60)
+    # header gates and footer sources to vss
+    hwire(c, "Metal1", pdh.gate(0), vss_x, y - 0.40, 0.30)
+    ndf.strap("D", y + 1.2, x1=vss_x)
+    via2(c, vss_x, y + 1.2)
 
     # sources and drains
     low, mid, high, rail = y + 0.25, y + 0.95, y + 1.31, y + 3.5
@@ -81,10 +87,10 @@ def build(ly):
     via1(c, ndf.gate(0), vdd_gate)
     vwire(c, "Metal2", ndf.gate(0), vdd_gate, rail)
     via1(c, 1.5, rail)
+    via1(c, ntap_x + 0.5, rail)
 
     # decap plates
     # The top plate leaves the MIM on TopMetal1 and drops to Metal3 beside the bottom plate.
-    vb_x, vss_x = 12.72, 17.8
     c.rect("TopMetal1", vb_x - 0.82, plate_top - 1.4, vb_x + 0.82, plate_top + 2.64)
     c.via("Metal3", "TopMetal1", vb_x - 0.82, plate_top + 1.0, vb_x + 0.82, plate_top + 2.64)
     c.rect("Metal5", vss_x - 0.82, plate_top - 0.4, vss_x + 0.82, plate_top + 2.64)

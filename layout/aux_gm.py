@@ -11,7 +11,10 @@ import pya  # noqa: E402
 import kit  # noqa: E402
 
 # gp feed, rhigh w 0.5 um
-FEED_LENGTH = 9.0
+FEED_LENGTH = 2.25
+
+# gate coupling cap, w along x and l along y
+CAP_WIDTH, CAP_LENGTH = 32.0, 83.2
 
 
 # kit MOS PCell geometry (um)
@@ -160,12 +163,12 @@ def build(ly):
     in_x, gp_x, out_x, vdd_x, vbp_x = 21.0, 8.82, 27.0, 31.5, 36.75
 
     # gate coupling cap, top plate in, bottom plate gp
-    cap_x, cap_y, cap = 4.0, 2.5, 25.8
-    c.pcell("cmim", {"w": f"{cap:g}u", "l": f"{cap:g}u"}, cap_x, cap_y)
+    cap_x, cap_y = 4.0, 2.5
+    c.pcell("cmim", {"w": f"{CAP_WIDTH:g}u", "l": f"{CAP_LENGTH:g}u"}, cap_x, cap_y)
     c.rect("TopMetal1", in_x - 0.82, 0.0, in_x + 0.82, cap_y + 1.0)
     c.via("Metal3", "TopMetal1", in_x - 0.82, 0.0, in_x + 0.82, 1.64)
     pad(c, ports, "in", in_x, 0.0, PAD)
-    plate_top = cap_y + cap + 0.6
+    plate_top = cap_y + CAP_LENGTH + 0.6
     c.rect("Metal5", gp_x - 0.82, plate_top - 0.4, gp_x + 0.82, plate_top + 1.5)
     c.via("Metal2", "Metal5", gp_x - 0.82, plate_top - 0.14, gp_x + 0.82, plate_top + 1.5)
 

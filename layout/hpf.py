@@ -9,13 +9,14 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
 
 # segment lengths and counts, as in spice/hpf.spice
-R1_LENGTH, R1_SEGMENTS = 33.2, 10
-R2_LENGTH, R2_SEGMENTS = 34.0, 9
+R1_LENGTH, R1_SEGMENTS = 20.22, 4
+R2_LENGTH, R2_SEGMENTS = 26.7, 3
 RSIL_PITCH = 1.3          # EXTBlock of neighbours overlaps, so no EXTB.b notch
 
-# MIM sizes and the Metal5 plate margin around them
-C1_SIZE, CU0_SIZE, CU1_SIZE, C2_SIZE = 14.5, 15.6, 22.2, 30.5
+# MIM sizes (w along x, l along y) and the Metal5 plate margin around them
+C1_SIZE, CU0_SIZE, CU1_SIZE, C2_SIZE = (14.5, 58.0), (15.6, 62.4), (35.0, 56.33), (35.0, 106.31)
 PLATE = 0.6
+CAP_GAP = 0.65
 
 # vertical Metal3 lines (x0, x1)
 IN_LINE = (2.2, 3.0)
@@ -31,8 +32,9 @@ PAD_HEIGHT = 1.2
 
 def cap(canvas, size, x, y):
     """cap_cmim with its Metal5 plate's lower left corner at (x, y)."""
-    canvas.pcell("cmim", {"w": f"{size}u", "l": f"{size}u"}, x + PLATE, y + PLATE)
-    return x + PLATE, y + PLATE, x + PLATE + size, y + PLATE + size
+    width, length = size
+    canvas.pcell("cmim", {"w": f"{width}u", "l": f"{length}u"}, x + PLATE, y + PLATE)
+    return x + PLATE, y + PLATE, x + PLATE + width, y + PLATE + length
 
 
 def rsil_string(canvas, length, count, x0, y0, free_right):
@@ -94,11 +96,11 @@ def build(ly):
     # first shunt, bottom band
     r1_vss, r1_a = rsil_string(canvas, R1_LENGTH, R1_SEGMENTS, 2.8, 1.0, free_right=True)
 
-    # caps: CU0 beside the switch block, CU1 and C1 above, C2 on top
+    # caps: CU0 beside the switch block with C1 above the switches, CU1 over both, C2 on top
     cu0 = cap(canvas, CU0_SIZE, 0.0, 15.8)
-    cu1 = cap(canvas, CU1_SIZE, 0.0, 33.25)
-    c1 = cap(canvas, C1_SIZE, 24.0, 33.25)
-    c2 = cap(canvas, C2_SIZE, 0.0, 57.3)
+    c1 = cap(canvas, C1_SIZE, 24.0, 28.0)
+    cu1 = cap(canvas, CU1_SIZE, 0.0, max(cu0[3], c1[3]) + PLATE + CAP_GAP)
+    c2 = cap(canvas, C2_SIZE, 0.0, cu1[3] + PLATE + CAP_GAP)
     c2_plate_top = c2[3] + PLATE
 
     # second shunt, top band
@@ -107,7 +109,7 @@ def build(ly):
     top = r2_vb[3] + 0.52
 
     # in: TopMetal1 joins the three top plates and drops to a Metal5 island below CU0
-    canvas.rect("TopMetal1", cu1[2] - 0.8, 38.0, c1[0] + 0.8, 42.0)
+    canvas.rect("TopMetal1", cu0[2] - 0.8, 40.0, c1[0] + 0.8, 44.0)
     canvas.rect("TopMetal1", 3.0, cu0[3] - 1.0, 6.0, cu1[1] + 0.8)
     canvas.rect("TopMetal1", 2.0, 13.98, 4.4, cu0[1] + 0.8)
     canvas.via("Metal5", "TopMetal1", 2.0, 14.2, 4.4, 15.4)
@@ -117,14 +119,15 @@ def build(ly):
 
     # a: C2's top plate reaches C1's bottom plate through a Metal5 strip on the right
     strip_x0 = c2[2] + PLATE + 0.7
-    canvas.rect("Metal5", strip_x0, c1[3], 39.7, 74.0)
-    canvas.rect("TopMetal1", c2[2] - 1.1, 70.0, 38.9, 74.0)
-    canvas.via("Metal5", "TopMetal1", 33.5, 70.4, 38.5, 73.6)
+    tab = c2[1] + 1.0
+    canvas.rect("Metal5", strip_x0, c1[3], 39.7, tab + 4.0)
+    canvas.rect("TopMetal1", c2[2] - 1.1, tab, 38.9, tab + 4.0)
+    canvas.via("Metal5", "TopMetal1", strip_x0 + 0.1, tab + 0.4, 39.6, tab + 3.6)
 
     # a: C1's plate, both switch sources and the top of R1 meet on one Metal3 line
-    canvas.rect("Metal5", A_LINE[0] - 0.1, 32.0, A_LINE[1] + 0.1, c1[1])
-    canvas.via("Metal3", "Metal5", A_LINE[0], 32.1, A_LINE[1], 32.9)
-    canvas.rect("Metal3", A_LINE[0], r1_a[1], A_LINE[1], 32.9)
+    canvas.rect("Metal5", A_LINE[0] - 0.1, c1[1] - 1.4, A_LINE[1] + 0.1, c1[1])
+    canvas.via("Metal3", "Metal5", A_LINE[0], c1[1] - 1.3, A_LINE[1], c1[1] - 0.5)
+    canvas.rect("Metal3", A_LINE[0], r1_a[1], A_LINE[1], c1[1] - 0.5)
     canvas.rect("Metal1", r1_a[0], r1_a[1], A_LINE[1], r1_a[3])
     canvas.via("Metal1", "Metal3", A_LINE[0], r1_a[1], A_LINE[1], r1_a[3])
 

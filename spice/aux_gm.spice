@@ -33,8 +33,10 @@ XKSN1 sn1 en vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1
 XKSN0 sn0 en vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 
 * pMOS gate coupling and feed
-XCP in gp cap_cmim w=25.8u l=25.8u                ; 1 pF, ten times the pMOS gates
-XRF vbp gp vss rhigh w=0.5u l=9u b=0              ; 29 kohm, 5 MHz with 1 pF, 30 ns for start-up
+* The feed's noise current flows through the cap into the high-pass output, so a large cap
+* with a short feed beats a long feed, and the 30 ns time constant of start-up is kept.
+XCP in gp cap_cmim w=32u l=83.2u                  ; 4 pF, forty times the pMOS gates
+XRF vbp gp vss rhigh w=0.5u l=2.25u b=0           ; 7.6 kohm, 5 MHz with 4 pF
 
 * slices at 12.5 uA a finger, L 0.25: nMOS gm/ID 12, pMOS gm/ID 8
 * A unit slice is 8 fingers (100 uA). The pMOS runs at lower gm/ID to keep its gate load small.

@@ -29,20 +29,68 @@ An earlier slip is kept here because it is easy to repeat. The shunt resistor wa
 - The first loop gain at 80 MHz was 1.1 (6.3 dB of suppression at tt), because the TIA's input swing is a fifth of its output. The aux stages went to 0.5 mA each (nMOS at gm/ID 12, pMOS at 8) and the high-pass to a lower impedance.
 - |H(80 MHz)| stuck at 0.72, because the aux gates and coupling cap put about 0.2 pF on a 1 pF second capacitor. C2 is now 2 pF with R2 2.2 kΩ.
 - The nMOS side of each stage carried 19 µA more than the pMOS side (29 mV between y and x), because the replica nMOS sits at Vds = vb while the stage sits at the TIA input level. The replica nMOS is 4% wider, which brings the shift to 3.4 mV.
-- The four second shunts share vb, whose diode alone is about 3 kΩ, so vb has a 10 pF decap.
+- The four second shunts share vb, whose diode alone was about 3 kΩ, so vb has a 10 pF decap. Since the high-pass runs at a quarter of its impedance, the vb branch carries 200 µA (below).
 - The stability bench cannot reach the amplifier loops from the subcircuit pins, because they close inside tia and lnta. benches/tian_probe.py writes probe-ready copies of those two subcircuits from the run's cells.spice, with the amplifier gate uses moved onto a new pin, and the bench sources that copy for its second pass.
+
+### A quarter of the impedance
+
+The noise bench put most of the baseband noise in the high-pass. A per-device .noise of the I output at 20 MHz (tt, schematic core, phase 0 frozen) gave 46.9% of the output noise power to R2, 14.9% to the aux pMOS gate feeds, 4.7% to R1 and about 6% to the aux devices. Both sections now run at a quarter of their impedance, and the aux gate coupling caps are four times larger.
+
+| element | before | now |
+|---|---|---|
+| C1 at code 2 (XC1, XCU0, XCU1) | 0.31 + 0.74 pF | 1.27 + 2.96 pF (XCU0 1.47 pF) |
+| R1 | 2368 Ω, ten segments | 591 Ω, four segments of 20.22 µm |
+| C2 | 1.4 pF | 5.6 pF |
+| R2 | 2181 Ω, nine segments | 577 Ω, three segments of 26.7 µm |
+| aux gate cap XCP and feed XRF | 1 pF, 29.5 kΩ | 4 pF, 7.6 kΩ |
+| vb branch (XPM, XND) | 25 µA | 200 µA |
+| core | 262.6 × 248.2 µm, 65,180 µm² | 262.6 × 462.4 µm, 121,410 µm² |
+
+Each cap has four times its former area and the code switches are unchanged, because at code 2 only XSW1 conducts and its 76 Ω is still a tenth of XCU1 at 80 MHz. The same breakdown on the new core gives R2 25.0%, the feeds 8.5%, R1 2.6% and the aux devices about 12% of an output noise power that fell by 3.4 dB. The TIA's input-side feeds now carry the largest share (about 36%).
+
+Three choices were made on the way.
+
+- The aux feed's noise current flows through the gate cap into the high-pass output and onto both aux gates. With the network at a quarter of its impedance that output is only about 0.4 kΩ, so a large cap with a short feed wins. We kept the gate's time constant at about 31 ns (7.6 kΩ into 4.1 pF, against 29.5 kΩ into 1.1 pF before), so start-up does not slow down. The 29.5 kΩ feed with 4 pF (116 ns) gave 0.07 dB less NF estimate, and 14.7 kΩ with 2 pF gave 0.2 dB more (noise bench, tt, schematic core).
+- The 7.6 kΩ feed loads the high-pass output through the 4 pF cap, in parallel with R2. That cost 0.2 dB of suppression at slow (6.27 against 6.47 dB, loop bench, schematic core), so R2 is 8% longer than a quarter, 577 Ω, to about 545 Ω with the feed.
+- vb is a virtual ground for the differential signal, because the currents of phase k and k + 2 cancel there, so neither the loop nor the noise depends on it (suppression 6.267 dB at slow with 5 and 30 pF, NF estimate within 0.001 dB). The aux_path bench drives one phase at a time, however, and sees vb in series with R2. With the 10 pF decap and the 25 µA diode (about 2 kΩ) its corner fell to 35.3 MHz at tt (schematic core). Worse, start-up has to charge vb with the decap, the four C2 and the four gate caps, about 48 pF, from the 25 µA mirror, which is about 1 µs to 0.5 V against 0.4 µs before. The vb mirror and diode are therefore eight times wider (200 µA, diode near 250 Ω), with the 10 pF decap kept. That charges vb at about 4 V/µs and puts the single-phase corner back at 43.5 MHz (schematic). A 30 pF decap with the old diode gave a similar corner but no help for start-up, and was drawn and then dropped.
+
+Figures before (commit 9334090) and after, with the core extracted, from `signoff sim signoff/isaro.toml BENCH --corner C --samples 0` (aux_path from signoff/core.toml):
+
+| figure | before tt / slow / fast | after tt / slow / fast |
+|---|---|---|
+| corner_mhz (aux_path, row 20 to 80) | 41.69 / 59.91 / 29.67 | 42.41 / 58.92 / 30.78 |
+| suppression_db (loop, row at least 6) | 10.09 / 6.87 / 12.04 | 9.17 / 6.45 / 10.86 |
+| loop_gain_80 (loop) | 2.31 / 1.45 / 3.02 | 1.96 / 1.28 / 2.51 |
+| inband_change_db (loop) | −0.55 / −1.01 / 2.70 | −0.18 / −0.97 / 3.03 |
+| zt_off_20_ohm (loop) | 922 / 748 / 1061 | 862 / 715 / 964 |
+| aux_pm_deg (stab, row at least 45) | 69.1 / 76.3 / 66.5 | 73.6 / 83.0 / 69.4 |
+| cm_loop_gain_db (stab) | −8.58 / −10.08 / −7.59 | −8.00 / −9.73 / −6.82 |
+| aux_lo_stopped_pm_deg (stab) | 36.7 / 43.7 / 34.4 | 41.6 / 51.2 / 36.3 |
+| nf_db (noise, an estimate) | 22.28 / 23.50 / – | 18.85 / 20.68 / – |
+
+The mismatch row (loop, 20 samples at slow) gives 6.07 to 6.59 dB. The NF estimate's referral is being rewritten, so these two columns compare the core only. The schematic core gives 43.46, 60.49 and 31.48 MHz for the corner and 18.41 dB NF at tt.
+
+The heavier high-pass loads the TIA outputs, and the TIA's transimpedance at 20 MHz falls by 0.6 dB at tt and 0.9 dB at fast (zt_off_20_ohm above), so the receiver's gain should fall by about as much (the rx bench was not run). The capacitor code still moves the corner in order (extracted, tt): 72.15, 50.92, 42.41 and 37.21 MHz for codes 0 to 3, against 62.56, 49.02, 41.70 and 36.93 before, and the loop bench's suppression rises with the code (5.24, 7.96, 9.17 and 9.81 dB at tt, 2.65, 5.10, 6.45 and 7.23 dB at slow). Code 0 moved most, because the fixed loading of the code nodes is now smaller against the larger caps.
+
+With tests/cases/faults/aux_own_side.patch applied to a copy and `make extract` run there, the loop bench at tt gives 0.79 dB of suppression. `signoff run signoff/core.toml` ends in SIGNOFF PASS (drc, lvs, pex, hpf_corner, and the centroid_wrong_gate fault caught by lvs).
+
+Failures met on the way:
+
+- An odd count of rsil segments leaves the two free ends on opposite sides, and the Metal1 from R1's free end to the a line would then cross the body of the top segment. R1 has four segments, so both ends stay on the right, and R2 keeps an odd count because out and vb sit on opposite sides.
+- With the mirror row eight times wider, DRC found a pSD notch (pSD.b, 0.5 µm between the mirror and its dummy header) and P+ active more than 20 µm from an n-well tie (LU.a). The header keeps the former 0.94 µm gap, and a second ntap closes the well at its right end.
+- One stab run of this work was started from another checkout and simulated the former core (it printed exactly the figures of commit 9334090). It was discarded and run again; the table holds only runs whose cells.spice carries the new core.
 
 ## Drawn core
 
-The core (switch quad, four high-pass networks, four aux stages and the aux bias with its vb decap) is drawn by layout/core.py from one script a part, with the kit's PCells and straight wires. The quad sits on top, with the eight switch halves in one row in the order 0 1 2 3 3 2 1 0 between two dummies, and rf_mix shared at every joint. Below it the four aux stages and their high-pass networks stand in columns, left to right 0, 2, 1, 3, with 2 and 3 mirrored, and the aux bias at the right end. The core is 263 × 248 µm. `signoff run signoff/core.toml` passes drc, lvs (216 devices, 22 ports) and pex, and the aux_path bench on the extracted core gives the high-pass corner below.
+The core (switch quad, four high-pass networks, four aux stages and the aux bias with its vb decap) is drawn by layout/core.py from one script a part, with the kit's PCells and straight wires. The quad sits on top, with the eight switch halves in one row in the order 0 1 2 3 3 2 1 0 between two dummies, and rf_mix shared at every joint. Below it the four aux stages and their high-pass networks stand in columns, left to right 0, 2, 1, 3, with 2 and 3 mirrored, and the aux bias at the right end. The core is 263 × 462 µm. `signoff run signoff/core.toml` passes drc, lvs and pex, and the aux_path bench on the extracted core gives the high-pass corner below. The high-pass caps and the aux gate caps are rectangles as wide as their column allows, so the columns are tall, and the space under the vb decap is empty.
 
 | corner | schematic | extracted |
 |---|---|---|
-| tt | 43.2 MHz | 41.7 MHz |
-| slow | 62.3 MHz | 59.9 MHz |
-| fast | 30.7 MHz | 29.7 MHz |
+| tt | 43.5 MHz | 42.4 MHz |
+| slow | 60.5 MHz | 58.9 MHz |
+| fast | 31.5 MHz | 30.8 MHz |
 
-These are with the halved aux feeds of the start-up fix. With the first feeds the extracted corner was 40.1, 57.9 and 28.3 MHz. The shorter feed alone lifted the corner by about 1.5 MHz.
+These are with the high-pass at a quarter of its impedance (above). Before that, with the halved aux feeds of the start-up fix, the corner was 43.2, 62.3 and 30.7 MHz on the schematic and 41.7, 59.9 and 29.7 MHz extracted. With the first feeds the extracted corner was 40.1, 57.9 and 28.3 MHz. The shorter feed alone lifted the corner by about 1.5 MHz.
 
 What the drawing met on the way:
 
@@ -124,7 +172,7 @@ The first cut's TIA has an open-loop gain of about 9, so its input impedance (ab
 
 ## Noise
 
-The noise bench estimates 21.7 dB at tt against the 8 dB stretch row. With the aux stages off the same bench gives 12.0 dB, so most of the in-band noise comes through the aux path. The high-pass's second shunt (2.2 kΩ) sits right at the aux gate, and at 20 MHz its noise voltage reaches the gate almost unattenuated, which with about 3.6 mS of aux gm is several times the TIA's own input noise. A lower R2 with a larger C2, or a third pole, would cut it. This is not done yet.
+The noise bench estimated 21.7 dB at tt against the 8 dB stretch row. With the aux stages off the same bench gives 12.0 dB, so most of the in-band noise comes through the aux path. The high-pass's second shunt (2.2 kΩ) sat right at the aux gate, and at 20 MHz its noise voltage reached the gate almost unattenuated, which with about 3.6 mS of aux gm is several times the TIA's own input noise. The high-pass now runs at a quarter of its impedance (High-pass and aux Gm), and the estimate is 18.85 dB at tt and 20.68 dB at slow (extracted core), still far above the row.
 
 ## Start-up
 
