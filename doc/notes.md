@@ -70,7 +70,7 @@ Figures before (commit 9334090) and after, with the core extracted, from `signof
 
 The mismatch row (loop, 20 samples at slow) gives 6.07 to 6.59 dB. The startup bench at slow settles at 340.8 ns against 452.7 ns before, with the aux pMOS gates still last (ib_aux holds its band from 289.9 ns and the LNTA's pMOS gate from 335.5 ns). It was not run at tt or fast. The NF estimate's referral is being rewritten, so these two columns compare the core only. The schematic core gives 43.46, 60.49 and 31.48 MHz for the corner and 18.41 dB NF at tt.
 
-The heavier high-pass loads the TIA outputs, and the TIA's transimpedance at 20 MHz falls by 0.6 dB at tt and 0.9 dB at fast (zt_off_20_ohm above), so the receiver's gain should fall by about as much (the rx bench was not run). The capacitor code still moves the corner in order (extracted, tt): 72.15, 50.92, 42.41 and 37.21 MHz for codes 0 to 3, against 62.56, 49.02, 41.70 and 36.93 before, and the loop bench's suppression rises with the code (5.24, 7.96, 9.17 and 9.81 dB at tt, 2.65, 5.10, 6.45 and 7.23 dB at slow). Code 0 moved most, because the fixed loading of the code nodes is now smaller against the larger caps.
+The heavier high-pass loads the TIA outputs, and the TIA's transimpedance at 20 MHz falls by 0.6 dB at tt and 0.9 dB at fast (zt_off_20_ohm above), so the receiver's gain falls by about as much. The rx bench at slow, the only corner run, gives 23.25 dB of gain against 23.58 dB before, 8.60 dB of cancellation against 8.71 dB, S11 of −17.7 and −19.6 dB, 0.05 dB of compression and 14.35 mA. The capacitor code still moves the corner in order (extracted, tt): 72.15, 50.92, 42.41 and 37.21 MHz for codes 0 to 3, against 62.56, 49.02, 41.70 and 36.93 before, and the loop bench's suppression rises with the code (5.24, 7.96, 9.17 and 9.81 dB at tt, 2.65, 5.10, 6.45 and 7.23 dB at slow). Code 0 moved most, because the fixed loading of the code nodes is now smaller against the larger caps.
 
 With tests/cases/faults/aux_own_side.patch applied to a copy and `make extract` run there, the loop bench at tt gives 0.79 dB of suppression. `signoff run signoff/core.toml` ends in SIGNOFF PASS (drc, lvs, pex, hpf_corner, and the centroid_wrong_gate fault caught by lvs).
 
