@@ -11,8 +11,11 @@ ISARO noise bench, running receiver: conversion gain and baseband transimpedance
 vdd vdd 0 {vdd}
 
 * RF port: the -60 dBm wanted tone, 50 ohm, the largest DC block of the range
+* The 0 V source changes nothing in the circuit, but the operating point at slow fails
+* without it: that solution rests on the divider's nodeset and is sensitive to the order.
 vsrc wanted 0 dc 0 sin(0 {emf} 820meg)
-rsrc wanted port 50
+vmeter wanted source 0
+rsrc source port 50
 cblock port rf_in 470p
 
 * 3.2 GHz clock, 30 ps edges, 50 ohm
