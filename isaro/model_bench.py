@@ -28,9 +28,11 @@ MIXER_RECORD = (10e-9, 20e-9)
 BLOCKER_OFFSET = rx.BLOCKER - rx.LO
 
 # fit ranges
-TIA_BAND = (20e6, 500e6)
-HPF_BAND = (10e6, 300e6)
-GM_BAND = (20e6, 200e6)
+TIA_BAND = (2e6, 500e6)
+TIA_LAGS = np.logspace(np.log10(0.3e-9), np.log10(1e-6), 241)
+HPF_BAND = (5e6, 300e6)
+GM_BAND = (5e6, 200e6)
+X_BAND = (20e6, 200e6)
 
 
 class BenchError(Exception):
@@ -136,44 +138,163 @@ def least_squares(rows, rhs):
     return solution, residual
 
 
-def fit_tia(frequency, x, y, current):
-    """TIA half circuit: input i = jwCin X + (X - Y)(GF + jwCF),
-    output 0 = gm X + (go + jwCout) Y + (Y - X)(GF + jwCF)."""
+def fit_tia(frequency, admittance, lags=TIA_LAGS):
+    """TIA pair as a two-port, Y(s) = G + s C + L / (1 + s tau), all 2 x 2 and real.
+
+    G holds the feedback conductance and the amplifier's direct gm and output
+    conductance, C the capacitances, and L the part that arrives through one lag:
+    the AC-coupled pMOS gates of an inverter amplifier, or the first-stage pole of
+    a two-stage one. For a fixed tau the fit is linear, so tau is searched on a grid
+    and refined. Each element is weighted by its own size.
+    """
     jw = 2j * np.pi * frequency
-    zero = np.zeros_like(x)
-    # unknowns: cin, gf, cf, gm, go, cout
-    rows = [np.concatenate([jw * x, zero]),
-            np.concatenate([x - y, y - x]),
-            np.concatenate([jw * (x - y), jw * (y - x)]),
-            np.concatenate([zero, x]),
-            np.concatenate([zero, y]),
-            np.concatenate([zero, jw * y])]
-    rhs = np.concatenate([current, zero])
-    (cin, gf, cf, gm, go, cout), residual = least_squares(rows, rhs)
-    return {"tia_gm": gm, "tia_go": go, "tia_rf": 1.0 / gf, "tia_cf": cf,
-            "tia_cin": cin, "tia_cout": cout}, residual
+
+    def solve(tau):
+        lag = 1.0 / (1.0 + jw * tau)
+        values = {}
+        residual = 0.0
+        norm = 0.0
+        for i, row in enumerate("xy"):
+            for k, column in enumerate("xy"):
+                y = admittance[:, i, k]
+                weight = 1.0 / np.abs(y)
+                matrix = np.vstack([np.concatenate([np.real(weight * c), np.imag(weight * c)])
+                                    for c in (np.ones_like(jw), jw, lag)]).T
+                vector = np.concatenate([np.real(weight * y), np.imag(weight * y)])
+                solution = np.linalg.lstsq(matrix, vector, rcond=None)[0]
+                residual += float(np.sum((matrix @ solution - vector) ** 2))
+                norm += float(np.sum(vector ** 2))
+                values[f"tia_g_{row}{column}"] = float(solution[0])
+                values[f"tia_c_{row}{column}"] = float(solution[1])
+                values[f"tia_lag_{row}{column}"] = float(solution[2])
+        return math.sqrt(residual / norm), values
+
+    if not np.all(np.isfinite(admittance)) or np.any(np.abs(admittance) == 0):
+        raise BenchError("degenerate TIA two-port")
+    errors = [solve(tau)[0] for tau in lags]
+    best = int(np.argmin(errors))
+
+    # golden section between the grid's neighbours, on log tau
+    low = math.log(lags[max(best - 1, 0)])
+    high = math.log(lags[min(best + 1, len(lags) - 1)])
+    ratio = (math.sqrt(5.0) - 1.0) / 2.0
+    for _ in range(40):
+        a = high - ratio * (high - low)
+        b = low + ratio * (high - low)
+        if solve(math.exp(a))[0] < solve(math.exp(b))[0]:
+            high = b
+        else:
+            low = a
+    tau = math.exp((low + high) / 2)
+    residual, values = solve(tau)
+    values["tia_tau"] = tau
+    return values, residual
 
 
-def fit_hpf(frequency, h, current):
-    """C1 from the output, R1 to ground, C2, then R2 and the gate load Cg at h.
+def tia_admittance(values, frequency):
+    """The fitted two-port at each frequency, shape (n, 2, 2)."""
+    jw = 2j * np.pi * np.asarray(frequency)
+    lag = 1.0 / (1.0 + jw * values["tia_tau"])
+    result = np.zeros((len(jw), 2, 2), dtype=complex)
+    for i, row in enumerate("xy"):
+        for k, column in enumerate("xy"):
+            name = f"{row}{column}"
+            result[:, i, k] = (values[f"tia_g_{name}"] + jw * values[f"tia_c_{name}"]
+                               + values[f"tia_lag_{name}"] * lag)
+    return result
 
-    With the input at 1 V, h the gate voltage and i the input current, both node
-    equations are linear in G1, q = G1/C1, G2, Cg, C2 and r = C2/C1:
-      i = G1 - q i/jw + G2 h + Cg jw h
-      0 = G2 h + Cg jw h - C2 jw (1 - h) + r i
+
+HPF_ELEMENTS = ("hpf_c1", "hpf_r1", "hpf_c2", "hpf_r2", "hpf_cg", "hpf_cy",
+                "aux_cc", "aux_rp", "aux_cp")
+
+
+def hpf_response(values, frequency):
+    """Gate h, pMOS gate p and input current of one network and aux gate, input at 1 V.
+
+    C1 from the input to a, R1 from a to ground, C2 from a to h, R2 from h to the quiet
+    vb, Cg the nMOS gate at h, and the pMOS gate p coupled from h through Cc and fed
+    through Rp, with its own Cp. Cy is the input's own capacitance to ground.
+    """
+    c1, r1, c2, r2, cg, cy, cc, rp, cp = (values[name] for name in HPF_ELEMENTS)
+    h, p, current = [], [], []
+    for f in np.asarray(frequency):
+        s = 2j * np.pi * f
+        matrix = np.array([[s * (c1 + c2) + 1 / r1, -s * c2, 0],
+                           [-s * c2, s * (c2 + cg + cc) + 1 / r2, -s * cc],
+                           [0, -s * cc, s * (cc + cp) + 1 / rp]])
+        a, gate, pgate = np.linalg.solve(matrix, [s * c1, 0, 0])
+        h.append(gate)
+        p.append(pgate)
+        current.append(s * c1 * (1 - a) + s * cy)
+    return np.array(h), np.array(p), np.array(current)
+
+
+def fit_hpf(frequency, h, p, current, known=None):
+    """Elements of one high-pass network and its aux gate from h, p and the input current.
+
+    A linear start: p/h gives the pMOS gate's feed corner (Rp Cc and Cp/Cc), and the two
+    node equations without the pMOS branch are linear in G1, G1/C1, G2, Cg, C2 and C2/C1.
+    Then Levenberg-Marquardt on the logarithms of all nine elements, so every element
+    stays positive, on the relative errors of h, p and the current. Given the known
+    elements of the same network, only C1 and Cy are fitted (another capacitor code).
     """
     jw = 2j * np.pi * frequency
     zero = np.zeros_like(h)
+    (u, w), _ = least_squares([p, jw * p], -jw * (p - h))
     rows = [np.concatenate([np.ones_like(h), zero]),
             np.concatenate([-current / jw, zero]),
             np.concatenate([h, h]),
             np.concatenate([jw * h, jw * h]),
             np.concatenate([zero, -jw * (1 - h)]),
             np.concatenate([zero, current])]
-    rhs = np.concatenate([current, zero])
-    (g1, q, g2, cg, c2, r), residual = least_squares(rows, rhs)
-    return {"hpf_c1": g1 / q, "hpf_r1": 1.0 / g1, "hpf_c2": c2, "hpf_r2": 1.0 / g2,
-            "hpf_cg": cg}, residual
+    (g1, q, g2, cg, c2, r), _ = least_squares(rows, np.concatenate([current, zero]))
+    start = [abs(g1 / q), abs(1 / g1), abs(c2), abs(1 / g2), abs(cg) / 2, abs(g1 / q) / 20,
+             abs(cg) / 2, 1 / abs(u * cg / 2), abs(w * cg / 2)]
+    free = list(HPF_ELEMENTS)
+    if known is not None:
+        free = ["hpf_c1", "hpf_cy"]
+        start = [start[0], start[5]]
+
+    def errors(logs):
+        values = dict(known or {})
+        values.update(zip(free, np.exp(logs)))
+        model_h, model_p, model_i = hpf_response(values, frequency)
+        error = np.concatenate([(model_h - h) / np.abs(h), (model_p - p) / np.abs(p),
+                                (model_i - current) / np.abs(current)])
+        return np.concatenate([np.real(error), np.imag(error)])
+
+    logs = np.log(start)
+    error = errors(logs)
+    cost = float(error @ error)
+    damping = 1e-3
+    for _ in range(300):
+        jacobian = np.empty((len(error), len(logs)))
+        for k in range(len(logs)):
+            shifted = logs.copy()
+            shifted[k] += 1e-6
+            jacobian[:, k] = (errors(shifted) - error) / 1e-6
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ error
+        while True:
+            step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), -gradient)
+            trial = errors(logs + step)
+            trial_cost = float(trial @ trial)
+            if trial_cost < cost:
+                break
+            damping *= 4
+            if damping > 1e12:
+                break
+        if trial_cost >= cost:
+            break
+        logs, error, improvement = logs + step, trial, cost - trial_cost
+        cost = trial_cost
+        damping /= 3
+        if improvement < 1e-12 * cost:
+            break
+    values = dict(known or {})
+    values.update({name: float(v) for name, v in zip(free, np.exp(logs))})
+    residual = math.sqrt(cost / (3 * len(frequency)))
+    return values, residual
 
 
 def band(frequency, low, high):
@@ -183,14 +304,25 @@ def band(frequency, low, high):
 # Blocks
 
 def tia_parameters(directory):
-    frequency, (x0, x2, y0, y2) = wrdata(directory / "tia_ac.txt", 4)
+    """Two-port of one TIA pair in differential mode from a current into its inputs and
+    then into its outputs, less the bench's 300 ohm and 10 uF shunt on each input."""
+    frequency, inputs = wrdata(directory / "tia_in", 4)
+    other, outputs = wrdata(directory / "tia_out", 4)
+    if len(frequency) != len(other) or not np.allclose(frequency, other):
+        raise BenchError("TIA sweeps differ")
     keep = band(frequency, *TIA_BAND)
-    x = (x0 - x2)[keep] / 2
-    y = (y0 - y2)[keep] / 2
+    if np.count_nonzero(keep) < 10:
+        raise BenchError("TIA sweep misses the fit band")
     jw = 2j * np.pi * frequency[keep]
-    # 0.5 A into each input, less what the 300 ohm and 10 uF source shunt takes
-    current = 0.5 - x / (300.0 + 1.0 / (jw * 10e-6))
-    return fit_tia(frequency[keep], x, y, current)
+    # 0.5 A into each side, so the differential half current is 0.5 A
+    impedance = np.empty((len(jw), 2, 2), dtype=complex)
+    for k, run in enumerate((inputs, outputs)):
+        x0, x2, y0, y2 = (column[keep] for column in run)
+        impedance[:, 0, k] = (x0 - x2) / 2 / 0.5
+        impedance[:, 1, k] = (y0 - y2) / 2 / 0.5
+    admittance = np.linalg.inv(impedance)
+    admittance[:, 0, 0] -= 1.0 / (300.0 + 1.0 / (jw * 10e-6))
+    return fit_tia(frequency[keep], admittance)
 
 
 def lnta_parameters(directory):
@@ -229,25 +361,25 @@ def complex_pair(name, value):
     return {f"{name}_re": float(np.real(value)), f"{name}_im": float(np.imag(value))}
 
 
+def split_gm(frequency, into_x, h, p):
+    """nMOS and pMOS transconductance of one aux stage from its gate, pMOS gate and output."""
+    keep = band(frequency, *GM_BAND)
+    (gmn, gmp), residual = least_squares([h[keep], p[keep]], -into_x[keep])
+    return gmn, gmp, residual
+
+
 def core_parameters(directory):
-    """Aux wiring and gm of each phase, the high-pass networks, the core at x."""
+    """Aux wiring, the high-pass networks and aux stages, the core at x."""
     result = {}
     transfer = {}
-    source_current = {}
-    gate = {}
     for j in range(4):
         frequency, columns = wrdata(directory / f"core_y{j}", 9)
         for k in range(4):
             transfer[j, k] = columns[k]
-            gate[j, k] = columns[5 + k]
-        source_current[j] = -columns[4]
     near = int(np.argmin(abs(frequency - BLOCKER_OFFSET)))
-    keep_gm = band(frequency, *GM_BAND)
-    keep_hpf = band(frequency, *HPF_BAND)
 
-    # which output each phase reads: the drive that moves its x most
+    # which output each phase reads: the single-ended drive that moves its x most
     readers = {j: [] for j in range(4)}
-    fits = []
     for k in range(4):
         j = max(range(4), key=lambda n: abs(transfer[n, k][near]))
         if j == (k + 2) % 4:
@@ -257,35 +389,78 @@ def core_parameters(directory):
         else:
             raise BenchError(f"aux stage {k} reads y{j}, neither its own nor the opposite output")
         readers[j].append(k)
-    residuals = []
-    for j, phases in readers.items():
-        # an output read by one phase alone gives that network's input current
-        if len(phases) == 1:
-            k = phases[0]
-            values, residual = fit_hpf(frequency[keep_hpf], gate[j, k][keep_hpf],
-                                       source_current[j][keep_hpf])
+
+    # networks in the antiphase runs; an output read by one phase alone gives that
+    # network's input current
+    fits, residuals = [], []
+    for name, pair in (("core_dm_i", (0, 2)), ("core_dm_q", (1, 3))):
+        frequency, columns = wrdata(directory / name, 14)
+        keep = band(frequency, *HPF_BAND)
+        for side, (j, drive) in enumerate(zip(pair, (1.0, -1.0))):
+            if len(readers[j]) != 1:
+                continue
+            k = readers[j][0]
+            current = -columns[4 + side] / drive
+            values, residual = fit_hpf(frequency[keep], columns[6 + k][keep] / drive,
+                                       columns[10 + k][keep] / drive, current[keep])
             fits.append(values)
             residuals.append(residual)
     if not fits:
         raise BenchError("no high-pass network could be fitted")
-    for name in ("hpf_r1", "hpf_c2", "hpf_r2", "hpf_cg"):
-        result[name] = float(np.mean([fit[name] for fit in fits]))
+    for name in HPF_ELEMENTS:
+        if name != "hpf_c1":
+            result[name] = float(np.mean([fit[name] for fit in fits]))
     result["hpf_fit_residual"] = max(residuals)
+    known = {name: result[name] for name in HPF_ELEMENTS if name != "hpf_c1"}
 
+    # phase 1 at each code, read from y3 in antiphase with y1; C1 alone moves with the
+    # capacitor code, and Cy takes the unselected caps
+    gm_residuals, code_residuals = [], []
     for code in range(4):
-        frequency, (into_x, from_y, h) = wrdata(directory / f"core_gm{code}", 3)
-        result[f"aux_gm_code{code}"] = float(np.mean(np.real(-into_x[keep_gm] / h[keep_gm])))
-        frequency, (into_x, from_y, h) = wrdata(directory / f"core_cap{code}", 3)
-        values, residual = fit_hpf(frequency[keep_hpf], h[keep_hpf], -from_y[keep_hpf])
+        frequency, (into_x, from_y, h, p) = wrdata(directory / f"core_gm{code}", 4)
+        gmn, gmp, residual = split_gm(frequency, into_x, h, p)
+        result[f"aux_gmn_code{code}"] = float(gmn)
+        result[f"aux_gmp_code{code}"] = float(gmp)
+        gm_residuals.append(residual)
+        frequency, (into_x, from_y, h, p) = wrdata(directory / f"core_cap{code}", 4)
+        keep = band(frequency, *HPF_BAND)
+        values, residual = fit_hpf(frequency[keep], -h[keep], -p[keep], from_y[keep], known)
         result[f"hpf_c1_code{code}"] = values["hpf_c1"]
+        code_residuals.append(residual)
+    result["hpf_code_fit_residual"] = max(code_residuals)
+    result["aux_gm_fit_residual"] = max(gm_residuals)
 
+    # x0 against x2 in antiphase, aux on and off
     for state in ("on", "off"):
-        frequency, (current,) = wrdata(directory / f"core_x0_{state}.txt", 1)
-        admittance = -current[keep_gm]
-        result[f"core_gx_{state}"] = float(np.mean(np.real(admittance)))
+        frequency, (current, h, p) = wrdata(directory / f"core_x_{state}", 3)
+        keep = band(frequency, *X_BAND)
+        gm = (result["aux_gmn_code2"], result["aux_gmp_code2"]) if state == "on" else (0.0, 0.0)
+        network = dict(result, hpf_c1=result["hpf_c1_code2"])
+        x = fit_x_node(frequency[keep], -current[keep], h[keep], p[keep], network, *gm)
+        result[f"core_gx_{state}"] = x["core_gx"]
         if state == "on":
-            result["core_cx"] = float(np.mean(np.imag(admittance) / (2 * np.pi * frequency[keep_gm])))
+            result.update({name: x[name] for name in ("core_cx", "aux_cgdn", "aux_cgdp")})
+            result["x_fit_residual"] = x["residual"]
     return result
+
+
+def fit_x_node(frequency, admittance, h, p, network, gmn, gmp):
+    """Conductance and capacitance at x, and the aux stage's gate-drain capacitances.
+
+    With x driven and every y held, each gate moves only through its own Cgd, and the
+    stage's current from that motion returns into x. So the admittance at x is
+    G + s C + s Cgdn (1 - h) + s Cgdp (1 - p) + gmn h + gmp p. The Cgd come from the
+    gates' node equations, with the network's elements, where they are the only source.
+    """
+    jw = 2j * np.pi * frequency
+    c1, r1, c2, r2, cg, cy, cc, rp, cp = (network[name] for name in HPF_ELEMENTS)
+    a = jw * c2 * h / (jw * (c1 + c2) + 1 / r1)
+    (cgdn,), _ = least_squares([jw], jw * c2 * (h - a) + h / r2 + jw * cg * h + jw * cc * (h - p))
+    (cgdp,), _ = least_squares([jw], jw * cc * (p - h) + p / rp + jw * cp * p)
+    rest = admittance - (jw * cgdn * (1 - h) + jw * cgdp * (1 - p) + gmn * h + gmp * p)
+    (conductance, capacitance), residual = least_squares([np.ones_like(jw), jw], rest)
+    return {"core_gx": float(conductance), "core_cx": float(capacitance),
+            "aux_cgdn": float(cgdn), "aux_cgdp": float(cgdp), "residual": residual}
 
 
 def mixer_parameters(directory):
@@ -368,12 +543,13 @@ MODEL_NAMES = (
     + [f"lnta_zh{n}_{p}" for n in HARMONICS for p in ("re", "im")]
     + [f"mix_g{n}" for n in range(CONDUCTANCE_TERMS + 1)]
     + [f"xnode_y{m}_{p}" for m in NODE_HARMONICS for p in ("re", "im")]
-    + ["tia_gm", "tia_go", "tia_rf", "tia_cf", "tia_cin", "tia_cout"]
+    + [f"tia_{kind}_{pair}" for kind in ("g", "c", "lag") for pair in ("xx", "xy", "yx", "yy")]
+    + ["tia_tau"]
     + [f"hpf_c1_code{c}" for c in range(4)]
-    + ["hpf_r1", "hpf_c2", "hpf_r2", "hpf_cg"]
-    + [f"aux_gm_code{c}" for c in range(4)]
+    + [name for name in HPF_ELEMENTS if name != "hpf_c1"]
+    + [f"aux_{kind}_code{c}" for kind in ("gmn", "gmp") for c in range(4)]
     + [f"aux_cross{k}" for k in range(4)]
-    + ["core_gx_on", "core_gx_off", "core_cx"])
+    + ["core_gx_on", "core_gx_off", "core_cx", "aux_cgdn", "aux_cgdp"])
 
 
 def model_figures(parameters, directory):
@@ -382,8 +558,8 @@ def model_figures(parameters, directory):
     (Path(directory) / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"model run failed (exit {result.returncode}), see model.log")
-    return (printed(result.stdout, "model_improvement_db"),
-            printed(result.stdout, "model_inband_loss_db"))
+    return {name: printed(result.stdout, f"model_{name}")
+            for name in ("improvement_db", "gain_db", "inband_loss_db")}
 
 
 def main():
@@ -424,14 +600,17 @@ def main():
             raise BenchError(f"parameters not finite: {bad}")
         parameters = directory / "model.params"
         write_parameters(parameters, {name: values[name] for name in MODEL_NAMES}, corner)
-        model, model_inband = model_figures(parameters, directory)
+        model = model_figures(parameters, directory)
 
         for job, deck in jobs:
             finish(job, deck)
         aux_on = rx.Run(directory / rx.AUX_ON_RUN)
         aux_off = rx.Run(directory / rx.AUX_OFF_RUN)
         transistors = 20.0 * math.log10(aux_off.baseband(rx.BLOCKER) / aux_on.baseband(rx.BLOCKER))
-        transistors_inband = aux_off.gain_db() - aux_on.gain_db()
+        # the wanted tone in the blocker runs: gain with the aux on, and its fall when the
+        # aux is turned on, as the model bench measures both
+        transistors_gain = aux_on.gain_db()
+        transistors_inband = aux_off.gain_db() - transistors_gain
     except (BenchError, RawFileError, ValueError, OSError, np.linalg.LinAlgError) as error:
         print(f"isaro.model_bench: {error}", file=sys.stderr)
         return 1
@@ -444,22 +623,34 @@ def main():
             log.close()
 
     figures = {
-        "agreement_db": abs(model - transistors),
-        "improvement_model_db": model,
+        "agreement_db": abs(model["improvement_db"] - transistors),
+        "improvement_model_db": model["improvement_db"],
         "improvement_transistors_db": transistors,
-        "inband_loss_model_db": model_inband,
+        "gain_model_db": model["gain_db"],
+        "gain_transistors_db": transistors_gain,
+        "gain_difference_db": model["gain_db"] - transistors_gain,
+        "inband_loss_model_db": model["inband_loss_db"],
         "inband_loss_transistors_db": transistors_inband,
+        "inband_loss_difference_db": model["inband_loss_db"] - transistors_inband,
         "tia_fit_residual": tia_residual,
         "hpf_fit_residual": values["hpf_fit_residual"],
+        "hpf_code_fit_residual": values["hpf_code_fit_residual"],
+        "aux_gm_fit_residual": values["aux_gm_fit_residual"],
+        "x_fit_residual": values["x_fit_residual"],
     }
     # the main parameters, in the units of the field
-    for name, scale, unit in (("mix_g0", 1e3, "ms"), ("mix_g1", 1e3, "ms"), ("tia_gm", 1e3, "ms"),
-                              ("tia_go", 1e3, "ms"), ("tia_rf", 1e-3, "kohm"),
-                              ("tia_cf", 1e12, "pf"), ("aux_gm_code2", 1e3, "ms"),
+    derived = dict(values)
+    derived["tia_rf"] = -1.0 / values["tia_g_xy"]
+    derived["tia_gm"] = values["tia_g_yx"] - values["tia_g_xy"]
+    for name, scale, unit in (("mix_g0", 1e3, "ms"), ("mix_g1", 1e3, "ms"),
+                              ("tia_rf", 1e-3, "kohm"), ("tia_gm", 1e3, "ms"),
+                              ("tia_lag_yx", 1e3, "ms"), ("tia_tau", 1e9, "ns"),
+                              ("aux_gmn_code2", 1e3, "ms"), ("aux_gmp_code2", 1e3, "ms"),
                               ("hpf_c1_code2", 1e12, "pf"), ("hpf_r1", 1e-3, "kohm"),
                               ("hpf_c2", 1e12, "pf"), ("hpf_r2", 1e-3, "kohm"),
-                              ("hpf_cg", 1e12, "pf")):
-        figures[f"{name}_{unit}"] = values[name] * scale
+                              ("hpf_cg", 1e12, "pf"), ("aux_cc", 1e12, "pf"),
+                              ("aux_rp", 1e-3, "kohm")):
+        figures[f"{name}_{unit}"] = derived[name] * scale
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -1,8 +1,9 @@
 // Real-number baseband-equivalent model of the ISARO receiver. The RF side (source, LNTA, switch
 // quad and the TIA inputs at the LO harmonics) is linear and static at the carrier, so it is
 // solved once at start-up into two maps onto the baseband current. The baseband (both TIA pairs
-// with their high-pass networks and aux stages) is stepped once per clk edge. Every parameter
-// comes from a file that the model bench extracts from the block decks at one corner.
+// as measured two-ports, with their high-pass networks and split-gate aux stages) is stepped
+// once per clk edge. Every parameter comes from a file that the model bench extracts from the
+// block decks at one corner.
 
 module isaro_model #(
     parameter string PARAMS = "tests/cases/model_tt.params",
@@ -68,7 +69,7 @@ module isaro_model #(
 
   // Parameter file
 
-  localparam int NAME_COUNT = 69;
+  localparam int NAME_COUNT = 86;
   localparam string NAMES [NAME_COUNT] = '{
       "f_lo", "src_r", "src_c",
       "lnta_gin_re", "lnta_gin_im", "lnta_gf_re", "lnta_gf_im",
@@ -79,12 +80,14 @@ module isaro_model #(
       "mix_g9", "mix_g10", "mix_g11", "mix_g12", "mix_g13", "mix_g14", "mix_g15", "mix_g16",
       "xnode_y1_re", "xnode_y1_im", "xnode_y2_re", "xnode_y2_im",
       "xnode_y3_re", "xnode_y3_im", "xnode_y4_re", "xnode_y4_im",
-      "tia_gm", "tia_go", "tia_rf", "tia_cf", "tia_cin", "tia_cout",
+      "tia_g_xx", "tia_g_xy", "tia_g_yx", "tia_g_yy", "tia_c_xx", "tia_c_xy", "tia_c_yx", "tia_c_yy",
+      "tia_lag_xx", "tia_lag_xy", "tia_lag_yx", "tia_lag_yy", "tia_tau",
       "hpf_c1_code0", "hpf_c1_code1", "hpf_c1_code2", "hpf_c1_code3",
-      "hpf_r1", "hpf_c2", "hpf_r2", "hpf_cg",
-      "aux_gm_code0", "aux_gm_code1", "aux_gm_code2", "aux_gm_code3",
+      "hpf_r1", "hpf_c2", "hpf_r2", "hpf_cg", "hpf_cy", "aux_cc", "aux_rp", "aux_cp",
+      "aux_gmn_code0", "aux_gmn_code1", "aux_gmn_code2", "aux_gmn_code3",
+      "aux_gmp_code0", "aux_gmp_code1", "aux_gmp_code2", "aux_gmp_code3",
       "aux_cross0", "aux_cross1", "aux_cross2", "aux_cross3",
-      "core_gx_on", "core_gx_off", "core_cx"};
+      "core_gx_on", "core_gx_off", "core_cx", "aux_cgdn", "aux_cgdp"};
 
   real value [string];
   string params_path;
@@ -189,29 +192,41 @@ module isaro_model #(
   complex_t zs;
   complex_t gin, gf, gm, gout;
   complex_t kappa, lambda, port_vs, port_x;
-  real tia_gm, tia_go, tia_rf, tia_cf, tia_cin, tia_cout;
+  real tia_g [2][2];
+  real tia_c [2][2];
+  real tia_lag [2][2];
+  real tia_tau;
   real hpf_c1 [4];
-  real hpf_r1, hpf_c2, hpf_r2, hpf_cg;
-  real aux_gm [4];
+  real hpf_r1, hpf_c2, hpf_r2, hpf_cg, hpf_cy;
+  real aux_cc, aux_rp, aux_cp, aux_cgdn, aux_cgdp;
+  real aux_gmn [4];
+  real aux_gmp [4];
   real aux_cross [4];
   real core_gx_on, core_gx_off, core_cx;
 
-  // Nodes of one TIA pair: its input and output, then the high-pass of each phase that
-  // drives its inputs (side 0 on the + input, side 1 on the - input)
+  // States of one TIA pair: its input and output, the two through the TIA's lag, then the
+  // high-pass and aux gates of each phase that drives its inputs (side 0 on the + input,
+  // side 1 on the - input): a between the caps, g the aux gate, p the aux pMOS gate
   localparam int PAIRS = 2;
-  localparam int NODES = 6;
+  localparam int NODES = 10;
   localparam int I = 0;
   localparam int Q = 1;
   localparam int X = 0;
   localparam int Y = 1;
+  localparam int LAG_X = 2;
+  localparam int LAG_Y = 3;
   localparam int PHASE [PAIRS][2] = '{'{0, 2}, '{3, 1}};
 
   function automatic int node_a(int side);
-    return 2 + 2 * side;
+    return 4 + 3 * side;
   endfunction
 
   function automatic int node_g(int side);
-    return 3 + 2 * side;
+    return 5 + 3 * side;
+  endfunction
+
+  function automatic int node_p(int side);
+    return 6 + 3 * side;
   endfunction
 
   // x0, x3 are +X and x2, x1 are -X of their pair (y alike)
@@ -263,33 +278,47 @@ module isaro_model #(
     return inverse;
   endfunction
 
-  // C of one pair at one capacitor code, rows are the node equations
-  //   X: tia_cin dX + core_cx dX + tia_cf d(X - Y)
-  //   Y: tia_cout dY + tia_cf d(Y - X) + sum over sides s/2 C1 d(s Y - a)
+  // C of one pair at one capacitor code, rows are the state equations
+  //   X: tia_c_xx dX + tia_c_xy dY + core_cx dX + sum over sides 1/2 Cgd d(X - k gate)
+  //   Y: tia_c_yx dX + tia_c_yy dY + sum over sides s/2 (C1 d(s Y - a) + Cy d(s Y))
+  //   lagged X, Y: tia_tau d(lag)
   //   a: C1 d(a - s Y) + C2 d(a - g)
-  //   g: C2 d(g - a) + Cg dg
-  // where s is the sign of the output that the phase reads, relative to Y.
+  //   g: C2 d(g - a) + Cg dg + Cc d(g - p) - Cgdn k dX
+  //   p: Cc d(p - g) + Cp dp - Cgdp k dX
+  // where s is the sign of the output that the phase reads, relative to Y, and k the sign
+  // of the side's x, relative to X. Cg and Cp hold the gate-drain capacitances to x.
   function automatic matrix_t capacitance(int p, int code);
     matrix_t c;
     real c1 = hpf_c1[code];
     for (int r = 0; r < NODES; r++)
       for (int k = 0; k < NODES; k++) c[r][k] = 0.0;
 
-    c[X][X] = tia_cin + core_cx + tia_cf;
-    c[X][Y] = -tia_cf;
-    c[Y][Y] = tia_cout + tia_cf;
-    c[Y][X] = -tia_cf;
+    c[X][X] = tia_c[X][X] + core_cx + aux_cgdn + aux_cgdp;
+    c[X][Y] = tia_c[X][Y];
+    c[Y][X] = tia_c[Y][X];
+    c[Y][Y] = tia_c[Y][Y];
+    c[LAG_X][LAG_X] = tia_tau;
+    c[LAG_Y][LAG_Y] = tia_tau;
     for (int side = 0; side < 2; side++) begin
       int a = node_a(side);
       int g = node_g(side);
+      int pg = node_p(side);
       real s = read_sign[PHASE[p][side]];
-      c[Y][Y] += s * s * c1 / 2;
+      real k = side_sign(side);
+      c[X][g] = -k * aux_cgdn / 2;
+      c[X][pg] = -k * aux_cgdp / 2;
+      c[g][X] = -k * aux_cgdn;
+      c[pg][X] = -k * aux_cgdp;
+      c[Y][Y] += s * s * (c1 + hpf_cy) / 2;
       c[Y][a] = -s * c1 / 2;
       c[a][a] = c1 + hpf_c2;
       c[a][Y] = -s * c1;
       c[a][g] = -hpf_c2;
-      c[g][g] = hpf_c2 + hpf_cg;
+      c[g][g] = hpf_c2 + hpf_cg + aux_cc;
       c[g][a] = -hpf_c2;
+      c[g][pg] = -aux_cc;
+      c[pg][pg] = aux_cc + aux_cp;
+      c[pg][g] = -aux_cc;
     end
     return c;
   endfunction
@@ -456,22 +485,30 @@ module isaro_model #(
     harmonic_transfer(cnum(1.0, 0.0), cnum(0.0, 0.0), kappa, port_vs);
     harmonic_transfer(cnum(0.0, 0.0), cnum(1.0, 0.0), lambda, port_x);
 
-    tia_gm = value["tia_gm"];
-    tia_go = value["tia_go"];
-    tia_rf = value["tia_rf"];
-    tia_cf = value["tia_cf"];
-    tia_cin = value["tia_cin"];
-    tia_cout = value["tia_cout"];
+    foreach (tia_g[r, k]) begin
+      automatic string pair_name = {r == X ? "x" : "y", k == X ? "x" : "y"};
+      tia_g[r][k] = number({"tia_g_", pair_name});
+      tia_c[r][k] = number({"tia_c_", pair_name});
+      tia_lag[r][k] = number({"tia_lag_", pair_name});
+    end
+    tia_tau = value["tia_tau"];
     hpf_r1 = value["hpf_r1"];
     hpf_c2 = value["hpf_c2"];
     hpf_r2 = value["hpf_r2"];
     hpf_cg = value["hpf_cg"];
+    hpf_cy = value["hpf_cy"];
+    aux_cc = value["aux_cc"];
+    aux_rp = value["aux_rp"];
+    aux_cp = value["aux_cp"];
+    aux_cgdn = value["aux_cgdn"];
+    aux_cgdp = value["aux_cgdp"];
     core_gx_on = value["core_gx_on"];
     core_gx_off = value["core_gx_off"];
     core_cx = value["core_cx"];
     for (int k = 0; k < 4; k++) begin
       hpf_c1[k] = number($sformatf("hpf_c1_code%0d", k));
-      aux_gm[k] = number($sformatf("aux_gm_code%0d", k));
+      aux_gmn[k] = number($sformatf("aux_gmn_code%0d", k));
+      aux_gmp[k] = number($sformatf("aux_gmp_code%0d", k));
       aux_cross[k] = number($sformatf("aux_cross%0d", k));
     end
 
@@ -491,14 +528,14 @@ module isaro_model #(
   //
   // Forward Euler on C dV/dt = i(V), with the mixer current taken from the same step. It is
   // stable while |1 + lambda DT| < 1 for every mode, so DT < 2 |Re lambda| / |lambda|^2. With
-  // the typical values the fastest mode is about 70 ps (|lambda| = 1.4e10 /s) over every code
-  // and either aux wiring of a single phase, which allows about 75 ps. The default 0.5 ps keeps
-  // a margin of 150 for extracted values, and a diverging run stops below.
+  // the typical values the fastest mode is about 170 ps (|lambda| = 5.8e9 /s) over every code
+  // and either aux wiring of a single phase, which allows about 150 ps. The default 0.5 ps
+  // keeps a margin of 300 for extracted values, and a diverging run stops below.
   always @(posedge clk) begin : step
     complex_t vs, x, ix, port;
     real current [NODES];
     real next [PAIRS][NODES];
-    real gx, gm_aux;
+    real gx, gmn, gmp;
 
     if (!rst_n) begin
       for (int p = 0; p < PAIRS; p++)
@@ -516,27 +553,32 @@ module isaro_model #(
       port = cadd(cmul(port_vs, vs), cmul(port_x, x));
 
       // aux Gm and its output conductance at x
-      gm_aux = aux_en ? aux_gm[gm_code] : 0.0;
+      gmn = aux_en ? aux_gmn[gm_code] : 0.0;
+      gmp = aux_en ? aux_gmp[gm_code] : 0.0;
       gx = aux_en ? core_gx_on : core_gx_off;
 
       for (int p = 0; p < PAIRS; p++) begin
-        automatic real vx = node[p][X];
-        automatic real vy = node[p][Y];
+        // TIA two-port, direct and lagged conductances
+        for (int r = X; r <= Y; r++) begin
+          current[r] = 0.0;
+          for (int k = X; k <= Y; k++)
+            current[r] -= tia_g[r][k] * node[p][k] + tia_lag[r][k] * node[p][LAG_X + k];
+          current[LAG_X + r] = node[p][r] - node[p][LAG_X + r];
+        end
 
-        // TIA input: RF, core load, mixer
-        current[X] = -(vx - vy) / tia_rf - gx * vx + (p == I ? ix.re : ix.im);
+        // core load and mixer at the TIA input
+        current[X] += -gx * node[p][X] + (p == I ? ix.re : ix.im);
 
-        // aux Gm, -gm g into x of each phase, as a differential half
+        // aux Gm from both gates into x of each phase, as a differential half
         for (int side = 0; side < 2; side++)
-          current[X] += side_sign(side) * (-gm_aux * node[p][node_g(side)]) / 2;
+          current[X] += side_sign(side)
+                        * -(gmn * node[p][node_g(side)] + gmp * node[p][node_p(side)]) / 2;
 
-        // TIA output: inverter and RF
-        current[Y] = -(tia_gm * vx + tia_go * vy + (vy - vx) / tia_rf);
-
-        // high-pass shunts, the series caps are in C
+        // high-pass shunts and the pMOS gate feed, the caps are in C
         for (int side = 0; side < 2; side++) begin
           current[node_a(side)] = -node[p][node_a(side)] / hpf_r1;
           current[node_g(side)] = -node[p][node_g(side)] / hpf_r2;
+          current[node_p(side)] = -node[p][node_p(side)] / aux_rp;
         end
 
         // dV/dt = C^-1 i(V)

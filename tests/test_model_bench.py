@@ -19,90 +19,189 @@ def write_wrdata(path, frequency, columns):
     np.savetxt(path, np.array(rows))
 
 
-# TIA half circuit
+# TIA two-port
 
-TIA = {"tia_gm": 9.7e-3, "tia_go": 0.96e-3, "tia_rf": 2130.0, "tia_cf": 0.41e-12,
-       "tia_cin": 0.63e-12, "tia_cout": 1.25e-12}
+# a split-gate inverter pair: the pMOS half of gm (5 mS) arrives through its 28 ns gate coupling
+TIA = {"tia_g_xx": 0.9e-3, "tia_g_xy": -0.4e-3, "tia_g_yx": 10.7e-3, "tia_g_yy": 1.6e-3,
+       "tia_c_xx": 1.04e-12, "tia_c_xy": -0.33e-12, "tia_c_yx": -0.42e-12, "tia_c_yy": 1.94e-12,
+       "tia_lag_xx": -0.26e-3, "tia_lag_xy": 0.0, "tia_lag_yx": -5.5e-3, "tia_lag_yy": -0.42e-3,
+       "tia_tau": 28e-9}
+SHUNT_R, SHUNT_C = 300.0, 10e-6
 
 
-def tia_response(values, frequency, current):
+def two_stage(frequency):
+    """Y of a two-stage inverter TIA, its first-stage output m eliminated: gm1 into m with
+    g1 and C1 there, gm2 from m to y, Miller Cc from m to y, RF and CF from x to y."""
+    gm1, g1, c1, gm2, g2, cc, gf, cf, cin, cout = (4e-3, 0.5e-3, 0.3e-12, 12e-3, 1e-3, 0.4e-12,
+                                                 0.4e-3, 0.3e-12, 0.7e-12, 1.2e-12)
+    result = np.zeros((len(frequency), 2, 2), dtype=complex)
+    for k, f in enumerate(frequency):
+        s = 2j * np.pi * f
+        # rows x, y, m; columns x, y, m
+        full = np.array([[gf + s * (cf + cin), -(gf + s * cf), 0],
+                         [-(gf + s * cf), gf + g2 + s * (cf + cout + cc), gm2 - s * cc],
+                         [gm1, -s * cc, g1 + s * (c1 + cc)]])
+        result[k] = full[:2, :2] - np.outer(full[:2, 2], full[2, :2]) / full[2, 2]
+    return result
+
+
+def terminal_voltages(admittance, frequency):
+    """Differential halves at x and y for 0.5 A into x, then into y, with the bench's shunt."""
     jw = 2j * np.pi * frequency
-    gf = 1 / values["tia_rf"] + jw * values["tia_cf"]
-    x, y = [], []
-    for k in range(len(frequency)):
-        matrix = np.array([[jw[k] * values["tia_cin"] + gf[k], -gf[k]],
-                           [values["tia_gm"] - gf[k], values["tia_go"] + jw[k] * values["tia_cout"] + gf[k]]])
-        answer = np.linalg.solve(matrix, [current[k], 0.0])
-        x.append(answer[0])
-        y.append(answer[1])
-    return np.array(x), np.array(y)
+    runs = []
+    for drive in ([0.5, 0.0], [0.0, 0.5]):
+        x, y = [], []
+        for k in range(len(frequency)):
+            total = admittance[k].copy()
+            total[0, 0] += 1 / (SHUNT_R + 1 / (jw[k] * SHUNT_C))
+            answer = np.linalg.solve(total, drive)
+            x.append(answer[0])
+            y.append(answer[1])
+        runs.append((np.array(x), np.array(y)))
+    return runs
 
 
-def test_tia_fit_recovers_a_known_amplifier():
-    current = np.full(len(FREQUENCY), 0.5 + 0j)
-    x, y = tia_response(TIA, FREQUENCY, current)
-    values, residual = mb.fit_tia(FREQUENCY, x, y, current)
-    assert residual < 1e-9
+def test_tia_fit_recovers_a_split_gate_pair():
+    admittance = mb.tia_admittance(TIA, FREQUENCY)
+    values, residual = mb.fit_tia(FREQUENCY, admittance)
+    assert residual < 1e-6
+    assert values["tia_tau"] == pytest.approx(TIA["tia_tau"], rel=1e-4)
     for name, value in TIA.items():
-        assert values[name] == pytest.approx(value, rel=1e-6), name
+        assert values[name] == pytest.approx(value, rel=1e-3, abs=1e-9 * abs(value) + 1e-18), name
+
+
+def test_tia_fit_follows_a_two_stage_amplifier():
+    frequency = np.logspace(np.log10(2e6), np.log10(500e6), 40)
+    admittance = two_stage(frequency)
+    values, residual = mb.fit_tia(frequency, admittance)
+    assert residual < 1e-6
+    # the first stage's pole, C1 + Cc over g1
+    assert values["tia_tau"] == pytest.approx(0.7e-12 / 0.5e-3, rel=1e-3)
+    fitted = mb.tia_admittance(values, frequency)
+    assert np.max(np.abs(fitted - admittance) / np.abs(admittance)) < 1e-5
 
 
 def test_tia_fit_sees_input_and_output_swapped():
-    current = np.full(len(FREQUENCY), 0.5 + 0j)
-    x, y = tia_response(TIA, FREQUENCY, current)
-    values, _ = mb.fit_tia(FREQUENCY, y, x, current)
-    # the swap fits exactly, but only with a negative feedback resistor
-    assert values["tia_rf"] < 0
+    admittance = mb.tia_admittance(TIA, FREQUENCY)
+    values, _ = mb.fit_tia(FREQUENCY, admittance[:, ::-1, ::-1])
+    # the feedback conductance y_xy of a real TIA is negative, the forward one large
+    assert values["tia_g_xy"] > 0
+    assert TIA["tia_g_xy"] < 0
 
 
-def test_tia_parameters_read_the_sweep(tmp_path):
-    frequency = np.logspace(np.log10(5e6), 9, 25)
-    jw = 2j * np.pi * frequency
-    # with the bench's 300 ohm and 10 uF shunt: the amplifier's own current depends on X
-    shunt = 1 / (300.0 + 1 / (jw * 10e-6))
-    gf = 1 / TIA["tia_rf"] + jw * TIA["tia_cf"]
-    x, y = [], []
-    for k in range(len(frequency)):
-        matrix = np.array([[jw[k] * TIA["tia_cin"] + gf[k] + shunt[k], -gf[k]],
-                           [TIA["tia_gm"] - gf[k], TIA["tia_go"] + jw[k] * TIA["tia_cout"] + gf[k]]])
-        answer = np.linalg.solve(matrix, [0.5, 0.0])
-        x.append(answer[0])
-        y.append(answer[1])
-    x, y = np.array(x), np.array(y)
-    write_wrdata(tmp_path / "tia_ac.txt", frequency, [0.5 + x, 0.5 - x, 0.5 + y, 0.5 - y])
+def test_tia_parameters_read_both_runs(tmp_path):
+    frequency = np.logspace(6, 9, 61)
+    admittance = mb.tia_admittance(TIA, frequency)
+    (x_in, y_in), (x_out, y_out) = terminal_voltages(admittance, frequency)
+    write_wrdata(tmp_path / "tia_in", frequency, [0.5 + x_in, 0.5 - x_in, 0.6 + y_in, 0.6 - y_in])
+    write_wrdata(tmp_path / "tia_out", frequency, [0.5 + x_out, 0.5 - x_out, 0.6 + y_out, 0.6 - y_out])
     values, residual = mb.tia_parameters(tmp_path)
-    assert values["tia_rf"] == pytest.approx(TIA["tia_rf"], rel=1e-6)
-    assert values["tia_gm"] == pytest.approx(TIA["tia_gm"], rel=1e-6)
+    assert residual < 1e-6
+    assert values["tia_g_xy"] == pytest.approx(TIA["tia_g_xy"], rel=1e-4)
+    assert values["tia_lag_yx"] == pytest.approx(TIA["tia_lag_yx"], rel=1e-3)
 
 
-# High-pass network
+def test_tia_parameters_need_the_output_run(tmp_path):
+    frequency = np.logspace(6, 9, 61)
+    (x_in, y_in), _ = terminal_voltages(mb.tia_admittance(TIA, frequency), frequency)
+    write_wrdata(tmp_path / "tia_in", frequency, [x_in, -x_in, y_in, -y_in])
+    with pytest.raises(OSError):
+        mb.tia_parameters(tmp_path)
 
-HPF = {"hpf_c1": 1.17e-12, "hpf_r1": 3100.0, "hpf_c2": 1.48e-12, "hpf_r2": 1530.0, "hpf_cg": 0.34e-12}
 
+# High-pass network and aux gates
 
-def hpf_response(values, frequency):
-    jw = 2j * np.pi * frequency
-    zg = 1 / (1 / values["hpf_r2"] + jw * values["hpf_cg"])
-    zb = 1 / (jw * values["hpf_c2"]) + zg
-    za = 1 / (1 / values["hpf_r1"] + 1 / zb)
-    zin = 1 / (jw * values["hpf_c1"]) + za
-    return (za / zin) * (zg / zb), 1 / zin
+HPF = {"hpf_c1": 1.1e-12, "hpf_r1": 2650.0, "hpf_c2": 1.3e-12, "hpf_r2": 2000.0, "hpf_cg": 0.2e-12,
+       "hpf_cy": 0.03e-12, "aux_cc": 1.0e-12, "aux_rp": 29e3, "aux_cp": 0.13e-12}
+HPF_FREQUENCY = np.logspace(np.log10(5e6), np.log10(300e6), 30)
 
 
 def test_hpf_fit_recovers_a_known_network():
-    h, current = hpf_response(HPF, FREQUENCY)
-    values, residual = mb.fit_hpf(FREQUENCY, h, current)
-    assert residual < 1e-9
+    h, p, current = mb.hpf_response(HPF, HPF_FREQUENCY)
+    values, residual = mb.fit_hpf(HPF_FREQUENCY, h, p, current)
+    assert residual < 1e-6
     for name, value in HPF.items():
-        assert values[name] == pytest.approx(value, rel=1e-6), name
+        assert values[name] == pytest.approx(value, rel=1e-3), name
 
 
 def test_hpf_fit_tells_the_two_resistors_apart():
     other = dict(HPF, hpf_r1=HPF["hpf_r2"], hpf_r2=HPF["hpf_r1"])
-    h, current = hpf_response(other, FREQUENCY)
-    values, _ = mb.fit_hpf(FREQUENCY, h, current)
-    assert values["hpf_r1"] == pytest.approx(HPF["hpf_r2"], rel=1e-6)
-    assert values["hpf_r2"] == pytest.approx(HPF["hpf_r1"], rel=1e-6)
+    h, p, current = mb.hpf_response(other, HPF_FREQUENCY)
+    values, _ = mb.fit_hpf(HPF_FREQUENCY, h, p, current)
+    assert values["hpf_r1"] == pytest.approx(HPF["hpf_r2"], rel=1e-3)
+    assert values["hpf_r2"] == pytest.approx(HPF["hpf_r1"], rel=1e-3)
+
+
+def test_hpf_fit_follows_a_quarter_impedance_network():
+    quarter = {name: value / 4 if name in ("hpf_r1", "hpf_r2", "aux_rp") else
+               value * 4 if name in ("hpf_c1", "hpf_c2", "aux_cc") else value
+               for name, value in HPF.items()}
+    h, p, current = mb.hpf_response(quarter, HPF_FREQUENCY)
+    values, residual = mb.fit_hpf(HPF_FREQUENCY, h, p, current)
+    assert residual < 1e-6
+    for name, value in quarter.items():
+        assert values[name] == pytest.approx(value, rel=1e-3), name
+
+
+def test_hpf_fit_of_another_code_moves_only_c1():
+    other = dict(HPF, hpf_c1=0.35e-12, hpf_cy=0.06e-12)
+    h, p, current = mb.hpf_response(other, HPF_FREQUENCY)
+    known = {name: value for name, value in HPF.items() if name != "hpf_c1"}
+    values, residual = mb.fit_hpf(HPF_FREQUENCY, h, p, current, known)
+    assert residual < 1e-6
+    assert values["hpf_c1"] == pytest.approx(0.35e-12, rel=1e-4)
+    assert values["hpf_r2"] == HPF["hpf_r2"]
+
+
+def test_hpf_response_is_the_plain_network_without_the_pmos_branch():
+    # Cc tiny and Rp huge: h of C1 R1 C2 R2 with Cg, as a ladder by hand
+    plain = dict(HPF, aux_cc=1e-21, aux_rp=1e15, hpf_cy=1e-21)
+    h, _, current = mb.hpf_response(plain, HPF_FREQUENCY)
+    jw = 2j * np.pi * HPF_FREQUENCY
+    zg = 1 / (1 / HPF["hpf_r2"] + jw * HPF["hpf_cg"])
+    zb = 1 / (jw * HPF["hpf_c2"]) + zg
+    za = 1 / (1 / HPF["hpf_r1"] + 1 / zb)
+    zin = 1 / (jw * HPF["hpf_c1"]) + za
+    assert np.allclose(h, (za / zin) * (zg / zb), rtol=1e-6)
+    assert np.allclose(current, 1 / zin, rtol=1e-6)
+
+
+def test_split_gm_separates_the_two_gates():
+    h, p, _ = mb.hpf_response(HPF, HPF_FREQUENCY)
+    into_x = -(5.8e-3 * h + 2.6e-3 * p)
+    gmn, gmp, residual = mb.split_gm(HPF_FREQUENCY, into_x, h, p)
+    assert gmn == pytest.approx(5.8e-3, rel=1e-9)
+    assert gmp == pytest.approx(2.6e-3, rel=1e-9)
+    # the two swapped
+    gmn, gmp, _ = mb.split_gm(HPF_FREQUENCY, -(2.6e-3 * h + 5.8e-3 * p), h, p)
+    assert gmn == pytest.approx(2.6e-3, rel=1e-9)
+
+
+def test_x_node_fit_separates_the_aux_feedback():
+    # drive x with every y held: each gate moves through its Cgd alone
+    cgdn, cgdp, conductance, capacitance = 25e-15, 17e-15, 0.35e-3, 0.1e-12
+    gmn, gmp = 5.6e-3, 2.9e-3
+    c1, r1, c2, r2, cg, cy, cc, rp, cp = (HPF[name] for name in mb.HPF_ELEMENTS)
+    h, p, admittance = [], [], []
+    for f in HPF_FREQUENCY:
+        s = 2j * np.pi * f
+        matrix = np.array([[s * (c1 + c2) + 1 / r1, -s * c2, 0],
+                           [-s * c2, s * (c2 + cg + cc) + 1 / r2, -s * cc],
+                           [0, -s * cc, s * (cc + cp) + 1 / rp]])
+        _, gate, pgate = np.linalg.solve(matrix, [0, s * cgdn, s * cgdp])
+        h.append(gate)
+        p.append(pgate)
+        admittance.append(conductance + s * capacitance + s * cgdn * (1 - gate)
+                          + s * cgdp * (1 - pgate) + gmn * gate + gmp * pgate)
+    x = mb.fit_x_node(HPF_FREQUENCY, np.array(admittance), np.array(h), np.array(p), HPF, gmn, gmp)
+    assert x["aux_cgdn"] == pytest.approx(cgdn, rel=1e-6)
+    assert x["aux_cgdp"] == pytest.approx(cgdp, rel=1e-6)
+    assert x["core_gx"] == pytest.approx(conductance, rel=1e-6)
+    assert x["core_cx"] == pytest.approx(capacitance, rel=1e-6)
+    # the aux current returned with the wrong sign shows up as a different conductance
+    wrong = mb.fit_x_node(HPF_FREQUENCY, np.array(admittance), np.array(h), np.array(p), HPF,
+                          -gmn, -gmp)
+    assert abs(wrong["core_gx"] - conductance) > 0.1 * conductance
 
 
 # Switch conductance
@@ -180,7 +279,7 @@ def test_lnta_sweep_without_harmonics_fails(tmp_path):
 
 
 def test_garbled_wrdata_fails(tmp_path):
-    (tmp_path / "tia_ac.txt").write_text("1e6 0.1 0.2\n2e6 0.1\n")
+    (tmp_path / "tia_in").write_text("1e6 0.1 0.2\n2e6 0.1\n")
     with pytest.raises(ValueError):
         mb.tia_parameters(tmp_path)
 

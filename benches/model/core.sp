@@ -54,26 +54,31 @@ foreach node x0 x1 x2 x3 y0 y1 y2 y3
   alter v$node dc = $level
 end
 
-* each output driven in turn
+* each output driven in turn, to find which output each aux stage reads
 foreach node y0 y1 y2 y3
   alter v$node acmag = 1
-  ac dec 10 5meg 1g
+  ac dec 20 1meg 1g
   wrdata core_$node i(vx0) i(vx1) i(vx2) i(vx3) i(v$node) v(xcore.h0) v(xcore.h1) v(xcore.h2) v(xcore.h3)
   alter v$node acmag = 0
 end
 
-* admittance at x0, aux on and off
-alter vx0 acmag = 1
-ac dec 10 5meg 1g
-wrdata core_x0_on.txt i(vx0)
-alter valen dc = 0
-ac dec 10 5meg 1g
-wrdata core_x0_off.txt i(vx0)
-alter vx0 acmag = 0
-alter valen dc = $supply
-
-* each gm code and each capacitor code, phase 1 (y3 through h1 into x1)
+* each output pair driven in antiphase, as the receiver drives it
+* A single-ended drive would swing vb, where the second shunts of all four networks meet,
+* and fold its 10 pF decoupling into the fitted R2. In antiphase the currents cancel there.
+alter vy2 acphase = 180
+alter vy3 acphase = 180
+alter vy0 acmag = 1
+alter vy2 acmag = 1
+ac dec 20 1meg 1g
+wrdata core_dm_i i(vx0) i(vx1) i(vx2) i(vx3) i(vy0) i(vy2) v(xcore.h0) v(xcore.h1) v(xcore.h2) v(xcore.h3) v(xcore.xaux0.gp) v(xcore.xaux1.gp) v(xcore.xaux2.gp) v(xcore.xaux3.gp)
+alter vy0 acmag = 0
+alter vy2 acmag = 0
+alter vy1 acmag = 1
 alter vy3 acmag = 1
+ac dec 20 1meg 1g
+wrdata core_dm_q i(vx0) i(vx1) i(vx2) i(vx3) i(vy1) i(vy3) v(xcore.h0) v(xcore.h1) v(xcore.h2) v(xcore.h3) v(xcore.xaux0.gp) v(xcore.xaux1.gp) v(xcore.xaux2.gp) v(xcore.xaux3.gp)
+
+* each gm code and each capacitor code, phase 1 (y3 through h1 into x1), y1 in antiphase
 foreach code 0 1 2 3
   if $code = 0
     alter vg0 dc = 0
@@ -91,8 +96,8 @@ foreach code 0 1 2 3
     alter vg0 dc = $supply
     alter vg1 dc = $supply
   end
-  ac dec 10 5meg 1g
-  wrdata core_gm$code i(vx1) i(vy3) v(xcore.h1)
+  ac dec 20 1meg 1g
+  wrdata core_gm$code i(vx1) i(vy3) v(xcore.h1) v(xcore.xaux1.gp)
 end
 alter vg0 dc = 0
 alter vg1 dc = $supply
@@ -113,8 +118,22 @@ foreach code 0 1 2 3
     alter vc0 dc = $supply
     alter vc1 dc = $supply
   end
-  ac dec 10 5meg 1g
-  wrdata core_cap$code i(vx1) i(vy3) v(xcore.h1)
+  ac dec 20 1meg 1g
+  wrdata core_cap$code i(vx1) i(vy3) v(xcore.h1) v(xcore.xaux1.gp)
 end
+alter vc0 dc = 0
+alter vc1 dc = $supply
+alter vy1 acmag = 0
+alter vy3 acmag = 0
+
+* admittance of the TIA inputs x0 and x2 in antiphase, aux on and off
+alter vx2 acphase = 180
+alter vx0 acmag = 1
+alter vx2 acmag = 1
+ac dec 20 1meg 1g
+wrdata core_x_on i(vx0) v(xcore.h0) v(xcore.xaux0.gp)
+alter valen dc = 0
+ac dec 20 1meg 1g
+wrdata core_x_off i(vx0) v(xcore.h0) v(xcore.xaux0.gp)
 .endc
 .end

@@ -24,7 +24,8 @@ rmix rf_mix 0 1meg
 vxc xc 0 0.5
 vyc yc 0 0.5
 
-* TIA I under test, fed through the mixer's baseband source impedance, next stage 1 pF
+* TIA I under test, fed through the mixer's baseband source impedance, next stage 1 pF;
+* a differential current into its inputs, then into its outputs, gives its two-port
 xtiai x0 x2 y0 y2 ib_tiai vdd 0 tia
 rs0 x0 m0 300
 rs2 x2 m2 300
@@ -34,6 +35,8 @@ iin0 0 x0 dc 0 ac 0.5
 iin2 0 x2 dc 0 ac 0.5 180
 cl0 y0 0 1p
 cl2 y2 0 1p
+iout0 0 y0 dc 0 ac 0
+iout2 0 y2 dc 0 ac 0
 
 .control
 set num_threads=1
@@ -41,7 +44,14 @@ op
 print v(x0) v(y0)
 let vch = v(x0)
 echo "vch = $&vch"
-ac dec 10 5meg 1g
-wrdata tia_ac.txt v(x0) v(x2) v(y0) v(y2)
+ac dec 20 1meg 1g
+wrdata tia_in v(x0) v(x2) v(y0) v(y2)
+alter iin0 acmag = 0
+alter iin2 acmag = 0
+alter iout0 acmag = 0.5
+alter iout2 acmag = 0.5
+alter iout2 acphase = 180
+ac dec 20 1meg 1g
+wrdata tia_out v(x0) v(x2) v(y0) v(y2)
 .endc
 .end

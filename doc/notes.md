@@ -190,21 +190,72 @@ Note that the floorplan step warns of one input without an input delay (rst_n) a
 
 ## Model
 
-The model bench (isaro.model_bench, one command bench over bias, lnta, lo_gen, core and tia) runs five block decks in benches/model through the sign-off header and netlist, the core extracted, and fits the model's parameters from them. The TIA pair's RF, CF, input and output capacitance, gm and output conductance come from one linear least-squares fit of its input and output voltages from 20 to 500 MHz (residual under 5%). The high-pass elements come from the input current and gate voltage of each network from 10 to 300 MHz, where both node equations are linear in G1, G1/C1, G2, Cg, C2 and C2/C1 (residual 1.3%). The LNTA is its two-port admittance at 800 MHz and its output impedance at the odd harmonics. The switch quad is the Fourier series of one switch's conductance over the LO period, measured with the LO generator driving the quad and rf_mix held 10 mV above x (less a run with no step, which removes the charge that the gate edges inject). The bench then runs the rx bench's aux-on and aux-off transients beside the decks and prints the absolute difference of the two blocker improvements.
+The model bench (isaro.model_bench, one command bench over bias, lnta, lo_gen, core and tia) runs five block decks in benches/model through the sign-off header and netlist, the core extracted, and fits the model's parameters from them. The LNTA is its two-port admittance at 800 MHz and its output impedance at the odd harmonics. The switch quad is the Fourier series of one switch's conductance over the LO period, measured with the LO generator driving the quad and rf_mix held 10 mV above x (less a run with no step, which removes the charge that the gate edges inject). The model solves the harmonic transfer of rf_mix (n = −7 to 9) and of the TIA inputs (m = −4 to 4) once at start-up and steps only the baseband.
 
-| corner | model (dB) | transistors (dB) | agreement_db | run |
+The baseband reads like the circuit:
+
+- Each TIA pair is its differential two-port, Y(s) = G + sC + L/(1 + sτ), every term a real 2 × 2 matrix. The tia deck drives a differential current into the inputs and then into the outputs, and the bench removes its own 300 Ω shunt from the input. For a given τ the fit is linear, so τ is found on a grid and refined. In today's TIA the lag is the pMOS gate coupling (2 pF and 14 kΩ, 28 ns; the fit gives 29.7 ns at tt), and L_yx = −5.5 mS is the pMOS half of gm, which is gone below a few MHz. A two-stage amplifier with one internal node has exactly this form too, with τ its first stage's pole, so a new TIA needs only the decks run again (tested on a two-stage example in tests/test_model_bench.py).
+- Each high-pass network is C1, R1, C2 and R2 with the nMOS gate (Cg) and the aux pMOS gate behind its coupling cap (Cc, feed Rp, gate Cp), and a small input capacitance Cy. They are fitted by Levenberg-Marquardt on the logarithms of the nine elements, from the gate voltage, the pMOS gate voltage and the input current from 5 to 300 MHz. The aux stage is gmn from the gate and gmp from the pMOS gate.
+- At x the aux stage has its output conductance and its gate-drain capacitances (Cgdn, Cgdp), through which x moves the gates. That feedback is why the measured conductance at x rises from 0.41 mS at 20 MHz to 0.52 mS at 80 MHz, which the old fit averaged, while the stage's own conductance is flat (0.35 mS at tt).
+
+### In-band gain against the transistors
+
+At tt the old model gave 25.19 dB at 20 MHz with the aux on and lost 1.35 dB when the aux was turned on. With the wanted tone alone the transistors give 26.28 dB (the rx bench's gain_db at tt, not run here) and 26.52 dB with the aux off (the diagnostic transient below), so they lose 0.24 dB. The model's aux-off gain (26.53 dB) was right, so the error sat in the aux path. A frequency-domain copy of the model's equations (a diagnostic in /tmp, not kept) reproduced its 25.19 dB and 1.35 dB exactly and took one measured block at a time:
+
+| change at tt | gain aux on (dB) | in-band loss (dB) |
+|---|---|---|
+| old model | 25.19 | 1.35 |
+| aux transadmittance y to x measured single-ended | 25.00 | 1.53 |
+| the same measured with the output pair in antiphase | 26.25 | 0.28 |
+| old lumped network refitted to the antiphase run | 24.95 | 1.59 |
+| new network and split-gate aux stage | 26.10 | 0.44 |
+| and the measured admittance at x | 26.20 | 0.34 |
+| and the TIA two-port | 26.30 | 0.25 |
+| transistors, wanted tone alone (rx bench and one aux-off transient) | 26.28 | 0.24 |
+
+Two faults in the fit made the error. The core deck drove each TIA output alone. The four second shunts meet at vb, whose 10 pF decoupling is 800 Ω at 20 MHz, so a single-ended drive swung vb by 1.9% of y and the fit folded that impedance into R2. In the receiver the opposite phases cancel at vb. At 20 MHz the gate then read 0.0814 at 113.5° single-ended and 0.0789 at 124.6° in antiphase. The gain at 20 MHz falls by about 0.5 dB a MHz with the aux on (the aux-on curve peaks near 13 MHz), so the 11° that the aux path's transadmittance moved by cost 1.25 dB there. The second fault was the lumped network itself, which had no place for the aux pMOS gate behind its 1 pF and 29 kΩ. With it, the fitted elements at the capacitor code with both caps on are the drawn ones (R1 2.39 kΩ against 2.41, C2 1.40 pF, R2 2.16 kΩ against 2.22, Cc 1.01 pF, Rp 29.5 kΩ), and the fitted C1 by code is 0.34, 0.72, 1.11 and 1.48 pF against 0.50, 0.78, 1.17 and 1.49 pF before. The other codes carry the unselected caps and their 200 kΩ bleeds, which the network leaves out, so only C1 and Cy are refitted there (12.6% residual, mostly the input current; the gate is within 2.3% and 1.4° at every code).
+
+The bench now drives each output pair in antiphase and prints the gain and the in-band loss beside the transistors'. On the transistors both come from the wanted tone in the two blocker transients: gain_transistors_db is the wanted gain with the aux on, and inband_loss_transistors_db is the aux-off gain less the aux-on gain, both with the −25 dBm blocker present. The model's are the same figures from its blocker bench, where the blocker changes nothing because the model is linear.
+
+| corner | figure | before | after | transistors |
 |---|---|---|---|---|
-| tt | 11.80 | 11.66 | 0.13 | signoff sim, model bench, before the commit that adds it |
-| slow | 8.50 | 8.71 | 0.21 | same |
-| fast | 13.89 | 13.19 | 0.70 | same |
+| tt | gain aux on (dB) | 25.19 | 26.39 | 26.19 |
+| tt | in-band loss (dB) | 1.35 | 0.19 | −0.41 |
+| tt | improvement, agreement_db | 11.79, 0.13 | 11.99, 0.33 | 11.66 |
+| slow | gain aux on (dB) | 22.83 | 23.52 | 23.44 |
+| slow | in-band loss (dB) | −0.63 | −1.25 | −1.15 |
+| slow | improvement, agreement_db | 8.50, 0.21 | 8.68, 0.02 | 8.71 |
+| fast | gain aux on (dB) | 23.54 | 24.47 | 24.20 |
+| fast | in-band loss (dB) | 5.71 | 4.81 | 2.94 |
+| fast | improvement, agreement_db | 13.89, 0.69 | 14.09, 0.89 | 13.20 |
 
-The in-band change at 20 MHz agrees less well: the model gives −0.63 dB at slow and 5.7 dB at fast against −1.16 and 2.95 dB on the transistors. Only the blocker improvement is held to the specification.
+Every figure comes from `signoff sim signoff/isaro.toml model --corner C --samples 0 --out DIR`, the core extracted. The before column ran on a copy of commit 9334090, the after column on the commit that brings in the two-port and the split-gate stages. The old bench printed no gain, so the before gains come from its model.log and the transistors' gains from the raw files of the same runs.
 
-The first model treated the quad as the ideal 25% mixer, with the mid-phase Ron of the lo bench (19.1 Ω at tt) and the usual harmonic weights, and with the TIA inputs a short at the LO harmonics. It gave 9.1 dB of improvement at tt against 11.7 dB, and an input impedance of 81 Ω against 52 Ω on the transistors. A diagnostic receiver transient with a probe in rf_mix (not kept) showed why: the quad's RF input was 84 − j48 Ω with the aux on and 132 − j62 Ω with it off, against 37 Ω and 89 Ω in that model, while the TIA's own ratio of input to output agreed. A TIA input carries about 1.5 pF and the common-mode control inverters, so it is no short at 0.8 to 3.2 GHz, and the switches' currents at the LO harmonics build voltage there. The model now solves the harmonic transfer of rf_mix (n = −7 to 9) and of the TIA inputs (m = −4 to 4) at start-up, with the measured conductance series and the admittance of the TIA inputs at each harmonic (xnode deck), and steps only the baseband. Adding more harmonics moved the improvement by less than 0.05 dB.
+The gain now agrees within 0.28 dB at every corner. The printed in-band loss agrees within 0.1 dB at slow only. At tt and fast the transistors' figure carries the blocker's compression of the wanted tone with the aux off, which a linear model cannot follow. One aux-off transient of the model bench's own deck at each corner with the blocker removed (diagnostic decks in /tmp, not kept) gave the wanted gain alone:
 
-Planted own-side wiring (tests/cases/faults/aux_own_side.patch, high-pass 0 reading y0), run by hand at tt on a copy: the model bench's extraction reads aux_cross0 = 0 in place of 1, and the model's improvement falls from 11.80 to 4.84 dB. The loop bench's suppression falls from 10.09 to 0.69 dB, so the fault is caught by loop_suppression, the shortest bench whose row sees it.
+| corner | transistors, aux off with blocker (dB) | transistors, aux off alone (dB) | model, aux off (dB) | transistors' loss alone (dB) | model's loss (dB) |
+|---|---|---|---|---|---|
+| tt | 25.77 | 26.52 | 26.58 | 0.33 | 0.19 |
+| slow | 22.29 | 22.58 | 22.27 | −0.87 | −1.25 |
+| fast | 27.13 | 28.96 | 29.28 | 4.76 | 4.81 |
 
-The register's Verilator bench (model/ctrl_bench.sv, through benches/ctrl.sh) runs the model on tests/cases/model_tt.params, the parameters of the tt run above. It checks the default code after reset, the improvement through the register, a write of aux off, the order of the gm codes (blocker −19.5, −20.8, −21.8 and −22.7 dBV for codes 0 to 3), the share of the aux path in the wanted tone growing with the capacitor code, and frames of 4 and 7 bits. It prints failures = 0, and 3 with the aux_en reset fault applied to a copy.
+The transistors' loss alone takes the aux-on gain of the blocker run, which the blocker compresses by about 0.1 dB. So the model follows the transistors' in-band change within 0.14, 0.38 and 0.05 dB at tt, slow and fast, while the bench's in-band difference (0.61, −0.10 and 1.87 dB) is mostly the aux-off compression of 0.75, 0.29 and 1.83 dB. The printed figure misses the 0.5 dB aim at tt and fast for that reason, and its best values are those of the after column. Meeting it would take either a wanted-alone aux-off transient in the bench or a compression term in the model's TIA fitted from a large-signal block deck. Neither was tried.
+
+The block decks took 9 s at tt against 3 s before (the antiphase and output-drive runs), and the bench is still timed by its two transients.
+
+The blocker improvement moved by 0.1 to 0.2 dB with the new fits, and agreement_db stays within the specification's 1.5 dB at every corner (0.33, 0.02 and 0.89 dB). The larger gap at fast is most likely of the same kind, the transistors' aux-off blocker being compressed too, but no blocker-alone run checked it.
+
+Below 20 MHz the new curve falls towards 1 MHz with the aux off as well (25.6 dB at 1 MHz against 26.7 dB before), because the TIA's pMOS gm is lost below its gate coupling's corner. No transistor run checks the curve there.
+
+### Earlier work
+
+The first model treated the quad as the ideal 25% mixer, with the mid-phase Ron of the lo bench (19.1 Ω at tt) and the usual harmonic weights, and with the TIA inputs a short at the LO harmonics. It gave 9.1 dB of improvement at tt against 11.7 dB, and an input impedance of 81 Ω against 52 Ω on the transistors. A diagnostic receiver transient with a probe in rf_mix (not kept) showed why: the quad's RF input was 84 − j48 Ω with the aux on and 132 − j62 Ω with it off, against 37 Ω and 89 Ω in that model, while the TIA's own ratio of input to output agreed. A TIA input carries about 1.5 pF and the common-mode control inverters, so it is no short at 0.8 to 3.2 GHz, and the switches' currents at the LO harmonics build voltage there. Hence the harmonic transfer above. Adding more harmonics moved the improvement by less than 0.05 dB.
+
+Planted own-side wiring (tests/cases/faults/aux_own_side.patch, high-pass 0 reading y0), run by hand at tt on a copy with the earlier fits: the model bench's extraction read aux_cross0 = 0 in place of 1, and the model's improvement fell from 11.80 to 4.84 dB. The loop bench's suppression fell from 10.09 to 0.69 dB, so the fault is caught by loop_suppression, the shortest bench whose row sees it. The wiring is still read from single-ended drives, and an output read by two phases is left out of the antiphase fits. That case was not run again with the new fits. The model's own test with aux_cross0 = 0 passes.
+
+### Register bench
+
+The register's Verilator bench (model/ctrl_bench.sv, through benches/ctrl.sh) runs the model on tests/cases/model_tt.params, the parameters of the tt run above. It checks the default code after reset, the improvement through the register, a write of aux off, the order of the gm codes, the share of the aux path in the wanted tone growing with the capacitor code, and frames of 4 and 7 bits. With the new parameters `signoff sim signoff/isaro.toml ctrl --out DIR` prints failures = 0, with the blocker at −19.56, −20.89, −21.99 and −22.92 dBV for gm codes 0 to 3. With the aux_en reset fault it printed 3 failures on the earlier parameters; that was not run again.
 
 ## Keepers in the aux stage
 
