@@ -245,7 +245,15 @@ The block decks took 9 s at tt against 3 s before (the antiphase and output-driv
 
 The blocker improvement moved by 0.1 to 0.2 dB with the new fits, and agreement_db stays within the specification's 1.5 dB at every corner (0.33, 0.02 and 0.89 dB). The larger gap at fast is most likely of the same kind, the transistors' aux-off blocker being compressed too, but no blocker-alone run checked it.
 
-Below 20 MHz the new curve falls towards 1 MHz with the aux off as well (25.6 dB at 1 MHz against 26.7 dB before), because the TIA's pMOS gm is lost below its gate coupling's corner. No transistor run checks the curve there.
+The curve was checked once more at 10 MHz, near the aux-on peak, with the model bench's tt decks moved to a wanted tone alone at 810 MHz and a 100 ns record (diagnostic, not kept):
+
+| 10 MHz at tt | aux on (dB) | aux off (dB) |
+|---|---|---|
+| transistors | 27.84 | 26.73 |
+| model, new parameters | 27.85 | 26.65 |
+| model, former parameters | 27.39 | 26.64 |
+
+Below 10 MHz the new curve falls towards 1 MHz with the aux off as well (25.6 dB at 1 MHz against 26.7 dB before), because the TIA's pMOS gm is lost below its gate coupling's corner. No transistor run checks the curve there. The curve in doc/plots/gain_vs_offset.png is redrawn from the tt parameters above (`model/build.sh sweep` and doc/plots/gain_vs_offset.py, as `make model-sweep` runs them).
 
 ### Earlier work
 
