@@ -6,16 +6,16 @@ ISARO noise bench, running receiver: conversion gain and baseband transimpedance
 .include ../spice/tia.spice
 
 .param emf=0.632m inject=0 aux=1
-.options method=gear reltol=1e-4 gmin=1e-11
+
+* The divider's dynamic nodes have no DC path with the clock static, so the operating
+* point rests on the nodeset and gmin. With gmin at 1e-11 it failed at slow.
+.options method=gear reltol=1e-4 gmin=1e-10
 
 vdd vdd 0 {vdd}
 
 * RF port: the -60 dBm wanted tone, 50 ohm, the largest DC block of the range
-* The 0 V source changes nothing in the circuit, but the operating point at slow fails
-* without it: that solution rests on the divider's nodeset and is sensitive to the order.
 vsrc wanted 0 dc 0 sin(0 {emf} 820meg)
-vmeter wanted source 0
-rsrc source port 50
+rsrc wanted port 50
 cblock port rf_in 470p
 
 * 3.2 GHz clock, 30 ps edges, 50 ohm
