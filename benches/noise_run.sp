@@ -9,7 +9,7 @@ ISARO noise bench, running receiver: conversion gain and baseband transimpedance
 
 * The divider's dynamic nodes have no DC path with the clock static, so the operating
 * point rests on the nodeset and gmin. With gmin at 1e-11 it failed at slow.
-.options method=gear reltol=1e-4 gmin=1e-10
+.options method=gear reltol=1e-3 gmin=1e-10
 
 vdd vdd 0 {vdd}
 

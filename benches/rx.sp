@@ -7,7 +7,9 @@ ISARO rx bench: wanted alone, then wanted and blocker with the aux on and off
 .include ../spice/isaro_rx.spice
 
 .param blocker=0 aux=1
-.options method=gear reltol=1e-4 gmin=1e-11
+* reltol 1e-3 halves the CPU time of each transient and moves every figure by less than
+* 0.05 dB against 1e-4 (design notes, Run time).
+.options method=gear reltol=1e-3 gmin=1e-11
 
 * supply
 vdd vdd 0 {vdd}

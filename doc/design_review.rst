@@ -192,3 +192,45 @@ Found in simulation
      - false pass of a binding row
      - Common-mode loops are probed with x unloaded, a loop with T outside −1 on the negative real axis prints a negative margin, and the TIA has common-mode control at its inputs as well as its outputs.
      - stab bench aux_pm_deg and cm_loop_gain_db at every corner (exists)
+
+Review of the finished specification
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R26
+     - The noise bench referred the frozen-phase baseband noise through the RF current into a switch frozen on, which sees the 820 MHz impedance of x0 and not the up-converted baseband impedance of the running mixer. Its implied conversion gain was 22.6 dB at tt against the rx bench's 26.28 dB, so the figure was about 4.8 dB pessimistic, and it would have passed the stretch row falsely with a stronger TIA.
+     - false figure of a stretch row
+     - The frozen-phase .noise gives only the noise current at the I input pair. It is referred with the baseband current per volt of source EMF, the conversion gain over the baseband transimpedance, both taken from transients with the LO running.
+     - noise bench (isaro.noise), which prints gain_db from its own running transient beside gain_implied_db, the gain that the referral implies through the frozen pair's transimpedance (exists)
+   * - R27
+     - The register enables the aux path after eight LO cycles on lo_clk, but isaro_rx has no LO output pin, so an application built as delivered never enables the cancellation.
+     - breaks the main function in the application
+     - An LO monitor output buffered from a 50% divider state.
+     - not built yet, listed in signoff/pending
+   * - R28
+     - The flow constrains lo_clk as a 50% clock of 1.25 ns, while lo0 is a 25% pulse, so the minimum-pulse-width check passes on a wrong waveform.
+     - false pass of the flow rows
+     - Clock the LO detect from the 50% monitor of R27 and report the pulse-width check.
+     - not built yet, listed in signoff/pending
+   * - R29
+     - The divider's TSPC flip-flops are dynamic. A stopped clock lets their nodes leak to mid-rail and the drive move to another phase, and the receiver's operating point needs a nodeset of the divider.
+     - risk at a mode change
+     - Pseudo-static flip-flops, and a clock-stop bench at slow and fast.
+     - not built yet, listed in signoff/pending
+   * - R30
+     - The model's gain at 20 MHz was about 1 dB below the transistors', and its in-band change with the aux on was +1.35 dB against +0.24 dB, so the datasheet's gain curve was wrong where the wanted signal lies.
+     - false figure of a datasheet curve
+     - MODEL_FIX
+     - model bench, which prints the model's 20 MHz gain and in-band change beside the transistors' (exists)
+   * - R31
+     - CI did not fit its time-outs on a slower machine of the same kind: each 200 ns receiver transient took 12 to 18 minutes there, and the rx bench timed out at 40 minutes.
+     - blocks landing
+     - TIME_FIX
+     - CI wall time and each bench's run time in the design notes, from a clean clone (exists)
