@@ -75,7 +75,9 @@ def group(instance, devices, second_shunts):
             return "aux pMOS gate feeds" if any(n.endswith("_gp") for n in nets) else "core bias feeds"
         if "rf_mix" in nets:
             return "switches"
-        return "aux devices and code switches"
+        if any(n.startswith("cap_code") for n in nets):
+            return "high-pass code switches"
+        return "aux devices"
     if block in ("xtiai", "xtiaq"):
         return "TIA " + ("input-side control" if re.match(r"x[a-z]*x", device) else "amplifiers, RF, output control")
     return {"xlnta": "LNTA", "xbias": "bias"}.get(block, "other")

@@ -212,7 +212,60 @@ The first cut's TIA has an open-loop gain of about 9, so its input impedance (ab
 
 ## Noise
 
-The noise bench estimated 21.7 dB at tt against the 8 dB stretch row. With the aux stages off the same bench gives 12.0 dB, so most of the in-band noise comes through the aux path. The high-pass's second shunt (2.2 kΩ) sat right at the aux gate, and at 20 MHz its noise voltage reached the gate almost unattenuated, which with about 3.6 mS of aux gm is several times the TIA's own input noise. The high-pass now runs at a quarter of its impedance (High-pass and aux Gm), and the estimate is 18.85 dB at tt and 20.68 dB at slow (extracted core), still far above the row.
+### Referral through the running receiver
+
+The noise bench first referred the frozen-phase baseband noise through Y_t, the RF current into a switch frozen on, with the 25% mixer's 0.225 per side. That switch sees the 820 MHz impedance of x0 (about 170 Ω, capacitive) and not the up-converted baseband impedance of the running mixer. The gain it implied was 22.6 dB at tt against the rx bench's 26.28 dB, and Y_t moved with things that cannot change the signal current (10.9 mS with the aux on, 14.2 mS off), so the figure was about 5 dB pessimistic and would have passed the row falsely with a stronger TIA.
+
+The bench (isaro.noise, a command bench) now runs two decks side by side. benches/noise.sp keeps the frozen phase and gives F_rf at 820 MHz and S_bb, the noise current at the I input pair at 20 MHz (and each device's share, written for doc/tables/noise_devices.py). benches/noise_run.sp runs the receiver with the LO running twice: with the −60 dBm wanted tone, which gives G_emf, the I output per volt of source EMF, and with a 1 µA, 20 MHz tone into x0 and out of x2 through 100 kΩ, which gives Z_T, the running transimpedance. Then
+
+    I_N = G_emf / Z_T,    F = F_rf + S_bb / (2 I_N² 4kT Rs),
+
+where the 2 counts the source noise of both sidebands, which both land on I. The bench prints gain_db from its own running transient, port voltage to I + jQ as in the rx bench, beside gain_implied_db, the gain that the referral implies through the frozen pair's own transimpedance (I_N Z_T,frozen). The two differ by Z_T,frozen / Z_T,running, which shows how differently the frozen switch loads x. It stays an estimate: there is no periodic noise analysis, and the folding of RF noise at the LO harmonics is left out (at most about 0.45 in F).
+
+Figures of the noise bench, extracted core, aux on (`signoff sim signoff/isaro.toml noise --corner C --samples 0`):
+
+| design | corner | nf_db | nf_rf_db | S_bb (pA/√Hz) | I_N (mA/V) | Z_T running / frozen (Ω) | gain_db / gain_implied_db |
+|---|---|---|---|---|---|---|---|
+| before (commit cb47772) | tt | 17.40 | 2.94 | 40.8 | 4.36 | 2395 / 2664 | 26.27 / 27.37 |
+| before | slow | 20.63 | 3.62 | 37.9 | 3.01 | 2248 / 2941 | 23.57 / 26.04 |
+| NOISE_ROWS
+
+The old referral gave 22.28 dB at tt and 23.50 dB at slow on the same tree. At slow the frozen pair's transimpedance is 31 to 38% above the running one, so the implied gain is about 2.5 to 2.9 dB high there. The frozen-phase S_bb hardly depends on how x is loaded (with a noiseless 300 Ω shunt in place of the frozen switch it moved from 1.67e-21 to 1.78e-21 A²/Hz at tt), so the running transimpedance is the one that refers it.
+
+The running deck brings x0 and x2 out of a copy of the top level's wiring, so that the test current can reach them. Its operating point at slow failed at first, with gmin at 1e-11 as in the rx bench. A 0 V source in the port's path made it converge, and so did moving no element at all but raising gmin to 1e-10, which shows that the solution of the divider's dynamic nodes rests on gmin and the nodeset alone. The deck runs at gmin 1e-10, which converges at every corner. The static divider (review R29) is the real repair.
+
+### Where the noise comes from
+
+Share of the I output noise at 20 MHz, frozen phase, extracted core (doc/tables/noise_devices.py on the noise bench's run folders):
+
+DEVICE_TABLE
+
+NOISE_ATTEMPTS
+
+## In-band change
+
+The stretch row asks that turning the aux on cost the wanted tone at most 1 dB. It misses at fast, where the wcs passives put the high-pass corner near 30 MHz, close to the 20 MHz offset, and the loop gain is highest.
+
+What a two-pole RC section can do over the RC spread of the corners follows from its shape alone. A passive C-R-C-R has H(x) = x² / (1 − x² + j x / Q) with x = f / f0 and Q at most 0.5 (1/3 for two equal sections, since each loads the other). The corners move the RC product from 0.66 (slow) to 1.48 (fast) of typical. The cancellation at slow needs the loop gain L at 80 MHz with the corner at its highest, and the in-band change at fast is set by L at 20 MHz with the corner at its lowest. The ratio |H(20 MHz, fast)| / |H(80 MHz, slow)| is
+
+| Q | nominal corner 41.7 MHz | best nominal corner in the 20 to 80 MHz band |
+|---|---|---|
+| 1/3 | 0.553 | 0.460 (corner at 80 MHz) |
+| 0.4 | 0.550 | 0.433 |
+| 0.5 | 0.544 | 0.397 |
+
+So a sharper section buys almost nothing, and a higher corner helps only by giving up |H(80 MHz)| at slow, which the loop gain must then make up. The rest of the loop, gm times the baseband impedance, also rises from slow to fast by about 1.2 (loop bench, loop_gain_80 over the fitted |H|). With |L(80 MHz)| of about 1.3 at slow, which the 8 dB of cancellation there needs, |L(20 MHz)| at fast is at least 0.55 × 1.2 × 1.3, about 0.86. At the +100° or so that the high-pass adds at 20 MHz, |1 + L| is then 1.1 to 2.5 dB depending on the loop's other phases, and the receiver's loss at fast has stayed near 3 dB. Meeting 1 dB at fast while keeping 8 dB of cancellation at slow would need a steeper filter than two passive poles (a third pole, or an active section with Q above 0.5), or a corner that tracks the RC spread, which the default code with no trim does not allow.
+
+Attempts on this row, each with its figures (in-band change of the loop bench and in-band loss of the rx bench at fast):
+
+| attempt | change | loop inband_change_db at fast | rx inband_loss_db at fast | binding cost |
+|---|---|---|---|---|
+| 1 | TIA input-side control on one shared gate (TIA, above) | 2.79 (from 2.70) | 2.86 (from 2.95) | none |
+| 2 | high-pass at a quarter of its impedance (High-pass and aux Gm, above) | 3.03 | 3.96 | gain at fast 23.7 dB |
+| 3 | high-pass caps × 0.85, corner up by 1/0.85, on a copy (schematic core, loop bench) | 1.69 (from 3.09) | not run | suppression at slow 5.83 dB (from 6.67), below the 6 dB row |
+INBAND_MORE
+
+Attempt 3 shows the trade directly: moving the corner up far enough to bring the in-band change near 1 dB at fast costs the binding suppression row at slow.
 
 ## Start-up
 
