@@ -30,6 +30,7 @@ BLOCKER_OFFSET = rx.BLOCKER - rx.LO
 # fit ranges
 TIA_BAND = (2e6, 500e6)
 TIA_LAGS = np.logspace(np.log10(0.3e-9), np.log10(1e-6), 241)
+TIA_ONE_LAG = 1e-3
 HPF_BAND = (5e6, 300e6)
 GM_BAND = (5e6, 200e6)
 X_BAND = (20e6, 200e6)
@@ -139,18 +140,21 @@ def least_squares(rows, rhs):
 
 
 def fit_tia(frequency, admittance, lags=TIA_LAGS):
-    """TIA pair as a two-port, Y(s) = G + s C + L / (1 + s tau), all 2 x 2 and real.
+    """TIA pair as a two-port, Y(s) = G + s C + L / (1 + s tau) + L2 / (1 + s tau2), all 2 x 2 and real.
 
     G holds the feedback conductance and the amplifier's direct gm and output
-    conductance, C the capacitances, and L the part that arrives through one lag:
-    the AC-coupled pMOS gates of an inverter amplifier, or the first-stage pole of
-    a two-stage one. For a fixed tau the fit is linear, so tau is searched on a grid
-    and refined. Each element is weighted by its own size.
+    conductance, C the capacitances, and L the part that arrives through one lag: the
+    AC-coupled pMOS gates of an inverter amplifier, or the first-stage pole of a
+    two-stage one. A two-stage amplifier whose preamplifier drives the AC-coupled pMOS
+    gates has both, so a second lag is kept when one leaves more than 0.1% and the second
+    more than halves it. For
+    fixed lags the fit is linear, so the lags are searched on a grid and refined. Each
+    element is weighted by its own size.
     """
     jw = 2j * np.pi * frequency
 
-    def solve(tau):
-        lag = 1.0 / (1.0 + jw * tau)
+    def solve(taus):
+        columns = [np.ones_like(jw), jw] + [1.0 / (1.0 + jw * tau) for tau in taus]
         values = {}
         residual = 0.0
         norm = 0.0
@@ -159,7 +163,7 @@ def fit_tia(frequency, admittance, lags=TIA_LAGS):
                 y = admittance[:, i, k]
                 weight = 1.0 / np.abs(y)
                 matrix = np.vstack([np.concatenate([np.real(weight * c), np.imag(weight * c)])
-                                    for c in (np.ones_like(jw), jw, lag)]).T
+                                    for c in columns]).T
                 vector = np.concatenate([np.real(weight * y), np.imag(weight * y)])
                 solution = np.linalg.lstsq(matrix, vector, rcond=None)[0]
                 residual += float(np.sum((matrix @ solution - vector) ** 2))
@@ -167,27 +171,50 @@ def fit_tia(frequency, admittance, lags=TIA_LAGS):
                 values[f"tia_g_{row}{column}"] = float(solution[0])
                 values[f"tia_c_{row}{column}"] = float(solution[1])
                 values[f"tia_lag_{row}{column}"] = float(solution[2])
+                values[f"tia_lag2_{row}{column}"] = float(solution[3]) if len(taus) > 1 else 0.0
         return math.sqrt(residual / norm), values
+
+    def refine(error, low, high):
+        """Golden section on log tau between two grid points."""
+        low, high = math.log(low), math.log(high)
+        ratio = (math.sqrt(5.0) - 1.0) / 2.0
+        for _ in range(40):
+            a = high - ratio * (high - low)
+            b = low + ratio * (high - low)
+            if error(math.exp(a)) < error(math.exp(b)):
+                high = b
+            else:
+                low = a
+        return math.exp((low + high) / 2)
 
     if not np.all(np.isfinite(admittance)) or np.any(np.abs(admittance) == 0):
         raise BenchError("degenerate TIA two-port")
-    errors = [solve(tau)[0] for tau in lags]
-    best = int(np.argmin(errors))
 
-    # golden section between the grid's neighbours, on log tau
-    low = math.log(lags[max(best - 1, 0)])
-    high = math.log(lags[min(best + 1, len(lags) - 1)])
-    ratio = (math.sqrt(5.0) - 1.0) / 2.0
-    for _ in range(40):
-        a = high - ratio * (high - low)
-        b = low + ratio * (high - low)
-        if solve(math.exp(a))[0] < solve(math.exp(b))[0]:
-            high = b
-        else:
-            low = a
-    tau = math.exp((low + high) / 2)
-    residual, values = solve(tau)
-    values["tia_tau"] = tau
+    # one lag
+    errors = [solve([tau])[0] for tau in lags]
+    best = int(np.argmin(errors))
+    tau = refine(lambda t: solve([t])[0], lags[max(best - 1, 0)], lags[min(best + 1, len(lags) - 1)])
+    residual, values = solve([tau])
+    values["tia_tau"] = values["tia_tau2"] = tau
+
+    # two lags, at least a factor of two apart, on every fourth grid point
+    coarse = lags[::4]
+    pairs = [(a, b) for a in range(len(coarse)) for b in range(a + 1, len(coarse))
+             if coarse[b] >= 2.0 * coarse[a]]
+    errors = [solve([coarse[a], coarse[b]])[0] for a, b in pairs]
+    a, b = pairs[int(np.argmin(errors))]
+    taus = [coarse[a], coarse[b]]
+    for _ in range(4):
+        for k, index in enumerate((a, b)):
+            def error(t, k=k):
+                trial = list(taus)
+                trial[k] = t
+                return solve(trial)[0]
+            taus[k] = refine(error, coarse[max(index - 1, 0)], coarse[min(index + 1, len(coarse) - 1)])
+    two, two_values = solve(taus)
+    if residual > TIA_ONE_LAG and two < residual / 2 and max(taus) >= 1.5 * min(taus):
+        residual, values = two, two_values
+        values["tia_tau"], values["tia_tau2"] = taus
     return values, residual
 
 
@@ -195,48 +222,60 @@ def tia_admittance(values, frequency):
     """The fitted two-port at each frequency, shape (n, 2, 2)."""
     jw = 2j * np.pi * np.asarray(frequency)
     lag = 1.0 / (1.0 + jw * values["tia_tau"])
+    lag2 = 1.0 / (1.0 + jw * values.get("tia_tau2", values["tia_tau"]))
     result = np.zeros((len(jw), 2, 2), dtype=complex)
     for i, row in enumerate("xy"):
         for k, column in enumerate("xy"):
             name = f"{row}{column}"
             result[:, i, k] = (values[f"tia_g_{name}"] + jw * values[f"tia_c_{name}"]
-                               + values[f"tia_lag_{name}"] * lag)
+                               + values[f"tia_lag_{name}"] * lag
+                               + values.get(f"tia_lag2_{name}", 0.0) * lag2)
     return result
 
 
-HPF_ELEMENTS = ("hpf_c1", "hpf_r1", "hpf_c2", "hpf_r2", "hpf_cg", "hpf_cy",
+HPF_ELEMENTS = ("hpf_c1", "hpf_r1", "hpf_c2", "hpf_r2", "hpf_cg", "hpf_rs",
                 "aux_cc", "aux_rp", "aux_cp")
+
+# Rs is held at 10 ohm or more. Below that it changes the input current by under 2.5% in the
+# band, and it would set the model's fastest mode (Rs with C1 in series with the gate side,
+# 2.7 ps at 10 ohm) too close to its 0.5 ps time step.
+HPF_RS_FLOOR = 10.0
 
 
 def hpf_response(values, frequency):
     """Gate h, pMOS gate p and input current of one network and aux gate, input at 1 V.
 
-    C1 from the input to a, R1 from a to ground, C2 from a to h, R2 from h to the quiet
-    vb, Cg the nMOS gate at h, and the pMOS gate p coupled from h through Cc and fed
-    through Rp, with its own Cp. Cy is the input's own capacitance to ground.
+    C1 from the input to a through the code switch's Rs, R1 from a to ground, C2 from a to
+    h, R2 from h to the quiet vb, Cg the nMOS gate at h, and the pMOS gate p coupled from h
+    through Cc and fed through Rp, with its own Cp.
     """
-    c1, r1, c2, r2, cg, cy, cc, rp, cp = (values[name] for name in HPF_ELEMENTS)
+    c1, r1, c2, r2, cg, rs, cc, rp, cp = (values[name] for name in HPF_ELEMENTS)
     h, p, current = [], [], []
     for f in np.asarray(frequency):
         s = 2j * np.pi * f
-        matrix = np.array([[s * (c1 + c2) + 1 / r1, -s * c2, 0],
+        y1 = s * c1 / (1 + s * rs * c1)
+        matrix = np.array([[y1 + s * c2 + 1 / r1, -s * c2, 0],
                            [-s * c2, s * (c2 + cg + cc) + 1 / r2, -s * cc],
                            [0, -s * cc, s * (cc + cp) + 1 / rp]])
-        a, gate, pgate = np.linalg.solve(matrix, [s * c1, 0, 0])
+        a, gate, pgate = np.linalg.solve(matrix, [y1, 0, 0])
         h.append(gate)
         p.append(pgate)
-        current.append(s * c1 * (1 - a) + s * cy)
+        current.append(y1 * (1 - a))
     return np.array(h), np.array(p), np.array(current)
 
 
 def fit_hpf(frequency, h, p, current, known=None):
     """Elements of one high-pass network and its aux gate from h, p and the input current.
 
-    A linear start: p/h gives the pMOS gate's feed corner (Rp Cc and Cp/Cc), and the two
-    node equations without the pMOS branch are linear in G1, G1/C1, G2, Cg, C2 and C2/C1.
-    Then Levenberg-Marquardt on the logarithms of all nine elements, so every element
-    stays positive, on the relative errors of h, p and the current. Given the known
-    elements of the same network, only C1 and Cy are fitted (another capacitor code).
+    A linear start: p/h gives the pMOS gate's feed corner (Rp Cc and Cp/Cc). With the
+    pMOS branch folded into the gate's capacitance, the input current and the gate's node
+    equation are linear in G1, G1/C1, G2, Cg, C2, C2 Rs and C2/C1 (Rs in the current's
+    equation only scales it, so it is left out there). Cc cannot be told
+    from Cg there, because above the feed corner both load the gate as a capacitance, so
+    the start gives them half each. Then Levenberg-Marquardt on the logarithms of all nine
+    elements, so every element stays positive, on the relative errors of h, p and the
+    current. Given the known elements of the same network, only C1 and Rs are fitted
+    (another capacitor code).
     """
     jw = 2j * np.pi * frequency
     zero = np.zeros_like(h)
@@ -245,24 +284,31 @@ def fit_hpf(frequency, h, p, current, known=None):
             np.concatenate([-current / jw, zero]),
             np.concatenate([h, h]),
             np.concatenate([jw * h, jw * h]),
-            np.concatenate([zero, -jw * (1 - h)]),
+            np.concatenate([zero, jw * (h - 1)]),
+            np.concatenate([zero, jw * current]),
             np.concatenate([zero, current])]
-    (g1, q, g2, cg, c2, r), _ = least_squares(rows, np.concatenate([current, zero]))
-    start = [abs(g1 / q), abs(1 / g1), abs(c2), abs(1 / g2), abs(cg) / 2, abs(g1 / q) / 20,
-             abs(cg) / 2, 1 / abs(u * cg / 2), abs(w * cg / 2)]
+    (g1, q, g2, load, c2, c2rs, _), _ = least_squares(rows, np.concatenate([current, zero]))
+    c1 = abs(g1 / q)
+    rs = max(abs(c2rs / c2), 2 * HPF_RS_FLOOR)
+    cg = abs(load) / 2
+    cc = cg * (1 + abs(w)) / abs(w)
+    start = [c1, abs(1 / g1), abs(c2), abs(1 / g2), cg, rs, cc, 1 / abs(u * cc), abs(w * cc)]
     free = list(HPF_ELEMENTS)
     if known is not None:
-        free = ["hpf_c1", "hpf_cy"]
+        free = ["hpf_c1", "hpf_rs"]
         start = [start[0], start[5]]
+    floor = np.array([math.log(HPF_RS_FLOOR) if name == "hpf_rs" else -np.inf for name in free])
 
     def errors(logs):
         values = dict(known or {})
-        values.update(zip(free, np.exp(logs)))
+        values.update(zip(free, np.exp(np.maximum(logs, floor))))
         model_h, model_p, model_i = hpf_response(values, frequency)
         error = np.concatenate([(model_h - h) / np.abs(h), (model_p - p) / np.abs(p),
                                 (model_i - current) / np.abs(current)])
         return np.concatenate([np.real(error), np.imag(error)])
 
+    # An element that stops mattering (Rs at its floor) leaves its column at zero, so the
+    # damped step is solved as least squares, which gives that element no step.
     logs = np.log(start)
     error = errors(logs)
     cost = float(error @ error)
@@ -273,10 +319,11 @@ def fit_hpf(frequency, h, p, current, known=None):
             shifted = logs.copy()
             shifted[k] += 1e-6
             jacobian[:, k] = (errors(shifted) - error) / 1e-6
-        normal = jacobian.T @ jacobian
-        gradient = jacobian.T @ error
+        scale = np.sqrt(np.sum(jacobian ** 2, axis=0))
         while True:
-            step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), -gradient)
+            damped = np.vstack([jacobian, np.diag(math.sqrt(damping) * scale)])
+            step = np.linalg.lstsq(damped, np.concatenate([-error, np.zeros(len(logs))]),
+                                   rcond=None)[0]
             trial = errors(logs + step)
             trial_cost = float(trial @ trial)
             if trial_cost < cost:
@@ -286,13 +333,13 @@ def fit_hpf(frequency, h, p, current, known=None):
                 break
         if trial_cost >= cost:
             break
-        logs, error, improvement = logs + step, trial, cost - trial_cost
+        logs, error, improvement = np.maximum(logs + step, floor), trial, cost - trial_cost
         cost = trial_cost
         damping /= 3
         if improvement < 1e-12 * cost:
             break
     values = dict(known or {})
-    values.update({name: float(v) for name, v in zip(free, np.exp(logs))})
+    values.update({name: float(v) for name, v in zip(free, np.exp(np.maximum(logs, floor)))})
     residual = math.sqrt(cost / (3 * len(frequency)))
     return values, residual
 
@@ -408,13 +455,13 @@ def core_parameters(directory):
     if not fits:
         raise BenchError("no high-pass network could be fitted")
     for name in HPF_ELEMENTS:
-        if name != "hpf_c1":
+        if name not in ("hpf_c1", "hpf_rs"):
             result[name] = float(np.mean([fit[name] for fit in fits]))
     result["hpf_fit_residual"] = max(residuals)
-    known = {name: result[name] for name in HPF_ELEMENTS if name != "hpf_c1"}
+    known = {name: result[name] for name in HPF_ELEMENTS if name not in ("hpf_c1", "hpf_rs")}
 
-    # phase 1 at each code, read from y3 in antiphase with y1; C1 alone moves with the
-    # capacitor code, and Cy takes the unselected caps
+    # phase 1 at each code, read from y3 in antiphase with y1; C1 and the code switches'
+    # Rs move with the capacitor code
     gm_residuals, code_residuals = [], []
     for code in range(4):
         frequency, (into_x, from_y, h, p) = wrdata(directory / f"core_gm{code}", 4)
@@ -426,6 +473,7 @@ def core_parameters(directory):
         keep = band(frequency, *HPF_BAND)
         values, residual = fit_hpf(frequency[keep], -h[keep], -p[keep], from_y[keep], known)
         result[f"hpf_c1_code{code}"] = values["hpf_c1"]
+        result[f"hpf_rs_code{code}"] = values["hpf_rs"]
         code_residuals.append(residual)
     result["hpf_code_fit_residual"] = max(code_residuals)
     result["aux_gm_fit_residual"] = max(gm_residuals)
@@ -435,7 +483,7 @@ def core_parameters(directory):
         frequency, (current, h, p) = wrdata(directory / f"core_x_{state}", 3)
         keep = band(frequency, *X_BAND)
         gm = (result["aux_gmn_code2"], result["aux_gmp_code2"]) if state == "on" else (0.0, 0.0)
-        network = dict(result, hpf_c1=result["hpf_c1_code2"])
+        network = dict(result, hpf_c1=result["hpf_c1_code2"], hpf_rs=result["hpf_rs_code2"])
         x = fit_x_node(frequency[keep], -current[keep], h[keep], p[keep], network, *gm)
         result[f"core_gx_{state}"] = x["core_gx"]
         if state == "on":
@@ -453,8 +501,9 @@ def fit_x_node(frequency, admittance, h, p, network, gmn, gmp):
     gates' node equations, with the network's elements, where they are the only source.
     """
     jw = 2j * np.pi * frequency
-    c1, r1, c2, r2, cg, cy, cc, rp, cp = (network[name] for name in HPF_ELEMENTS)
-    a = jw * c2 * h / (jw * (c1 + c2) + 1 / r1)
+    c1, r1, c2, r2, cg, rs, cc, rp, cp = (network[name] for name in HPF_ELEMENTS)
+    y1 = jw * c1 / (1 + jw * rs * c1)
+    a = jw * c2 * h / (y1 + jw * c2 + 1 / r1)
     (cgdn,), _ = least_squares([jw], jw * c2 * (h - a) + h / r2 + jw * cg * h + jw * cc * (h - p))
     (cgdp,), _ = least_squares([jw], jw * cc * (p - h) + p / rp + jw * cp * p)
     rest = admittance - (jw * cgdn * (1 - h) + jw * cgdp * (1 - p) + gmn * h + gmp * p)
@@ -543,10 +592,10 @@ MODEL_NAMES = (
     + [f"lnta_zh{n}_{p}" for n in HARMONICS for p in ("re", "im")]
     + [f"mix_g{n}" for n in range(CONDUCTANCE_TERMS + 1)]
     + [f"xnode_y{m}_{p}" for m in NODE_HARMONICS for p in ("re", "im")]
-    + [f"tia_{kind}_{pair}" for kind in ("g", "c", "lag") for pair in ("xx", "xy", "yx", "yy")]
-    + ["tia_tau"]
-    + [f"hpf_c1_code{c}" for c in range(4)]
-    + [name for name in HPF_ELEMENTS if name != "hpf_c1"]
+    + [f"tia_{kind}_{pair}" for kind in ("g", "c", "lag", "lag2") for pair in ("xx", "xy", "yx", "yy")]
+    + ["tia_tau", "tia_tau2"]
+    + [f"hpf_{kind}_code{c}" for kind in ("c1", "rs") for c in range(4)]
+    + [name for name in HPF_ELEMENTS if name not in ("hpf_c1", "hpf_rs")]
     + [f"aux_{kind}_code{c}" for kind in ("gmn", "gmp") for c in range(4)]
     + [f"aux_cross{k}" for k in range(4)]
     + ["core_gx_on", "core_gx_off", "core_cx", "aux_cgdn", "aux_cgdp"])
@@ -645,8 +694,10 @@ def main():
     for name, scale, unit in (("mix_g0", 1e3, "ms"), ("mix_g1", 1e3, "ms"),
                               ("tia_rf", 1e-3, "kohm"), ("tia_gm", 1e3, "ms"),
                               ("tia_lag_yx", 1e3, "ms"), ("tia_tau", 1e9, "ns"),
+                              ("tia_lag2_yx", 1e3, "ms"), ("tia_tau2", 1e9, "ns"),
                               ("aux_gmn_code2", 1e3, "ms"), ("aux_gmp_code2", 1e3, "ms"),
-                              ("hpf_c1_code2", 1e12, "pf"), ("hpf_r1", 1e-3, "kohm"),
+                              ("hpf_c1_code2", 1e12, "pf"), ("hpf_rs_code2", 1.0, "ohm"),
+                              ("hpf_r1", 1e-3, "kohm"),
                               ("hpf_c2", 1e12, "pf"), ("hpf_r2", 1e-3, "kohm"),
                               ("hpf_cg", 1e12, "pf"), ("aux_cc", 1e12, "pf"),
                               ("aux_rp", 1e-3, "kohm")):

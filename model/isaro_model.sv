@@ -69,7 +69,7 @@ module isaro_model #(
 
   // Parameter file
 
-  localparam int NAME_COUNT = 86;
+  localparam int NAME_COUNT = 94;
   localparam string NAMES [NAME_COUNT] = '{
       "f_lo", "src_r", "src_c",
       "lnta_gin_re", "lnta_gin_im", "lnta_gf_re", "lnta_gf_im",
@@ -82,8 +82,10 @@ module isaro_model #(
       "xnode_y3_re", "xnode_y3_im", "xnode_y4_re", "xnode_y4_im",
       "tia_g_xx", "tia_g_xy", "tia_g_yx", "tia_g_yy", "tia_c_xx", "tia_c_xy", "tia_c_yx", "tia_c_yy",
       "tia_lag_xx", "tia_lag_xy", "tia_lag_yx", "tia_lag_yy", "tia_tau",
+      "tia_lag2_xx", "tia_lag2_xy", "tia_lag2_yx", "tia_lag2_yy", "tia_tau2",
       "hpf_c1_code0", "hpf_c1_code1", "hpf_c1_code2", "hpf_c1_code3",
-      "hpf_r1", "hpf_c2", "hpf_r2", "hpf_cg", "hpf_cy", "aux_cc", "aux_rp", "aux_cp",
+      "hpf_rs_code0", "hpf_rs_code1", "hpf_rs_code2", "hpf_rs_code3",
+      "hpf_r1", "hpf_c2", "hpf_r2", "hpf_cg", "aux_cc", "aux_rp", "aux_cp",
       "aux_gmn_code0", "aux_gmn_code1", "aux_gmn_code2", "aux_gmn_code3",
       "aux_gmp_code0", "aux_gmp_code1", "aux_gmp_code2", "aux_gmp_code3",
       "aux_cross0", "aux_cross1", "aux_cross2", "aux_cross3",
@@ -195,38 +197,47 @@ module isaro_model #(
   real tia_g [2][2];
   real tia_c [2][2];
   real tia_lag [2][2];
-  real tia_tau;
+  real tia_lag2 [2][2];
+  real tia_tau, tia_tau2;
   real hpf_c1 [4];
-  real hpf_r1, hpf_c2, hpf_r2, hpf_cg, hpf_cy;
+  real hpf_rs [4];
+  real hpf_r1, hpf_c2, hpf_r2, hpf_cg;
   real aux_cc, aux_rp, aux_cp, aux_cgdn, aux_cgdp;
   real aux_gmn [4];
   real aux_gmp [4];
   real aux_cross [4];
   real core_gx_on, core_gx_off, core_cx;
 
-  // States of one TIA pair: its input and output, the two through the TIA's lag, then the
-  // high-pass and aux gates of each phase that drives its inputs (side 0 on the + input,
-  // side 1 on the - input): a between the caps, g the aux gate, p the aux pMOS gate
+  // States of one TIA pair: its input and output, the two through each of the TIA's two
+  // lags, then the high-pass and aux gates of each phase that drives its inputs (side 0 on
+  // the + input, side 1 on the - input): b between the code switch and C1, a between the
+  // caps, g the aux gate, p the aux pMOS gate
   localparam int PAIRS = 2;
-  localparam int NODES = 10;
+  localparam int NODES = 14;
   localparam int I = 0;
   localparam int Q = 1;
   localparam int X = 0;
   localparam int Y = 1;
   localparam int LAG_X = 2;
   localparam int LAG_Y = 3;
+  localparam int LAG2_X = 4;
+  localparam int LAG2_Y = 5;
   localparam int PHASE [PAIRS][2] = '{'{0, 2}, '{3, 1}};
 
+  function automatic int node_b(int side);
+    return 6 + 4 * side;
+  endfunction
+
   function automatic int node_a(int side);
-    return 4 + 3 * side;
+    return 7 + 4 * side;
   endfunction
 
   function automatic int node_g(int side);
-    return 5 + 3 * side;
+    return 8 + 4 * side;
   endfunction
 
   function automatic int node_p(int side);
-    return 6 + 3 * side;
+    return 9 + 4 * side;
   endfunction
 
   // x0, x3 are +X and x2, x1 are -X of their pair (y alike)
@@ -280,9 +291,10 @@ module isaro_model #(
 
   // C of one pair at one capacitor code, rows are the state equations
   //   X: tia_c_xx dX + tia_c_xy dY + core_cx dX + sum over sides 1/2 Cgd d(X - k gate)
-  //   Y: tia_c_yx dX + tia_c_yy dY + sum over sides s/2 (C1 d(s Y - a) + Cy d(s Y))
-  //   lagged X, Y: tia_tau d(lag)
-  //   a: C1 d(a - s Y) + C2 d(a - g)
+  //   Y: tia_c_yx dX + tia_c_yy dY, the high-pass takes its current through Rs
+  //   lagged X, Y: tia_tau d(lag), tia_tau2 d(lag2)
+  //   b: C1 d(b - a), fed from s Y through Rs
+  //   a: C1 d(a - b) + C2 d(a - g)
   //   g: C2 d(g - a) + Cg dg + Cc d(g - p) - Cgdn k dX
   //   p: Cc d(p - g) + Cp dp - Cgdp k dX
   // where s is the sign of the output that the phase reads, relative to Y, and k the sign
@@ -299,7 +311,10 @@ module isaro_model #(
     c[Y][Y] = tia_c[Y][Y];
     c[LAG_X][LAG_X] = tia_tau;
     c[LAG_Y][LAG_Y] = tia_tau;
+    c[LAG2_X][LAG2_X] = tia_tau2;
+    c[LAG2_Y][LAG2_Y] = tia_tau2;
     for (int side = 0; side < 2; side++) begin
+      int b = node_b(side);
       int a = node_a(side);
       int g = node_g(side);
       int pg = node_p(side);
@@ -309,10 +324,10 @@ module isaro_model #(
       c[X][pg] = -k * aux_cgdp / 2;
       c[g][X] = -k * aux_cgdn;
       c[pg][X] = -k * aux_cgdp;
-      c[Y][Y] += s * s * (c1 + hpf_cy) / 2;
-      c[Y][a] = -s * c1 / 2;
+      c[b][b] = c1;
+      c[b][a] = -c1;
       c[a][a] = c1 + hpf_c2;
-      c[a][Y] = -s * c1;
+      c[a][b] = -c1;
       c[a][g] = -hpf_c2;
       c[g][g] = hpf_c2 + hpf_cg + aux_cc;
       c[g][a] = -hpf_c2;
@@ -490,13 +505,14 @@ module isaro_model #(
       tia_g[r][k] = number({"tia_g_", pair_name});
       tia_c[r][k] = number({"tia_c_", pair_name});
       tia_lag[r][k] = number({"tia_lag_", pair_name});
+      tia_lag2[r][k] = number({"tia_lag2_", pair_name});
     end
     tia_tau = value["tia_tau"];
+    tia_tau2 = value["tia_tau2"];
     hpf_r1 = value["hpf_r1"];
     hpf_c2 = value["hpf_c2"];
     hpf_r2 = value["hpf_r2"];
     hpf_cg = value["hpf_cg"];
-    hpf_cy = value["hpf_cy"];
     aux_cc = value["aux_cc"];
     aux_rp = value["aux_rp"];
     aux_cp = value["aux_cp"];
@@ -507,6 +523,7 @@ module isaro_model #(
     core_cx = value["core_cx"];
     for (int k = 0; k < 4; k++) begin
       hpf_c1[k] = number($sformatf("hpf_c1_code%0d", k));
+      hpf_rs[k] = number($sformatf("hpf_rs_code%0d", k));
       aux_gmn[k] = number($sformatf("aux_gmn_code%0d", k));
       aux_gmp[k] = number($sformatf("aux_gmp_code%0d", k));
       aux_cross[k] = number($sformatf("aux_cross%0d", k));
@@ -528,9 +545,10 @@ module isaro_model #(
   //
   // Forward Euler on C dV/dt = i(V), with the mixer current taken from the same step. It is
   // stable while |1 + lambda DT| < 1 for every mode, so DT < 2 |Re lambda| / |lambda|^2. With
-  // the typical values the fastest mode is about 170 ps (|lambda| = 5.8e9 /s) over every code
-  // and either aux wiring of a single phase, which allows about 150 ps. The default 0.5 ps
-  // keeps a margin of 300 for extracted values, and a diverging run stops below.
+  // the typical values the fastest mode is the code switch's Rs with C1 in series with the gate
+  // side, 6 to 7 ps at the fitted 20 to 30 ohm, which allows about 13 ps. The bench holds Rs at
+  // 10 ohm or more (2.7 ps allowed), so the default 0.5 ps keeps a margin of 5 there, and a
+  // diverging run stops below.
   always @(posedge clk) begin : step
     complex_t vs, x, ix, port;
     real current [NODES];
@@ -562,8 +580,10 @@ module isaro_model #(
         for (int r = X; r <= Y; r++) begin
           current[r] = 0.0;
           for (int k = X; k <= Y; k++)
-            current[r] -= tia_g[r][k] * node[p][k] + tia_lag[r][k] * node[p][LAG_X + k];
+            current[r] -= tia_g[r][k] * node[p][k] + tia_lag[r][k] * node[p][LAG_X + k]
+                          + tia_lag2[r][k] * node[p][LAG2_X + k];
           current[LAG_X + r] = node[p][r] - node[p][LAG_X + r];
+          current[LAG2_X + r] = node[p][r] - node[p][LAG2_X + r];
         end
 
         // core load and mixer at the TIA input
@@ -574,8 +594,14 @@ module isaro_model #(
           current[X] += side_sign(side)
                         * -(gmn * node[p][node_g(side)] + gmp * node[p][node_p(side)]) / 2;
 
-        // high-pass shunts and the pMOS gate feed, the caps are in C
+        // code switch from the output read, high-pass shunts and the pMOS gate feed; the
+        // caps are in C
         for (int side = 0; side < 2; side++) begin
+          automatic real rs = hpf_rs[cap_code];
+          automatic real feed = (read_sign[PHASE[p][side]] * node[p][Y]
+                                 - node[p][node_b(side)]) / rs;
+          current[Y] -= read_sign[PHASE[p][side]] * feed / 2;
+          current[node_b(side)] = feed;
           current[node_a(side)] = -node[p][node_a(side)] / hpf_r1;
           current[node_g(side)] = -node[p][node_g(side)] / hpf_r2;
           current[node_p(side)] = -node[p][node_p(side)] / aux_rp;

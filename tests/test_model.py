@@ -142,33 +142,39 @@ def reference_gain_db(v, offset, aux, code=2):
     lam, port_x = harmonic_transfer(v, 0, 1)
     s = 2j * np.pi * offset
     c1 = v[f"hpf_c1_code{code}"]
+    rs = v[f"hpf_rs_code{code}"]
     gmn = v[f"aux_gmn_code{code}"] if aux else 0.0
     gmp = v[f"aux_gmp_code{code}"] if aux else 0.0
-    # X, Y, then a, g, p of one side; the other side is its mirror (s = -k for cross wiring)
-    y = np.zeros((5, 5), dtype=complex)
+    # X, Y, then b, a, g, p of one side; the other side is its mirror (s = -k for cross wiring)
+    y = np.zeros((6, 6), dtype=complex)
     lag = 1 / (1 + s * v["tia_tau"])
+    lag2 = 1 / (1 + s * v["tia_tau2"])
     for r, row in enumerate("xy"):
         for k, column in enumerate("xy"):
             name = f"{row}{column}"
-            y[r, k] = v[f"tia_g_{name}"] + s * v[f"tia_c_{name}"] + v[f"tia_lag_{name}"] * lag
+            y[r, k] = (v[f"tia_g_{name}"] + s * v[f"tia_c_{name}"] + v[f"tia_lag_{name}"] * lag
+                       + v[f"tia_lag2_{name}"] * lag2)
     cgdn, cgdp = v["aux_cgdn"], v["aux_cgdp"]
     y[0, 0] += (v["core_gx_on"] if aux else v["core_gx_off"]) + s * (v["core_cx"] + cgdn + cgdp) - lam
     # both sides together: the side read with sign -1 folds into one network driven by -Y
-    y[1, 1] += s * (c1 + v["hpf_cy"])
-    y[1, 2] += s * c1
-    y[2, 1] += s * c1
-    y[2, 2] += s * (c1 + v["hpf_c2"]) + 1 / v["hpf_r1"]
-    y[2, 3] -= s * v["hpf_c2"]
-    y[3, 2] -= s * v["hpf_c2"]
-    y[3, 3] += s * (v["hpf_c2"] + v["hpf_cg"] + v["aux_cc"]) + 1 / v["hpf_r2"]
-    y[3, 4] -= s * v["aux_cc"]
-    y[4, 3] -= s * v["aux_cc"]
-    y[4, 4] += s * (v["aux_cc"] + v["aux_cp"]) + 1 / v["aux_rp"]
-    y[0, 3] += gmn - s * cgdn
-    y[0, 4] += gmp - s * cgdp
-    y[3, 0] -= s * cgdn
-    y[4, 0] -= s * cgdp
-    answer = np.linalg.solve(y, [kappa, 0, 0, 0, 0])
+    y[1, 1] += 1 / rs
+    y[1, 2] += 1 / rs
+    y[2, 1] += 1 / rs
+    y[2, 2] += 1 / rs + s * c1
+    y[2, 3] -= s * c1
+    y[3, 2] -= s * c1
+    y[3, 3] += s * (c1 + v["hpf_c2"]) + 1 / v["hpf_r1"]
+    y[3, 4] -= s * v["hpf_c2"]
+    y[4, 3] -= s * v["hpf_c2"]
+    y[4, 4] += s * (v["hpf_c2"] + v["hpf_cg"] + v["aux_cc"]) + 1 / v["hpf_r2"]
+    y[4, 5] -= s * v["aux_cc"]
+    y[5, 4] -= s * v["aux_cc"]
+    y[5, 5] += s * (v["aux_cc"] + v["aux_cp"]) + 1 / v["aux_rp"]
+    y[0, 4] += gmn - s * cgdn
+    y[0, 5] += gmp - s * cgdp
+    y[4, 0] -= s * cgdn
+    y[5, 0] -= s * cgdp
+    answer = np.linalg.solve(y, [kappa, 0, 0, 0, 0, 0])
     return 20 * np.log10(abs(2 * answer[1] / (port_source + port_x * answer[0])))
 
 

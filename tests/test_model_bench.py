@@ -81,6 +81,36 @@ def test_tia_fit_follows_a_two_stage_amplifier():
     assert np.max(np.abs(fitted - admittance) / np.abs(admittance)) < 1e-5
 
 
+def preamplified(frequency):
+    """Y of an inverter TIA whose pMOS gate is AC-coupled from x and, through a second cap,
+    from a crossed preamplifier's output m: gm1 into m with g1 and C1 there, the gate gp
+    fed through Rg, gmp from gp to y and gmn from x to y, RF and CF from x to y."""
+    gm1, g1, c1, cb, cx, rg, cgp = 2e-3, 0.12e-3, 0.5e-12, 2e-12, 0.5e-12, 14e3, 0.4e-12
+    gmn, gmp, go, gf, cf, cin, cout = 5e-3, 5.5e-3, 1.2e-3, 0.4e-3, 0.27e-12, 0.8e-12, 1.9e-12
+    result = np.zeros((len(frequency), 2, 2), dtype=complex)
+    for k, f in enumerate(frequency):
+        s = 2j * np.pi * f
+        # rows x, y, m, gp; columns x, y, m, gp (m follows x in the differential half)
+        full = np.array([[gf + s * (cf + cin + cx), -(gf + s * cf), 0, -s * cx],
+                         [gmn - (gf + s * cf), gf + go + s * (cf + cout), 0, gmp],
+                         [-gm1, 0, g1 + s * (c1 + cb), -s * cb],
+                         [-s * cx, 0, -s * cb, 1 / rg + s * (cx + cb + cgp)]])
+        result[k] = (full[:2, :2]
+                     - full[:2, 2:] @ np.linalg.solve(full[2:, 2:], full[2:, :2]))
+    return result
+
+
+def test_tia_fit_follows_a_preamplifier_into_the_coupled_gates():
+    frequency = np.logspace(np.log10(2e6), np.log10(500e6), 40)
+    admittance = preamplified(frequency)
+    values, residual = mb.fit_tia(frequency, admittance)
+    assert residual < 1e-4
+    assert values["tia_tau2"] > 1.5 * values["tia_tau"]
+    assert abs(values["tia_lag2_yx"]) > 1e-3
+    fitted = mb.tia_admittance(values, frequency)
+    assert np.max(np.abs(fitted - admittance) / np.abs(admittance)) < 1e-3
+
+
 def test_tia_fit_sees_input_and_output_swapped():
     admittance = mb.tia_admittance(TIA, FREQUENCY)
     values, _ = mb.fit_tia(FREQUENCY, admittance[:, ::-1, ::-1])
@@ -112,7 +142,12 @@ def test_tia_parameters_need_the_output_run(tmp_path):
 # High-pass network and aux gates
 
 HPF = {"hpf_c1": 1.1e-12, "hpf_r1": 2650.0, "hpf_c2": 1.3e-12, "hpf_r2": 2000.0, "hpf_cg": 0.2e-12,
-       "hpf_cy": 0.03e-12, "aux_cc": 1.0e-12, "aux_rp": 29e3, "aux_cp": 0.13e-12}
+       "hpf_rs": 100.0, "aux_cc": 1.0e-12, "aux_rp": 29e3, "aux_cp": 0.13e-12}
+# the drawn core at tt: a quarter of the impedance, the 4 pF pMOS gate coupling with its
+# 7.6 kohm feed, and the code switch in series with C1
+QUARTER = {"hpf_c1": 4.34e-12, "hpf_r1": 612.0, "hpf_c2": 5.55e-12, "hpf_r2": 547.0,
+           "hpf_cg": 0.31e-12, "hpf_rs": 24.3, "aux_cc": 3.84e-12, "aux_rp": 7.97e3,
+           "aux_cp": 0.146e-12}
 HPF_FREQUENCY = np.logspace(np.log10(5e6), np.log10(300e6), 30)
 
 
@@ -133,29 +168,36 @@ def test_hpf_fit_tells_the_two_resistors_apart():
 
 
 def test_hpf_fit_follows_a_quarter_impedance_network():
-    quarter = {name: value / 4 if name in ("hpf_r1", "hpf_r2", "aux_rp") else
-               value * 4 if name in ("hpf_c1", "hpf_c2", "aux_cc") else value
-               for name, value in HPF.items()}
-    h, p, current = mb.hpf_response(quarter, HPF_FREQUENCY)
+    h, p, current = mb.hpf_response(QUARTER, HPF_FREQUENCY)
     values, residual = mb.fit_hpf(HPF_FREQUENCY, h, p, current)
     assert residual < 1e-6
-    for name, value in quarter.items():
+    for name, value in QUARTER.items():
         assert values[name] == pytest.approx(value, rel=1e-3), name
 
 
-def test_hpf_fit_of_another_code_moves_only_c1():
-    other = dict(HPF, hpf_c1=0.35e-12, hpf_cy=0.06e-12)
+def test_hpf_fit_without_a_code_switch_holds_rs_at_its_floor():
+    # Rs below the floor is lost in the band; the fit must neither fail nor drive Rs to zero
+    h, p, current = mb.hpf_response(dict(QUARTER, hpf_rs=0.0), HPF_FREQUENCY)
+    values, residual = mb.fit_hpf(HPF_FREQUENCY, h, p, current)
+    assert values["hpf_rs"] == pytest.approx(mb.HPF_RS_FLOOR)
+    assert residual < 0.01
+    assert values["hpf_c2"] == pytest.approx(QUARTER["hpf_c2"], rel=0.02)
+
+
+def test_hpf_fit_of_another_code_moves_only_c1_and_rs():
+    other = dict(HPF, hpf_c1=0.35e-12, hpf_rs=60.0)
     h, p, current = mb.hpf_response(other, HPF_FREQUENCY)
-    known = {name: value for name, value in HPF.items() if name != "hpf_c1"}
+    known = {name: value for name, value in HPF.items() if name not in ("hpf_c1", "hpf_rs")}
     values, residual = mb.fit_hpf(HPF_FREQUENCY, h, p, current, known)
     assert residual < 1e-6
     assert values["hpf_c1"] == pytest.approx(0.35e-12, rel=1e-4)
+    assert values["hpf_rs"] == pytest.approx(60.0, rel=1e-3)
     assert values["hpf_r2"] == HPF["hpf_r2"]
 
 
 def test_hpf_response_is_the_plain_network_without_the_pmos_branch():
     # Cc tiny and Rp huge: h of C1 R1 C2 R2 with Cg, as a ladder by hand
-    plain = dict(HPF, aux_cc=1e-21, aux_rp=1e15, hpf_cy=1e-21)
+    plain = dict(HPF, aux_cc=1e-21, aux_rp=1e15, hpf_rs=0.0)
     h, _, current = mb.hpf_response(plain, HPF_FREQUENCY)
     jw = 2j * np.pi * HPF_FREQUENCY
     zg = 1 / (1 / HPF["hpf_r2"] + jw * HPF["hpf_cg"])
@@ -181,11 +223,12 @@ def test_x_node_fit_separates_the_aux_feedback():
     # drive x with every y held: each gate moves through its Cgd alone
     cgdn, cgdp, conductance, capacitance = 25e-15, 17e-15, 0.35e-3, 0.1e-12
     gmn, gmp = 5.6e-3, 2.9e-3
-    c1, r1, c2, r2, cg, cy, cc, rp, cp = (HPF[name] for name in mb.HPF_ELEMENTS)
+    c1, r1, c2, r2, cg, rs, cc, rp, cp = (HPF[name] for name in mb.HPF_ELEMENTS)
     h, p, admittance = [], [], []
     for f in HPF_FREQUENCY:
         s = 2j * np.pi * f
-        matrix = np.array([[s * (c1 + c2) + 1 / r1, -s * c2, 0],
+        y1 = s * c1 / (1 + s * rs * c1)
+        matrix = np.array([[y1 + s * c2 + 1 / r1, -s * c2, 0],
                            [-s * c2, s * (c2 + cg + cc) + 1 / r2, -s * cc],
                            [0, -s * cc, s * (cc + cp) + 1 / rp]])
         _, gate, pgate = np.linalg.solve(matrix, [0, s * cgdn, s * cgdp])

@@ -282,8 +282,8 @@ The model bench (isaro.model_bench, one command bench over bias, lnta, lo_gen, c
 
 The baseband reads like the circuit:
 
-- Each TIA pair is its differential two-port, Y(s) = G + sC + L/(1 + sτ), every term a real 2 × 2 matrix. The tia deck drives a differential current into the inputs and then into the outputs, and the bench removes its own 300 Ω shunt from the input. For a given τ the fit is linear, so τ is found on a grid and refined. In today's TIA the lag is the pMOS gate coupling (2 pF and 14 kΩ, 28 ns; the fit gives 29.7 ns at tt), and L_yx = −5.5 mS is the pMOS half of gm, which is gone below a few MHz. A two-stage amplifier with one internal node has exactly this form too, with τ its first stage's pole, so a new TIA needs only the decks run again (tested on a two-stage example in tests/test_model_bench.py).
-- Each high-pass network is C1, R1, C2 and R2 with the nMOS gate (Cg) and the aux pMOS gate behind its coupling cap (Cc, feed Rp, gate Cp), and a small input capacitance Cy. They are fitted by Levenberg-Marquardt on the logarithms of the nine elements, from the gate voltage, the pMOS gate voltage and the input current from 5 to 300 MHz. The aux stage is gmn from the gate and gmp from the pMOS gate.
+- Each TIA pair is its differential two-port, Y(s) = G + sC + L/(1 + sτ) + L2/(1 + sτ2), every term a real 2 × 2 matrix. The tia deck drives a differential current into the inputs and then into the outputs, and the bench removes its own 300 Ω shunt from the input. For given lags the fit is linear, so they are found on a grid and refined. The second lag is kept only when one lag leaves more than 0.1% and the second more than halves that. In today's TIA the lags are the output-side control gates (1.5 pF, 17.3 ns at tt) and the amplifier's pMOS gates (2 pF and 14 kΩ, 33.8 ns at tt), and L2_yx = −5.8 mS is the pMOS half of gm, which is gone below a few MHz. A two-stage amplifier with one internal node has the one-lag form, with τ its first stage's pole. One whose preamplifier drives the AC-coupled pMOS gates needs both lags (tests/test_model_bench.py has an example of each).
+- Each high-pass network is C1 behind the code switch's Rs, R1, C2 and R2 with the nMOS gate (Cg) and the aux pMOS gate behind its coupling cap (Cc, feed Rp, gate Cp). They are fitted by Levenberg-Marquardt on the logarithms of the nine elements, from the gate voltage, the pMOS gate voltage and the input current from 5 to 300 MHz. The aux stage is gmn from the gate and gmp from the pMOS gate.
 - At x the aux stage has its output conductance and its gate-drain capacitances (Cgdn, Cgdp), through which x moves the gates. That feedback is why the measured conductance at x rises from 0.41 mS at 20 MHz to 0.52 mS at 80 MHz, which the old fit averaged, while the stage's own conductance is flat (0.35 mS at tt).
 
 ### In-band gain against the transistors
@@ -341,7 +341,52 @@ The curve was checked once more at 10 MHz, near the aux-on peak, with the model 
 | model, new parameters | 27.85 | 26.65 |
 | model, former parameters | 27.39 | 26.64 |
 
-Below 10 MHz the new curve falls towards 1 MHz with the aux off as well (25.6 dB at 1 MHz against 26.7 dB before), because the TIA's pMOS gm is lost below its gate coupling's corner. No transistor run checks the curve there. The curve in doc/plots/gain_vs_offset.png is redrawn from the tt parameters above (`model/build.sh sweep` and doc/plots/gain_vs_offset.py, as `make model-sweep` runs them).
+Below 10 MHz the new curve falls towards 1 MHz with the aux off as well (25.6 dB at 1 MHz against 26.7 dB before), because the TIA's pMOS gm is lost below its gate coupling's corner. No transistor run checks the curve there. The curve in doc/plots/gain_vs_offset.png was then redrawn from the tt parameters above (`model/build.sh sweep` and doc/plots/gain_vs_offset.py, as `make model-sweep` runs them).
+
+### The quarter-impedance core
+
+On the core with the high-pass at a quarter of its impedance and the TIA with the shared gx gate, the model bench stopped with "Singular matrix" at every corner. The high-pass fit of the antiphase run went singular. The input current at the top of the band now falls below C1 (1 − a), because the code switch (76 Ω) sits in series with a 2.96 pF cap, 225 ps against 56 ps before. The old network could follow that only with a negative Cy (−0.21 pF when Cy was let go negative in a diagnostic fit at tt). On its logarithm Cy went towards zero, its Jacobian column vanished, and the Marquardt damping, which is scaled by the diagonal of JᵀJ, left a singular matrix.
+
+So Cy is gone and Rs is in series with C1, fitted per capacitor code beside C1. The damped step is now solved as least squares, so an element that stops mattering gets no step. Rs is held at 10 Ω or more. The always-on cap at code 0 has no switch, and the fit there drives Rs to zero, which would also put the model's fastest mode (Rs with C1 in series with the gate side) below its 0.5 ps step. At 10 Ω it is 2.7 ps, and Rs changes the current by less than 2.5% in the band.
+
+The linear start had to change too. With Cc at 4 pF, twelve times Cg, and the feed's corner at 5 MHz, Cc loads the gate above the corner like Cc Cp/(Cc + Cp). It cannot be told from Cg in a linear fit (a Cc column there came out at −230 pF), and the old start of half each put Cc at 0.25 pF and Rp at 120 kΩ. The start now keeps the lumped gate capacitance, splits it so that Cc in series with Cp carries half, and takes Rs from the gate's node equation, where C2 Rs is linear. From a start without Rs the fit at fast stopped at a false minimum (5.4% residual, Cp at zero).
+
+Fits of the antiphase high-pass runs. The first row is phase 2 alone with the old network less Cy, on the tt data of the failed run. The others are the bench's own, the mean over the four phases with the largest residual:
+
+| corner | network | residual | C1 (pF) | R1 (Ω) | C2 (pF) | R2 (Ω) | Cg (pF) | Cc (pF) | Rp (kΩ) | Cp (pF) | Rs (Ω) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | no Cy, no Rs | 1.97% | 4.37 | 635 | 5.06 | 584 | 0.34 | 5.16 | 5.92 | 0.26 | |
+| tt | Rs | 0.61% | 4.33 | 612 | 5.55 | 547 | 0.31 | 3.84 | 7.97 | 0.146 | 24.3 |
+| slow | Rs | 0.86% | 3.90 | 460 | 4.97 | 402 | 0.32 | 3.45 | 6.79 | 0.143 | 30.0 |
+| fast | Rs | 0.48% | 4.77 | 816 | 6.10 | 732 | 0.31 | 4.23 | 8.60 | 0.148 | 24.1 |
+
+The drawn elements are 4.23 pF, 590 Ω, 5.6 pF, 577 Ω, 4 pF and 7.6 kΩ. The other codes fit within 5.3% at tt (6.3% at slow, 4.9% at fast), with Rs at 10, 28, 24 and 20 Ω for codes 0 to 3 at tt.
+
+The shared gx gate no longer moves in differential mode, so the input-side control has no lag there (L_xx fell from −0.26 to −0.05 mS). One lag still fitted at tt, with a 0.51% residual. The second lag takes it to 0.083%.
+
+The two-stage TIA with a crossed preamplifier driving the pMOS gates through 2 pF was run at tt in a scratch copy of the tt netlist, its tia cell swapped for the two-stage one (the version without the shared gx gate), through the bench's own tia deck. One lag left 19.1%, because the preamplifier's pole (6.7 ns) and the gate coupling (40 ns) give the pMOS half a band-pass. Two lags fit it to 0.44%, with L_yx at +65.7 and −67.5 mS. A lower ib_aux was not run. It moves only gmn and gmp, whose fit is linear and separate from the network's, so no change of form is expected. The gate feed returns to the ib_aux diode, which rises in impedance, but in antiphase the four feeds cancel there.
+
+| corner | figure | before | after | transistors |
+|---|---|---|---|---|
+| tt | agreement_db | failed | 0.26 | |
+| tt | improvement (dB) | failed | 11.44 | 11.18 |
+| tt | gain aux on (dB) | failed | 25.90 | 25.87 |
+| tt | in-band loss (dB) | failed | 0.68 | 0.11 |
+| tt | tia_fit_residual, hpf_fit_residual | failed | 0.083%, 0.61% | |
+| slow | agreement_db | failed | 0.003 | |
+| slow | improvement (dB) | failed | 8.70 | 8.70 |
+| slow | gain aux on (dB) | failed | 23.72 | 23.80 |
+| slow | in-band loss (dB) | failed | −1.27 | −1.35 |
+| slow | tia_fit_residual, hpf_fit_residual | failed | 0.094%, 0.86% | |
+| fast | agreement_db | failed | 0.57 | |
+| fast | improvement (dB) | failed | 13.15 | 12.58 |
+| fast | gain aux on (dB) | failed | 23.80 | 23.64 |
+| fast | in-band loss (dB) | failed | 5.30 | 3.96 |
+| fast | tia_fit_residual, hpf_fit_residual | failed | 0.082%, 0.48% | |
+
+Every figure comes from `signoff sim signoff/isaro.toml model --corner C --samples 0 --out DIR` with the core extracted by `make extract`. The before column is the merged design with the earlier fits, which stopped at the high-pass fit at every corner. The other residuals at tt were 0.84% (aux gm), 0.14% (x) and 5.3% (codes). The gain agrees within 0.16 dB at every corner. As before, the transistors' in-band loss carries the aux-off blocker's compression, which the linear model does not follow, so the in-band difference is 0.57, 0.08 and 1.34 dB at tt, slow and fast. No blocker-free run was made on this design.
+
+tests/cases/model_tt.params now holds the tt run's parameters (the register bench's figures on them are below). The curve in doc/plots/gain_vs_offset.png is redrawn from them (`make model-sweep`). It peaks at 28.5 dB near 12 MHz with the aux on, and gives 25.90 dB on and 26.58 dB off at 20 MHz.
 
 ### Earlier work
 
@@ -351,7 +396,7 @@ Planted own-side wiring (tests/cases/faults/aux_own_side.patch, high-pass 0 read
 
 ### Register bench
 
-The register's Verilator bench (model/ctrl_bench.sv, through benches/ctrl.sh) runs the model on tests/cases/model_tt.params, the parameters of the tt run above. It checks the default code after reset, the improvement through the register, a write of aux off, the order of the gm codes, the share of the aux path in the wanted tone growing with the capacitor code, and frames of 4 and 7 bits. With the new parameters `signoff sim signoff/isaro.toml ctrl --out DIR` prints failures = 0, with the blocker at −19.56, −20.89, −21.99 and −22.92 dBV for gm codes 0 to 3. With the aux_en reset fault it printed 3 failures on the earlier parameters; that was not run again.
+The register's Verilator bench (model/ctrl_bench.sv, through benches/ctrl.sh) runs the model on tests/cases/model_tt.params, the parameters of the tt run above. It checks the default code after reset, the improvement through the register, a write of aux off, the order of the gm codes, the share of the aux path in the wanted tone growing with the capacitor code, and frames of 4 and 7 bits. With the parameters of the tt run on the quarter-impedance core `signoff sim signoff/isaro.toml ctrl --out DIR` prints failures = 0, with the blocker at −20.68, −21.96, −23.02 and −23.91 dBV for gm codes 0 to 3 (−19.56, −20.89, −21.99 and −22.92 dBV on the earlier parameters). With the aux_en reset fault it printed 3 failures on the earlier parameters; that was not run again.
 
 ## Keepers in the aux stage
 
