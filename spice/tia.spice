@@ -8,11 +8,11 @@ XMB ib ib vdd vdd sg13_lv_pmos w=16u l=0.25u ng=4 ad=3.04p as=4.24p pd=17.5u ps=
 * preamplifiers, crossed so that the DM gain adds
 * Each drives the other side's amplifier pMOS. The loads are current sources in differential
 * mode and diodes in common mode (g1 is the midpoint of ap and an), so no bias is needed.
-XM1P ap xp vss vss sg13_lv_nmos w=18u l=0.5u ng=6 ad=3.42p as=4.32p pd=20.3u ps=26.9u
+XM1P ap xp vss vss sg13_lv_nmos w=18u l=0.5u ng=6 ad=3.42p as=4.32p pd=20.3u ps=26.9u          ; 0.36 mA, L 0.5 for gds
 XM1N an xn vss vss sg13_lv_nmos w=18u l=0.5u ng=6 ad=3.42p as=4.32p pd=20.3u ps=26.9u
-XML1P ap g1 vdd vdd sg13_lv_pmos w=72u l=0.5u ng=12 ad=13.7p as=15.5p pd=76.6u ps=89.2u
+XML1P ap g1 vdd vdd sg13_lv_pmos w=72u l=0.5u ng=12 ad=13.7p as=15.5p pd=76.6u ps=89.2u       ; 4x the nMOS width
 XML1N an g1 vdd vdd sg13_lv_pmos w=72u l=0.5u ng=12 ad=13.7p as=15.5p pd=76.6u ps=89.2u
-XRLP ap g1 vss rppd w=1u l=140u b=0
+XRLP ap g1 vss rppd w=1u l=140u b=0             ; 36 kohm, long against the load's 1/gds
 XRLN an g1 vss rppd w=1u l=140u b=0
 XCA ap an cap_cmim w=16u l=16u                  ; preamplifier pole, so the boost fades below the aux crossover
 

@@ -22,7 +22,7 @@ An earlier slip is kept here because it is easy to repeat. The shunt resistor wa
 - The x inputs went to 0.095 V on the first bench run. The bench's 300 Ω shunt standing for the mixer returned to ground at DC and pulled x down through RF. The real mixer gives x no DC path, so the bench shunt now returns through 1 µF.
 - A pair drew 2.55 mA against 2.5 mA, because the output pMOS sit at a higher Vsd than their mirror diode. The mirror ratios went from 12 and 6 to 11 and 5.5.
 - The amplifier gain came out lower than the devices' gm/gds. The pMOS Cgd couples the output into its own AC-coupled gate. Coupling caps of 2 pF on the amplifiers and 1.5 pF on the control inverters lifted the open-loop gain from 8 to 9.
-- The open-loop gain of about 9 (5.5 with RF loading) is well short of the 20 the budget assumed. The control inverters must have 2 gm_c near gm to hold the common-mode transimpedance down, and their output conductance adds to the amplifier's in differential mode. The input impedance is then about 170 Ω and only about 57% of the mixer current enters the TIA. A variant that raises it to about 27 was tried in the project and withdrawn (TIA open-loop gain, below).
+- The open-loop gain of about 9 (5.5 with RF loading) is well short of the 20 the budget assumed. The control inverters must have 2 gm_c near gm to hold the common-mode transimpedance down, and their output conductance adds to the amplifier's in differential mode. The input impedance is then about 170 Ω and only about 57% of the mixer current enters the TIA. A variant that raises it to about 27 was tried in the project and withdrawn (TIA open-loop gain, below). The TIA is now two-stage, with an open-loop gain of 31.7 to 35.3, and the aux Gm runs at about 28% of its former current (Two-stage TIA with a smaller aux Gm, below).
 
 ### Noise of the input-side control
 
@@ -415,7 +415,7 @@ We withdrew the change. It bought open-loop gain by making the TIA less linear, 
 
 ### Two-stage amplifier attempts
 
-After the input-side control change, the two-stage route was tried on scratch copies of the TIA, with the tia_op and stab decks run on them outside the repository and the chosen one run through the benches of the project. None went into the project. Each attempt adds a preamplifier per side in front of the amplifier pMOS, crossed so that the DM gain adds: the preamplifier of side p drives the pMOS gate of side n. The preamplifier is an nMOS common-source stage on x (DC-coupled, so it adds no gate feed of its own) with a pMOS load whose gate, g1, is the midpoint of two resistors from ap and an. The loads are current sources in differential mode and diodes in common mode, so the preamplifier's common-mode gain stays below one and its output level needs no bias. The amplifier nMOS stays on x, which keeps the DC level of x.
+After the input-side control change, the two-stage route was tried on scratch copies of the TIA, with the tia_op and stab decks run on them outside the repository and the chosen one run through the benches of the project. Attempt 4 went into the project only later, with a smaller aux Gm (Two-stage TIA with a smaller aux Gm, below). Each attempt adds a preamplifier per side in front of the amplifier pMOS, crossed so that the DM gain adds: the preamplifier of side p drives the pMOS gate of side n. The preamplifier is an nMOS common-source stage on x (DC-coupled, so it adds no gate feed of its own) with a pMOS load whose gate, g1, is the midpoint of two resistors from ap and an. The loads are current sources in differential mode and diodes in common mode, so the preamplifier's common-mode gain stays below one and its output level needs no bias. The amplifier nMOS stays on x, which keeps the DC level of x.
 
 | attempt | change | a_ol tt | aux_pm_deg tt | note |
 |---|---|---|---|---|
@@ -452,6 +452,57 @@ The gain goal is met at every corner and so are the stability rows, but the rx b
 The pair was also driven alone at fast in a scratch transient: an 80 MHz differential tone through 300 Ω, the outputs loaded as in tia_op, its amplitude read over 200 to 300 ns. At about 0.22 V on each output against a tone 10 dB smaller, the committed TIA loses 1.02 dB and attempt 4 1.04 dB, and the committed TIA already loses 0.10 dB at 78 mV. So neither meets a 0.1 dB loss at 0.25 V in this test, while the committed TIA compresses the wanted tone by only 0.04 dB in the rx bench at fast.
 
 Conclusion: a_ol of at least 30 was reached (35.3, 34.5 and 31.7 at tt, slow and fast, attempt 4) but not linearly. The best linear figure stays 8.3 at tt (committed TIA). The noise deck, startup, the mismatch row and rx at tt and slow were not run on attempt 4.
+
+### Two-stage TIA with a smaller aux Gm
+
+Attempt 4 is now the TIA, and its gain is spent on a smaller aux Gm. The compression of attempt 4 came with an aux loop gain that had doubled (loop_gain_80 2.89 against 1.34 at slow), so the aux Gm can be halved for the loop gain of the single-stage TIA. The aux stages have no bias of their own to change, because the core mirrors ib_aux into every slice and into the vb branch. We therefore lower the current that the bias block sinks from ib_aux (XMOA 2.03 µm, 14 µA against 50 µA). At code 2 each aux stage now carries about 140 µA and the vb branch 56 µA, so the aux path draws about 1.6 mA less, which pays for the two preamplifiers (0.73 mA a pair).
+
+The current was chosen on the loop bench with the two-stage TIA in place (`signoff sim signoff/isaro.toml loop --corner C --samples 0`, core extracted):
+
+| ib_aux (µA) | suppression_db slow | loop_gain_80 slow | suppression_db tt | suppression_db fast | inband_change_db fast |
+|---|---|---|---|---|---|
+| 50 (attempt 4) | 11.52 | 2.89 | 14.31 | 14.87 | 8.85 |
+| 30 | 9.69 | 2.16 | 12.33 | 12.88 | 6.78 |
+| 22 | 8.62 | 1.80 | 11.17 | 11.71 | 5.62 |
+| 18 | 7.94 | 1.60 | 10.44 | 10.98 | 4.92 |
+| 14 (taken) | 7.13 | 1.37 | 9.56 | 10.11 | 4.12 |
+| 12 | 6.65 | 1.24 | 9.04 | 9.59 | 3.67 |
+| single-stage TIA, 50 | 6.67 | 1.34 | 9.41 | 11.08 | 3.13 |
+
+At 12 µA the slow corner would fall just below the single-stage TIA's 6.67 dB, so 14 µA is taken. The in-band change at fast cannot come back to the single-stage figure at the same loop gain at 80 MHz, because the preamplifier's boost fades above its pole, so the two-stage TIA carries relatively more of the loop gain into band than at 80 MHz.
+
+The lower current puts the aux devices near weak inversion. At slow the operating point of the loop bench gives vb 0.468 V, x 0.591 V and 0.534 V on ib_aux, and the base slice's nMOS sits 35 mV above threshold with Vds 0.589 V against a Vdsat of 0.109 V (pMOS 0.486 V against 0.133 V). At fast vb is 0.302 V and both devices keep more than 0.29 V above Vdsat. The nMOS side of a stage now carries about 8 µA (slow) to 12 µA (fast) more than the pMOS side, and the output sits 2.9 mV (slow) to 9.5 mV (fast) above x. The vb diode is about 1 kΩ at 56 µA, which the aux_path bench sees in series with R2, and the high-pass corner moves from 42.41, 58.92 and 30.78 MHz to 39.50, 55.15 and 28.54 MHz at tt, slow and fast (`signoff sim signoff/core.toml aux_path`, row 20 to 80 MHz).
+
+Figures before (commit 4958166) and after, from `signoff sim signoff/isaro.toml BENCH --corner C --samples 0 --out DIR` with the core extracted:
+
+| figure | bench | before tt / slow / fast | after tt / slow / fast |
+|---|---|---|---|
+| a_ol | tia_op | 8.31 / 7.92 / 8.17 | 35.34 / 34.52 / 31.72 |
+| a_ol_rf | tia_op | 6.11 / 5.42 / 6.40 | 27.14 / 24.85 / 25.71 |
+| zt_dm_ohm | tia_op | 1922 / 1412 / 2515 | 2373 / 1736 / 3184 |
+| zt_cm_max_ohm (row at most 200) | tia_op | 74.3 / 70.8 / 78.4 | 132.8 / 123.6 / 134.7 |
+| tia_pole_mhz | tia_op | 159.3 / 223.4 / 113.7 | 249.5 / 316.8 / 185.3 |
+| tia_pole_src_mhz | tia_op | 145.7 / 188.1 / 117.4 | 95.5 / 137.4 / 65.7 |
+| tia_idd_ma | tia_op | 3.11 / 2.92 / 3.26 | 3.84 / 3.64 / 3.97 |
+| aux_pm_deg (row at least 45) | stab | 72.4 / 82.9 / 67.1 | 84.6 / 93.7 / 81.6 |
+| tia_pm_deg (row at least 45) | stab | 102.5 / 102.7 / 102.9 | 98.7 / 93.5 / 106.8 |
+| cm_loop_gain_db | stab | −7.2 / −8.9 / −6.0 | −15.9 / −17.8 / −14.7 |
+| aux_lo_stopped_pm_deg | stab | 41.5 / 49.2 / 35.8 | 35.1 / 40.5 / 31.9 |
+| suppression_db (row at least 6) | loop | 9.41 / 6.67 / 11.08 | 9.56 / 7.13 / 10.11 |
+| loop_gain_80 | loop | 2.03 / 1.34 / 2.60 | 2.01 / 1.37 / 2.25 |
+| inband_change_db | loop | −0.20 / −1.02 / 3.13 | −0.40 / −1.38 / 4.12 |
+| gain_db (row at least 22) | rx | – / – / 23.68 | 32.08 / 28.44 / 29.99 |
+| cancel_db (row at least 6) | rx | – / – / 12.58 | 10.81 / 8.25 / 11.19 |
+| s11_820_db / s11_880_db (rows at most −7) | rx | – / – / −16.8, −14.2 | −20.8, −18.6 / −20.0, −19.3 / −14.6, −13.3 |
+| compression_db (row at most 1) | rx | – / – / 0.05 | 0.27 / 0.16 / 0.24 |
+| inband_loss_db (stretch, at most 1) | rx | – / – / 3.96 | −1.25 / −1.77 / 3.28 |
+| idd_ma (row at most 22 at tt) | rx | – / – / 16.51 | 15.28 / 14.18 / 16.25 |
+
+The mismatch row (loop, 20 samples at slow, `--samples 20`) gives 6.75 to 7.40 dB. Every row of these benches is met at every corner. The stronger TIA raises the conversion gain by about 6 dB, and the smaller aux Gm moves the aux loop's crossover down, so its margin rises by 11 to 15° and the common-mode loop gain falls by about 9 dB. The in-band loss at fast falls from 3.96 to 3.28 dB, still above the stretch row. The compression grows from 0.05 to 0.24 dB at fast and reaches 0.27 dB at tt, well inside the 1 dB row. The margin with the LO stopped falls by 4 to 9°, to 31.9° at fast, which is not a row.
+
+NOISE_PLACEHOLDER
+
+The rx figures before were run at fast only, and the tt and slow columns are left empty. The model bench, the crossings and the lo bench were not run with the change.
 
 ## High-pass capacitor code
 
