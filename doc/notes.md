@@ -498,9 +498,20 @@ Figures before (commit 4958166) and after, from `signoff sim signoff/isaro.toml 
 | inband_loss_db (stretch, at most 1) | rx | – / – / 3.96 | −1.25 / −1.77 / 3.28 |
 | idd_ma (row at most 22 at tt) | rx | – / – / 16.51 | 15.28 / 14.18 / 16.25 |
 
-The mismatch row (loop, 20 samples at slow, `--samples 20`) gives 6.75 to 7.40 dB. Every row of these benches is met at every corner. The stronger TIA raises the conversion gain by about 6 dB, and the smaller aux Gm moves the aux loop's crossover down, so its margin rises by 11 to 15° and the common-mode loop gain falls by about 9 dB. The in-band loss at fast falls from 3.96 to 3.28 dB, still above the stretch row. The compression grows from 0.05 to 0.24 dB at fast and reaches 0.27 dB at tt, well inside the 1 dB row. The margin with the LO stopped falls by 4 to 9°, to 31.9° at fast, which is not a row.
+The mismatch row (loop, 20 samples at slow, `--samples 20`) gives 6.75 to 7.40 dB. Every binding row of these benches is met at every corner, and the in-band loss stretch row still misses at fast. The stronger TIA raises the conversion gain by about 6 dB, and the smaller aux Gm moves the aux loop's crossover down, so its margin rises by 11 to 15° and the common-mode loop gain falls by about 9 dB. The in-band loss at fast falls from 3.96 to 3.28 dB. The compression grows from 0.05 to 0.24 dB at fast and reaches 0.27 dB at tt, well inside the 1 dB row. The margin with the LO stopped falls by 4 to 9°, to 31.9° at fast, which is not a row.
 
-NOISE_PLACEHOLDER
+The noise bench (`signoff sim signoff/isaro.toml noise --corner C --samples 0`, an estimate referred through the running receiver) gives:
+
+| figure | before tt / slow | after tt / slow |
+|---|---|---|
+| nf_db (stretch, at most 8) | 12.81 / 15.79 | 9.39 / 12.11 |
+| noise_current_pa | 23.96 / 21.80 | 15.97 / 14.65 |
+| current_per_emf_ma_v | 4.49 / 3.09 | 4.75 / 3.31 |
+| nf_rf_db | 2.91 / 3.55 | 2.76 / 3.41 |
+
+The baseband noise current falls by a third at tt and the estimate by 3.4 dB at tt and 3.7 dB at slow, because the aux path's noise (R2, the feeds and the aux devices) now reaches x through about half the aux gm, while the TIA's higher gain lets more of the mixer current into its input.
+
+The startup bench of the project names the four gates of the former input-side control (gxsp, gxsn, gxcp and gxcn), which the shared gx replaced, so it stops on those vectors with either TIA. A scratch copy of the bench that bands gx and the preamplifier's g1 in their place (29 nodes) settles in 335.2 ns at slow against the 500 ns row, with the LNTA's pMOS gate last and the aux pMOS gates at 273.0 ns. It was not run at tt or fast, and the bench itself was not changed here.
 
 The rx figures before were run at fast only, and the tt and slow columns are left empty. The model bench, the crossings and the lo bench were not run with the change.
 
