@@ -47,9 +47,9 @@ save v(xrx.ib_lnta) v(xrx.ib_tiai) v(xrx.ib_tiaq) v(xrx.ib_aux) v(xrx.vsw) v(rf_
 + v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(xrx.lo0) v(vdd) v(xrx.xlnta.gp)
 + v(xrx.xcore.xaux0_gp) v(xrx.xcore.xaux1_gp) v(xrx.xcore.xaux2_gp) v(xrx.xcore.xaux3_gp)
 + v(xrx.xtiai.gpp) v(xrx.xtiai.gpn) v(xrx.xtiai.gsp) v(xrx.xtiai.gsn) v(xrx.xtiai.gcp)
-+ v(xrx.xtiai.gcn) v(xrx.xtiai.gxsp) v(xrx.xtiai.gxsn) v(xrx.xtiai.gxcp) v(xrx.xtiai.gxcn)
++ v(xrx.xtiai.gcn) v(xrx.xtiai.gx) v(xrx.xtiai.g1)
 + v(xrx.xtiaq.gpp) v(xrx.xtiaq.gpn) v(xrx.xtiaq.gsp) v(xrx.xtiaq.gsn) v(xrx.xtiaq.gcp)
-+ v(xrx.xtiaq.gcn) v(xrx.xtiaq.gxsp) v(xrx.xtiaq.gxsn) v(xrx.xtiaq.gxcp) v(xrx.xtiaq.gxcn)
++ v(xrx.xtiaq.gcn) v(xrx.xtiaq.gx) v(xrx.xtiaq.g1)
 * The print step is 1/50 of an LO period, so that each node's mean over a period can be
 * taken on the linearised record.
 tran 25p 1u 0 100p uic
@@ -63,13 +63,13 @@ let cm_q = (v(bb_qp) + v(bb_qn)) / 2
 set nodes = ( xrx.ib_lnta xrx.ib_tiai xrx.ib_tiaq xrx.ib_aux xrx.vsw rf_in cm_i cm_q
 + xrx.xlnta.gp xrx.xcore.xaux0_gp xrx.xcore.xaux1_gp xrx.xcore.xaux2_gp xrx.xcore.xaux3_gp
 + xrx.xtiai.gpp xrx.xtiai.gpn xrx.xtiai.gsp xrx.xtiai.gsn xrx.xtiai.gcp xrx.xtiai.gcn
-+ xrx.xtiai.gxsp xrx.xtiai.gxsn xrx.xtiai.gxcp xrx.xtiai.gxcn
++ xrx.xtiai.gx xrx.xtiai.g1
 + xrx.xtiaq.gpp xrx.xtiaq.gpn xrx.xtiaq.gsp xrx.xtiaq.gsn xrx.xtiaq.gcp xrx.xtiaq.gcn
-+ xrx.xtiaq.gxsp xrx.xtiaq.gxsn xrx.xtiaq.gxcp xrx.xtiaq.gxcn )
++ xrx.xtiaq.gx xrx.xtiaq.g1 )
 set bands = ( 0.02 0.02 0.02 0.02 0.03 0.03 0.05 0.05
 + 0.02 0.02 0.02 0.02 0.02
-+ 0.02 0.02 0.02 0.02 0.02 0.02 0.02 0.02 0.02 0.02
-+ 0.02 0.02 0.02 0.02 0.02 0.02 0.02 0.02 0.02 0.02 )
++ 0.02 0.02 0.02 0.02 0.02 0.02 0.02 0.02
++ 0.02 0.02 0.02 0.02 0.02 0.02 0.02 0.02 )
 let n = length(time)
 let w = 50
 let mt = time[w, n-1]
