@@ -76,7 +76,7 @@ let mt = time[w, n-1]
 let index = vector(n - w)
 let settle = 0
 let k = 1
-while k <= 33
+while k <= 29
   let s = v($nodes[$&k])
   let c = avg(s) * (vector(n) + 1)
   let m = (c[w, n-1] - c[0, n-1-w]) / w
