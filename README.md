@@ -37,10 +37,10 @@ Outside CI, `make model-sweep` runs the model alone for the gain against offset,
 | startup | 1 µs from a 100 ns supply ramp with the clock running and a 470 pF DC block, with every bias node, split gate and output common mode banded on its mean over an LO period | settle_ns |
 | bias | the reference alone from a 1 ms supply ramp with no clock, from zero current | iref_ua, gmr, vsw_v |
 | lo | the LO generator driving the core, with the bias block, LNTA and TIAs around it | freq_mhz, gap_ps, ron_ohm, vox_max_v, vsw_v, vch_v |
-| noise | two .noise runs with the switches frozen in phase 0, an estimate | nf_db |
+| noise | command bench (isaro.noise): .noise with the switches frozen in phase 0 for the baseband noise current, referred to the source through the conversion gain and baseband transimpedance of two receiver transients with the LO running, an estimate | nf_db, gain_db, gain_implied_db |
 | tia_op | one TIA pair alone | zt_dm_ohm, zt_cm_ohm, tia_pole_mhz |
 | aux_path | the drawn core alone (signoff/core.toml), each phase's high-pass and aux stage in .ac from a TIA-like source into a TIA-like load | corner_mhz |
-| model | command bench (isaro.model_bench): five block decks in benches/model give the model's parameters, the model runs in Verilator, and the rx bench's aux-on and aux-off transients run beside them | agreement_db, improvement_model_db, improvement_transistors_db |
+| model | command bench (isaro.model_bench): five block decks in benches/model give the model's parameters, the model runs in Verilator, and the rx bench's aux-on and aux-off transients run beside them | agreement_db, improvement_model_db, improvement_transistors_db, gain_model_db, gain_transistors_db, inband_loss_model_db, inband_loss_transistors_db |
 | ctrl | command bench (benches/ctrl.sh): the register's Verilator bench around the model, then its Icarus reset test | failures, reset_unknowns |
 | flow | command bench (flow/run.sh): the register through the stock flow, timed at the slow and fast Liberty corners with a 5% derate | setup_slack_ns, hold_slack_ns, route_violations |
 
@@ -52,7 +52,7 @@ Outside CI, `make model-sweep` runs the model alone for the gain against offset,
 | layout/ | the drawn core: one KLayout script a part, core.py to assemble them, and the reduction of the extracted netlist |
 | benches/ | ngspice decks of the benches |
 | sizing/ | gm/ID sweep and the sizing script |
-| isaro/ | measurement code: raw files, coherent tones, S11, rx figures, worst-of, and the model bench |
+| isaro/ | measurement code: raw files, coherent tones, S11, rx figures, worst-of, the noise referral and the model bench |
 | model/ | the real-number model, its Verilator benches and their build script |
 | rtl/ | the configuration register |
 | flow/ | the register's OpenROAD flow configuration and script |

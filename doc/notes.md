@@ -757,4 +757,28 @@ The first whole CI run with the model, the register and the flow (bash .ci/run o
 
 The run of commit 7390cbd (bash .ci/run on a fresh clone beside the shared lock, HOME empty, CI=true, the machine otherwise idle), passed in 25 min 5 s, within the 30 minutes that the specification aims at: 38 s of pytest, about 40 s of layout, extraction and the core's sign-off, 22.9 minutes of the receiver's benches and 67 s of its three faults. Both configurations gave SIGNOFF PASS, with the same figures as the run of commit 018c3f0. The startup bench's three corners now finish by about 17 minutes into the receiver's benches, and the last to finish is the rx bench at fast, about 23 minutes in (file times in that run's build folder). After two changes to the model's benches (the two-tone measurement shared by the blocker and ctrl benches, and the model bench stopping its transients on a failure), the run of commit d4a66a0, set up the same way, passed in 21 min 41 s, with both configurations at SIGNOFF PASS and every figure in both values files equal to that of the run of commit 7390cbd. The receiver's benches took 19.7 minutes there.
 
+### Run time of the receiver transients
+
+On another idle machine of the same kind, CI of commit a8ce1b1 timed out on the rx bench, because each 200 ns receiver transient took 12 to 18 minutes there with about fifteen running side by side. We measured the transients' CPU time here with `/usr/bin/time` around `signoff sim ... rx --corner C --samples 0`, with other simulations on the machine:
+
+| tree | corner | reltol 1e-4 | reltol 1e-3 |
+|---|---|---|---|
+| commit 9334090 | tt | 900 s (three transients) | 398 s |
+| commit 9334090 | slow | | 396 s |
+| commit 9334090 | fast | | 462 s |
+| quarter-impedance core and shared input-side gate | fast | 927 s | not timed |
+
+The step limit does not set the cost. With tstep and tmax at 20 ps in place of 10 ps the first transient at fast took as long (9.2 against 9.3 minutes of wall time), because the step control stays below 10 ps through the LO edges. The relative tolerance does: at 1e-3 each transient costs about 45% of its CPU time at 1e-4. Against 1e-4, the figures moved by at most 0.02 dB in gain, 0.01 dB in cancellation, 0.01 dB in compression, 0.02 dB in in-band loss and 0.05 dB in S11 at tt (commit 9334090) and at fast (quarter-impedance core):
+
+| figure | tt, 1e-4 / 1e-3 | fast, 1e-4 / 1e-3 |
+|---|---|---|
+| gain_db | 26.282 / 26.294 | 23.683 / 23.663 |
+| s11_820_db | −27.524 / −27.576 | −16.778 / −16.734 |
+| s11_880_db | −20.872 / −20.888 | −14.180 / −14.142 |
+| cancel_db | 11.659 / 11.649 | 12.579 / 12.592 |
+| compression_db | 0.092 / 0.099 | 0.048 / 0.049 |
+| inband_loss_db | −0.415 / −0.396 | 3.963 / 3.975 |
+
+So the rx deck, and through it the model bench's two blocker transients, run at reltol 1e-3, as the startup bench already did, and so does the noise bench's running deck. The settling was kept at 150 ns. A run with the record from 50 ns (quarter-impedance core, reltol 1e-3) gave figures over windows ending at 100, 125, 150, 175 and 200 ns. At slow the gain and cancellation were within 0.02 dB from 125 ns on, but at fast the aux-on run still carried components near 0 to 13 MHz only 10 dB below the wanted tone at 125 ns, and the compression read 1.18, 0.04, −0.09 and 0.05 dB over those windows. What each run saves was already only the port, the four outputs and the supply current.
+
 Before the model, a whole CI run (commit 9fd43a9) took 25 min 30 s, of which the startup bench at fast took 24 minutes. The first CI run of the first cut took 22 min 21 s (84 min of CPU time).
