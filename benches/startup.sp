@@ -47,9 +47,9 @@ save v(xrx.ib_lnta) v(xrx.ib_tiai) v(xrx.ib_tiaq) v(xrx.ib_aux) v(xrx.vsw) v(rf_
 + v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(xrx.lo0) v(vdd) v(xrx.xlnta.gp)
 + v(xrx.xcore.xaux0_gp) v(xrx.xcore.xaux1_gp) v(xrx.xcore.xaux2_gp) v(xrx.xcore.xaux3_gp)
 + v(xrx.xtiai.gpp) v(xrx.xtiai.gpn) v(xrx.xtiai.gsp) v(xrx.xtiai.gsn) v(xrx.xtiai.gcp)
-+ v(xrx.xtiai.gcn) v(xrx.xtiai.gx) v(xrx.xtiai.g1)
++ v(xrx.xtiai.gcn) v(xrx.xtiai.gx)
 + v(xrx.xtiaq.gpp) v(xrx.xtiaq.gpn) v(xrx.xtiaq.gsp) v(xrx.xtiaq.gsn) v(xrx.xtiaq.gcp)
-+ v(xrx.xtiaq.gcn) v(xrx.xtiaq.gx) v(xrx.xtiaq.g1)
++ v(xrx.xtiaq.gcn) v(xrx.xtiaq.gx)
 * The print step is 1/50 of an LO period, so that each node's mean over a period can be
 * taken on the linearised record.
 tran 25p 1u 0 100p uic
@@ -63,20 +63,20 @@ let cm_q = (v(bb_qp) + v(bb_qn)) / 2
 set nodes = ( xrx.ib_lnta xrx.ib_tiai xrx.ib_tiaq xrx.ib_aux xrx.vsw rf_in cm_i cm_q
 + xrx.xlnta.gp xrx.xcore.xaux0_gp xrx.xcore.xaux1_gp xrx.xcore.xaux2_gp xrx.xcore.xaux3_gp
 + xrx.xtiai.gpp xrx.xtiai.gpn xrx.xtiai.gsp xrx.xtiai.gsn xrx.xtiai.gcp xrx.xtiai.gcn
-+ xrx.xtiai.gx xrx.xtiai.g1
++ xrx.xtiai.gx
 + xrx.xtiaq.gpp xrx.xtiaq.gpn xrx.xtiaq.gsp xrx.xtiaq.gsn xrx.xtiaq.gcp xrx.xtiaq.gcn
-+ xrx.xtiaq.gx xrx.xtiaq.g1 )
++ xrx.xtiaq.gx )
 set bands = ( 0.02 0.02 0.02 0.02 0.03 0.03 0.05 0.05
 + 0.02 0.02 0.02 0.02 0.02
-+ 0.02 0.02 0.02 0.02 0.02 0.02 0.02 0.02
-+ 0.02 0.02 0.02 0.02 0.02 0.02 0.02 0.02 )
++ 0.02 0.02 0.02 0.02 0.02 0.02 0.02
++ 0.02 0.02 0.02 0.02 0.02 0.02 0.02 )
 let n = length(time)
 let w = 50
 let mt = time[w, n-1]
 let index = vector(n - w)
 let settle = 0
 let k = 1
-while k <= 29
+while k <= 27
   let s = v($nodes[$&k])
   let c = avg(s) * (vector(n) + 1)
   let m = (c[w, n-1] - c[0, n-1-w]) / w

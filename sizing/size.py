@@ -81,7 +81,7 @@ MIRRORS = [
     ("bias", "XMOL", "bias", "XM1", 1.8125),
     ("bias", "XMOI", "bias", "XM1", 1.8125),
     ("bias", "XMOQ", "bias", "XM1", 1.8125),
-    ("bias", "XMOA", "bias", "XM1", 0.5075),
+    ("bias", "XMOA", "bias", "XM1", 1.8125),
 ]
 
 # A netlist width may differ from the table's by finger rounding

@@ -17,14 +17,12 @@ XMSU vs vss vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=0.17p as=0.17p pd=1.68u ps
 XMSS vs vn vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u          ; mirrors 12 uA once running
 XMSK vp vs vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* current outputs, 50 uA each but ib_aux
+* current outputs, 50 uA each
 * Slightly under 2x XM1 because the outputs sit at a higher Vds than the diode.
 XMOL ib_lnta vn vss vss sg13_lv_nmos w=7.25u l=1u ng=2 ad=1.38p as=2.47p pd=8.01u ps=15.9u
 XMOI ib_tiai vn vss vss sg13_lv_nmos w=7.25u l=1u ng=2 ad=1.38p as=2.47p pd=8.01u ps=15.9u
 XMOQ ib_tiaq vn vss vss sg13_lv_nmos w=7.25u l=1u ng=2 ad=1.38p as=2.47p pd=8.01u ps=15.9u
-* ib_aux is 14 uA, because the two-stage TIA gives the same aux loop gain at 80 MHz with
-* about half the aux gm. The core mirrors it into every aux slice and the vb branch.
-XMOA ib_aux vn vss vss sg13_lv_nmos w=2.03u l=1u ng=2 ad=0.386p as=0.690p pd=2.79u ps=5.42u
+XMOA ib_aux vn vss vss sg13_lv_nmos w=7.25u l=1u ng=2 ad=1.38p as=2.47p pd=8.01u ps=15.9u
 
 * switch-gate bias: TIA input replica plus one switch threshold
 XM5 vsw vp vdd vdd sg13_lv_pmos w=29u l=1u ng=4 ad=5.51p as=7.69p pd=30.5u ps=45.6u        ; 58 uA, one TIA amplifier finger

@@ -5,23 +5,10 @@
 * local mirror master, fed by the bias block
 XMB ib ib vdd vdd sg13_lv_pmos w=16u l=0.25u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u   ; 50 uA, gm/ID 12
 
-* preamplifiers, crossed so that the DM gain adds
-* Each drives the other side's amplifier pMOS. The loads are current sources in differential
-* mode and diodes in common mode (g1 is the midpoint of ap and an), so no bias is needed.
-XM1P ap xp vss vss sg13_lv_nmos w=18u l=0.5u ng=6 ad=3.42p as=4.32p pd=20.3u ps=26.9u          ; 0.36 mA, L 0.5 for gds
-XM1N an xn vss vss sg13_lv_nmos w=18u l=0.5u ng=6 ad=3.42p as=4.32p pd=20.3u ps=26.9u
-XML1P ap g1 vdd vdd sg13_lv_pmos w=72u l=0.5u ng=12 ad=13.7p as=15.5p pd=76.6u ps=89.2u       ; 4x the nMOS width
-XML1N an g1 vdd vdd sg13_lv_pmos w=72u l=0.5u ng=12 ad=13.7p as=15.5p pd=76.6u ps=89.2u
-XRLP ap g1 vss rppd w=1u l=140u b=0             ; 36 kohm, long against the load's 1/gds
-XRLN an g1 vss rppd w=1u l=140u b=0
-XCA ap an cap_cmim w=16u l=16u                  ; preamplifier pole, so the boost fades below the aux crossover
-
 * amplifier p, xp to yp
 XMNP yp xp vss vss sg13_lv_nmos w=27.5u l=0.25u ng=10 ad=5.22p as=6.05p pd=31.3u ps=37.4u         ; 0.58 mA at 21 uA/um, gm/ID 9.4
 XMPP yp gpp vdd vdd sg13_lv_pmos w=176u l=0.25u ng=44 ad=33.4p as=34.6p pd=193u ps=201u      ; 11x mirror, gm/ID 12
-* The pMOS gate sums x (0.49 pF) and the crossed preamplifier (1.54 pF), 2 pF against its Cgd.
-XCPP xp gpp cap_cmim w=18u l=18u
-XCBP an gpp cap_cmim w=32u l=32u
+XCPP xp gpp cap_cmim w=37u l=37u                ; 2 pF, large against the pMOS Cgd
 XRPP ib gpp vss rhigh w=0.5u l=4.25u b=0        ; 14 kohm feed, 28 ns with the 2 pF for start-up
 XRFP xp yp vss rsil w=1u l=59u b=5              ; 2.5 kohm
 XCFP xp yp cap_cmim w=13.2u l=13.2u             ; 0.27 pF, RF CF corner 240 MHz
@@ -29,8 +16,7 @@ XCFP xp yp cap_cmim w=13.2u l=13.2u             ; 0.27 pF, RF CF corner 240 MHz
 * amplifier n, xn to yn
 XMNN yn xn vss vss sg13_lv_nmos w=27.5u l=0.25u ng=10 ad=5.22p as=6.05p pd=31.3u ps=37.4u
 XMPN yn gpn vdd vdd sg13_lv_pmos w=176u l=0.25u ng=44 ad=33.4p as=34.6p pd=193u ps=201u
-XCPN xn gpn cap_cmim w=18u l=18u
-XCBN ap gpn cap_cmim w=32u l=32u
+XCPN xn gpn cap_cmim w=37u l=37u
 XRPN ib gpn vss rhigh w=0.5u l=4.25u b=0
 XRFN xn yn vss rsil w=1u l=59u b=5
 XCFN xn yn cap_cmim w=13.2u l=13.2u
@@ -79,7 +65,5 @@ Cw_xn xn vss 20f
 Cw_yp yp vss 40f
 Cw_yn yn vss 40f
 Cw_ib ib vss 20f
-Cw_ap ap vss 10f
-Cw_an an vss 10f
 
 .ends tia
