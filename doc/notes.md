@@ -22,7 +22,7 @@ An earlier slip is kept here because it is easy to repeat. The shunt resistor wa
 - The x inputs went to 0.095 V on the first bench run. The bench's 300 Ω shunt standing for the mixer returned to ground at DC and pulled x down through RF. The real mixer gives x no DC path, so the bench shunt now returns through 1 µF.
 - A pair drew 2.55 mA against 2.5 mA, because the output pMOS sit at a higher Vsd than their mirror diode. The mirror ratios went from 12 and 6 to 11 and 5.5.
 - The amplifier gain came out lower than the devices' gm/gds. The pMOS Cgd couples the output into its own AC-coupled gate. Coupling caps of 2 pF on the amplifiers and 1.5 pF on the control inverters lifted the open-loop gain from 8 to 9.
-- The open-loop gain of about 9 (5.5 with RF loading) is well short of the 20 the budget assumed. The control inverters must have 2 gm_c near gm to hold the common-mode transimpedance down, and their output conductance adds to the amplifier's in differential mode. The input impedance is then about 170 Ω and only about 57% of the mixer current enters the TIA. A variant that raises it to about 27 was tried in the project and withdrawn (TIA open-loop gain, below). The TIA is now two-stage, with an open-loop gain of 31.7 to 35.3, and the aux Gm runs at about 28% of its former current (Two-stage TIA with a smaller aux Gm, below).
+- The open-loop gain of about 9 (5.5 with RF loading) is well short of the 20 the budget assumed. The control inverters must have 2 gm_c near gm to hold the common-mode transimpedance down, and their output conductance adds to the amplifier's in differential mode. The input impedance is then about 170 Ω and only about 57% of the mixer current enters the TIA. A variant that raises it to about 27 was tried in the project and withdrawn (TIA open-loop gain, below). A two-stage TIA with an open-loop gain of 31.7 to 35.3 and the aux Gm at about 28% of its former current met every row of the rx, loop, stab and tia_op benches, but it was withdrawn for its start-up and model agreement at fast (Two-stage TIA with a smaller aux Gm, below).
 
 ### Noise of the input-side control
 
@@ -572,7 +572,7 @@ We withdrew the change. It bought open-loop gain by making the TIA less linear, 
 
 ### Two-stage amplifier attempts
 
-After the input-side control change, the two-stage route was tried on scratch copies of the TIA, with the tia_op and stab decks run on them outside the repository and the chosen one run through the benches of the project. Attempt 4 went into the project only later, with a smaller aux Gm (Two-stage TIA with a smaller aux Gm, below). Each attempt adds a preamplifier per side in front of the amplifier pMOS, crossed so that the DM gain adds: the preamplifier of side p drives the pMOS gate of side n. The preamplifier is an nMOS common-source stage on x (DC-coupled, so it adds no gate feed of its own) with a pMOS load whose gate, g1, is the midpoint of two resistors from ap and an. The loads are current sources in differential mode and diodes in common mode, so the preamplifier's common-mode gain stays below one and its output level needs no bias. The amplifier nMOS stays on x, which keeps the DC level of x.
+After the input-side control change, the two-stage route was tried on scratch copies of the TIA, with the tia_op and stab decks run on them outside the repository and the chosen one run through the benches of the project. Attempt 4 went into the project later with a smaller aux Gm, and was withdrawn again (Two-stage TIA with a smaller aux Gm, below). Each attempt adds a preamplifier per side in front of the amplifier pMOS, crossed so that the DM gain adds: the preamplifier of side p drives the pMOS gate of side n. The preamplifier is an nMOS common-source stage on x (DC-coupled, so it adds no gate feed of its own) with a pMOS load whose gate, g1, is the midpoint of two resistors from ap and an. The loads are current sources in differential mode and diodes in common mode, so the preamplifier's common-mode gain stays below one and its output level needs no bias. The amplifier nMOS stays on x, which keeps the DC level of x.
 
 | attempt | change | a_ol tt | aux_pm_deg tt | note |
 |---|---|---|---|---|
@@ -612,7 +612,14 @@ Conclusion: a_ol of at least 30 was reached (35.3, 34.5 and 31.7 at tt, slow and
 
 ### Two-stage TIA with a smaller aux Gm
 
-Attempt 4 is now the TIA, and its gain is spent on a smaller aux Gm. The compression of attempt 4 came with an aux loop gain that had doubled (loop_gain_80 2.89 against 1.34 at slow), so the aux Gm can be halved for the loop gain of the single-stage TIA. The aux stages have no bias of their own to change, because the core mirrors ib_aux into every slice and into the vb branch. We therefore lower the current that the bias block sinks from ib_aux (XMOA 2.03 µm, 14 µA against 50 µA). At code 2 each aux stage now carries about 140 µA and the vb branch 56 µA, so the aux path draws about 1.6 mA less, which pays for the two preamplifiers (0.73 mA a pair).
+This design was in the project for one commit and was withdrawn, so the committed TIA is the single-stage one with the shared input-side gate. It met every row of the rx, loop, stab and tia_op benches at every corner and gave the lowest noise estimate of this work, but two binding rows missed at fast on the runs that followed:
+
+- startup (`signoff sim signoff/isaro.toml startup`): 403.5 ns at tt, 335.2 ns at slow and 588.8 ns at fast, against at most 500 ns. The four aux pMOS gates were last at fast, and ib_aux held its band only from 524.9 ns. The four gate feeds draw their start-up charge (four 4 pF caps) from vbp, which the 14 µA sink of the bias block pulls down alone, about four times slower than at 50 µA.
+- model_agreement (`signoff sim signoff/isaro.toml model`): 1.01 dB at tt (model 11.81, transistors 10.80 dB) and 1.59 dB at fast (12.79 against 11.21 dB), against at most 1.5 dB. As with the stronger cross-coupled stages (TIA open-loop gain, below), the larger transimpedance swings the aux-off blocker further and the TIA compresses it, which the linear model does not follow.
+
+A start-up feed that does not rest on ib_aux alone (for example a separate, stronger vbp mirror in the drawn aux bias) and a large-signal term in the model's TIA would be needed before it can come back. The record of the design follows.
+
+Its gain was spent on a smaller aux Gm. The compression of attempt 4 came with an aux loop gain that had doubled (loop_gain_80 2.89 against 1.34 at slow), so the aux Gm can be halved for the loop gain of the single-stage TIA. The aux stages have no bias of their own to change, because the core mirrors ib_aux into every slice and into the vb branch. We therefore lower the current that the bias block sinks from ib_aux (XMOA 2.03 µm, 14 µA against 50 µA). At code 2 each aux stage now carries about 140 µA and the vb branch 56 µA, so the aux path draws about 1.6 mA less, which pays for the two preamplifiers (0.73 mA a pair).
 
 The current was chosen on the loop bench with the two-stage TIA in place (`signoff sim signoff/isaro.toml loop --corner C --samples 0`, core extracted):
 
