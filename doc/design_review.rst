@@ -227,10 +227,10 @@ Review of the finished specification
    * - R30
      - The model's gain at 20 MHz was about 1 dB below the transistors', and its in-band change with the aux on was +1.35 dB against +0.24 dB, so the datasheet's gain curve was wrong where the wanted signal lies.
      - false figure of a datasheet curve
-     - MODEL_FIX
+     - The core deck drives each output pair in antiphase, as the receiver does, because single-ended drive swung the shared vb node and the fit folded that into R2. The high-pass fit carries the aux pMOS gate branch and the code switch in series with C1, and each TIA pair is fitted as a two-port with direct, capacitive and lagged parts.
      - model bench, which prints the model's 20 MHz gain and in-band change beside the transistors' (exists)
    * - R31
      - CI did not fit its time-outs on a slower machine of the same kind: each 200 ns receiver transient took 12 to 18 minutes there, and the rx bench timed out at 40 minutes.
      - blocks landing
-     - TIME_FIX
+     - The receiver transients (rx, the model bench's blocker runs and the noise bench's running deck) run at reltol 1e-3, which halves their CPU time and moves every figure by less than 0.05 dB. A larger step limit did not help, and the 150 ns of settling stay, because the aux-on run at fast still carries low-frequency components at 125 ns. Each bench's time-out is three times its run under CI's own load.
      - CI wall time and each bench's run time in the design notes, from a clean clone (exists)
