@@ -149,6 +149,6 @@ Baseband transimpedance of the loop bench at tt with the core extracted, aux on 
 
 ![Baseband transimpedance with the aux path on and off](plots/transimpedance.png)
 
-The drawn core (`make plots`, doc/plots/core_layout.py): the switch quad on top in common centroid, the aux stages in columns 0, 2, 1, 3 with their high-pass networks below, and the aux bias with its decoupling at the right. It is 263 × 248 µm and passes DRC and LVS in `signoff run signoff/core.toml`.
+The drawn core (`make plots`, doc/plots/core_layout.py): the switch quad on top in common centroid, the aux stages in columns 0, 2, 1, 3 with their high-pass networks below, and the aux bias with its decoupling at the right. It is 263 × 462 µm and passes DRC and LVS in `signoff run signoff/core.toml`. The high-pass caps and the aux gate caps run at four times their former area, which makes the columns tall.
 
 ![Layout of the drawn core](plots/core_layout.png)

@@ -228,7 +228,12 @@ Figures of the noise bench, extracted core, aux on (`signoff sim signoff/isaro.t
 |---|---|---|---|---|---|---|---|
 | before (commit cb47772) | tt | 17.40 | 2.94 | 40.8 | 4.36 | 2395 / 2664 | 26.27 / 27.37 |
 | before | slow | 20.63 | 3.62 | 37.9 | 3.01 | 2248 / 2941 | 23.57 / 26.04 |
-| NOISE_ROWS
+| quarter-impedance core and shared input-side gate (commit 15c9bbf) | tt | 12.81 | 2.91 | 24.0 | 4.49 | 2231 / 2553 | 25.95 / 27.28 |
+| same | slow | 15.79 | 3.55 | 21.8 | 3.09 | 2248 / 3093 | 23.83 / 26.71 |
+| same | fast | 11.06 | 2.43 | 26.3 | 5.63 | 1549 / 1593 | 23.68 / 24.08 |
+| same, aux off (`--at aux=0`) | tt | 7.67 | 2.64 | 12.0 | 4.64 | 2272 / 3672 | 26.47 / 30.76 |
+AUXOFF_ROWS| two-stage TIA with ib_aux at 14 µA (commit b0dcd03, withdrawn) | tt | 9.38 | 2.76 | 16.0 | 4.76 | 4444 / 5375 | 32.08 / 33.91 |
+| same | slow | 12.11 | 3.41 | 14.7 | 3.31 | – | – |
 
 The old referral gave 22.28 dB at tt and 23.50 dB at slow on the same tree. At slow the frozen pair's transimpedance is 31 to 38% above the running one, so the implied gain is about 2.5 to 2.9 dB high there. The frozen-phase S_bb hardly depends on how x is loaded (with a noiseless 300 Ω shunt in place of the frozen switch it moved from 1.67e-21 to 1.78e-21 A²/Hz at tt), so the running transimpedance is the one that refers it.
 
@@ -238,9 +243,30 @@ The running deck brings x0 and x2 out of a copy of the top level's wiring, so th
 
 Share of the I output noise at 20 MHz, frozen phase, extracted core (doc/tables/noise_devices.py on the noise bench's run folders):
 
-DEVICE_TABLE
+| group | before, tt | before, slow | now, tt | now, slow |
+|---|---|---|---|---|
+| high-pass R2 | 47.0% | 40.1% | 38.2% | 33.8% |
+| TIA input-side control | 24.0% | 30.7% | 18.6% | 20.7% |
+| aux pMOS gate feeds | 15.0% | 17.2% | 13.0% | 15.3% |
+| aux devices | 6.4% | 6.6% | 18.8% | 20.3% |
+| high-pass R1 | 4.7% | 2.2% | 4.0% | 1.9% |
+| TIA amplifiers, RF, output control | 1.7% | 2.4% | 4.1% | 5.8% |
+| LNTA | 0.9% | 0.6% | 2.6% | 1.9% |
+| bias | 0.1% | 0.0% | 0.6% | 0.3% |
+| total S_bb | 40.8 pA/√Hz | 37.9 pA/√Hz | 24.0 pA/√Hz | 21.8 pA/√Hz |
 
-NOISE_ATTEMPTS
+Before is commit 9334090 (tt from its frozen deck run by hand with the device summary, slow from the noise bench on a copy), now is commit 15c9bbf. The input-side control's share that is left is the channel noise of its MOS, since its feed now injects common mode only. The code switches, the mixer switches and the core's bias feeds give less than 0.1% each. The aux devices hold their absolute level, so their share grows as the rest falls.
+
+### Attempts on the stretch row
+
+| attempt | change | nf_db tt / slow |
+|---|---|---|
+| before | commit 9334090, referred through the running receiver | 17.40 / 20.63 |
+| 1 | high-pass and aux gate coupling at a quarter of their impedance (High-pass and aux Gm) | 18.85 / 20.68 with the old referral, against 22.28 / 23.50 before; not run with the new one |
+| 2 | attempt 1 and the TIA's input-side control on one shared gate (TIA) | 12.81 / 15.79 |
+| 3 | attempt 2 and a two-stage TIA with the aux Gm at about half its gm (TIA, Two-stage TIA with a smaller aux Gm) | 9.38 / 12.11, withdrawn for start-up and model agreement at fast |
+
+The floor is set by the aux path. With the aux off the estimate is 7.7 dB at tt, and the high-pass, the gate feeds and the aux devices still give about three quarters of S_bb with it on. Each of them reaches x through the aux gm, so a TIA with more gain, which lets the aux gm shrink for the same loop gain, is the lever that attempt 3 used (−3.4 dB at tt). It needs the aux stages' start-up feed to stop resting on ib_aux, which is a change of the drawn aux bias. At slow the referral current I_N is about 3.2 dB below tt, so 8 dB there also needs more LNTA transconductance at slow, with about 6.7 mA left under the supply row.
 
 ## In-band change
 
@@ -263,7 +289,7 @@ Attempts on this row, each with its figures (in-band change of the loop bench an
 | 1 | TIA input-side control on one shared gate (TIA, above) | 2.79 (from 2.70) | 2.86 (from 2.95) | none |
 | 2 | high-pass at a quarter of its impedance (High-pass and aux Gm, above) | 3.03 | 3.96 | gain at fast 23.7 dB |
 | 3 | high-pass caps × 0.85, corner up by 1/0.85, on a copy (schematic core, loop bench) | 1.69 (from 3.09) | not run | suppression at slow 5.83 dB (from 6.67), below the 6 dB row |
-INBAND_MORE
+| 4 | two-stage TIA with ib_aux at 14 µA (TIA, Two-stage TIA with a smaller aux Gm) | 4.12 | 3.28 | withdrawn for start-up and model agreement at fast |
 
 Attempt 3 shows the trade directly: moving the corner up far enough to bring the in-band change near 1 dB at fast costs the binding suppression row at slow.
 
