@@ -35,6 +35,12 @@ HPF_BAND = (5e6, 300e6)
 GM_BAND = (5e6, 200e6)
 X_BAND = (20e6, 200e6)
 
+# large-signal TIA deck: differential half currents into three pairs at the blocker's offset
+SWING_FREQUENCY = 80e6
+SWING_LEVELS = (40e-6, 130e-6, 220e-6)
+SWING_RECORD = (72e-9, 122e-9)
+SWING_PHASES = 64
+
 
 class BenchError(Exception):
     pass
@@ -231,6 +237,82 @@ def tia_admittance(values, frequency):
                                + values[f"tia_lag_{name}"] * lag
                                + values.get(f"tia_lag2_{name}", 0.0) * lag2)
     return result
+
+
+def swing_gains(directory):
+    """Transimpedance of the three pairs of the swing deck at the drive frequency."""
+    data = np.loadtxt(directory / "tia_swing", ndmin=2)
+    if data.shape[1] != 4 * len(SWING_LEVELS):
+        raise BenchError(f"tia_swing: {data.shape[1]} columns, {4 * len(SWING_LEVELS)} expected")
+    time = np.arange(*SWING_RECORD, 10e-12)
+    if data[0, 0] > time[0] + 1e-12 or data[-1, 0] < time[-1] - 1e-12:
+        raise BenchError("tia_swing misses its record window")
+    rotation = np.exp(-2j * np.pi * SWING_FREQUENCY * time)
+    gains = []
+    for k, level in enumerate(SWING_LEVELS):
+        plus = np.interp(time, data[:, 4 * k], data[:, 4 * k + 1])
+        minus = np.interp(time, data[:, 4 * k + 2], data[:, 4 * k + 3])
+        gains.append(abs(2.0 * np.mean((plus - minus) / 2 * rotation)) / level)
+    return np.array(gains)
+
+
+def model_swing_gains(values, saturation):
+    """The same transimpedances from the fitted two-port, whose forward conductance falls as
+    1/(1 + tia_sat Y^2), solved for the fundamental by harmonic balance."""
+    jw = 2j * np.pi * SWING_FREQUENCY
+    admittance = tia_admittance(values, [SWING_FREQUENCY])[0]
+    admittance[0, 0] += 1.0 / (300.0 + 1.0 / (jw * 10e-6))
+    admittance[1, 1] += jw * 1e-12
+    forward = (values["tia_g_yx"] + values["tia_lag_yx"] / (1.0 + jw * values["tia_tau"])
+               + values.get("tia_lag2_yx", 0.0)
+               / (1.0 + jw * values.get("tia_tau2", values["tia_tau"])))
+    linear = admittance.copy()
+    linear[1, 0] -= forward
+    phase = np.exp(1j * np.linspace(0.0, 2.0 * np.pi, SWING_PHASES, endpoint=False))
+    gains = []
+    for level in SWING_LEVELS:
+        state = np.linalg.solve(admittance, [level, 0.0])
+        for _ in range(500):
+            current = np.real(forward * state[0] * phase)
+            output = np.real(state[1] * phase)
+            fundamental = 2.0 * np.mean(current / (1.0 + saturation * output ** 2) / phase)
+            update = np.linalg.solve(linear, [level, -fundamental])
+            if np.max(np.abs(update - state)) < 1e-9:
+                state = update
+                break
+            state = (state + update) / 2
+        else:
+            raise BenchError("the TIA swing balance did not converge")
+        gains.append(abs(state[1]) / level)
+    return np.array(gains)
+
+
+def fit_swing(values, measured):
+    """tia_sat from the transimpedance drops against the smallest level, in dB."""
+    target = 20.0 * np.log10(measured[1:] / measured[0])
+
+    def error(saturation):
+        gains = model_swing_gains(values, saturation)
+        return float(np.sum((20.0 * np.log10(gains[1:] / gains[0]) - target) ** 2))
+
+    # golden section over 0 to 100 per square volt, which spans no drop to about 5 dB
+    low, high = 0.0, 100.0
+    ratio = (math.sqrt(5.0) - 1.0) / 2.0
+    left, right = high - ratio * (high - low), low + ratio * (high - low)
+    error_left, error_right = error(left), error(right)
+    while high - low > 1e-3:
+        if error_left < error_right:
+            high, right, error_right = right, left, error_left
+            left = high - ratio * (high - low)
+            error_left = error(left)
+        else:
+            low, left, error_left = left, right, error_right
+            right = low + ratio * (high - low)
+            error_right = error(right)
+    saturation = (low + high) / 2
+    gains = model_swing_gains(values, saturation)
+    residual = float(np.max(np.abs(20.0 * np.log10(gains[1:] / gains[0]) - target)))
+    return saturation, residual
 
 
 HPF_ELEMENTS = ("hpf_c1", "hpf_r1", "hpf_c2", "hpf_r2", "hpf_cg", "hpf_rs",
@@ -593,7 +675,7 @@ MODEL_NAMES = (
     + [f"mix_g{n}" for n in range(CONDUCTANCE_TERMS + 1)]
     + [f"xnode_y{m}_{p}" for m in NODE_HARMONICS for p in ("re", "im")]
     + [f"tia_{kind}_{pair}" for kind in ("g", "c", "lag", "lag2") for pair in ("xx", "xy", "yx", "yy")]
-    + ["tia_tau", "tia_tau2"]
+    + ["tia_tau", "tia_tau2", "tia_sat"]
     + [f"hpf_{kind}_code{c}" for kind in ("c1", "rs") for c in range(4)]
     + [name for name in HPF_ELEMENTS if name not in ("hpf_c1", "hpf_rs")]
     + [f"aux_{kind}_code{c}" for kind in ("gmn", "gmp") for c in range(4)]
@@ -629,7 +711,7 @@ def main():
             prepare(RX_DECK, deck, header, netlist, blocker_control(aux))
             jobs.append((spawn(deck, directory), deck))
 
-        for name in ("tia", "lnta", "core", "xnode", "mixer"):
+        for name in ("tia", "tia_swing", "lnta", "core", "xnode", "mixer"):
             prepare(DECKS / f"{name}.sp", directory / f"{name}.sp", header, netlist)
             run(directory / f"{name}.sp", directory)
 
@@ -639,6 +721,8 @@ def main():
         values.update(node_parameters(directory))
         tia, tia_residual = tia_parameters(directory)
         values.update(tia)
+        swing = swing_gains(directory)
+        values["tia_sat"], swing_residual = fit_swing(values, swing)
         core = core_parameters(directory)
         values.update(core)
         missing = [name for name in MODEL_NAMES if name not in values]
@@ -682,6 +766,8 @@ def main():
         "inband_loss_transistors_db": transistors_inband,
         "inband_loss_difference_db": model["inband_loss_db"] - transistors_inband,
         "tia_fit_residual": tia_residual,
+        "tia_swing_drop_db": 20.0 * math.log10(swing[-1] / swing[0]),
+        "tia_swing_fit_db": swing_residual,
         "hpf_fit_residual": values["hpf_fit_residual"],
         "hpf_code_fit_residual": values["hpf_code_fit_residual"],
         "aux_gm_fit_residual": values["aux_gm_fit_residual"],
@@ -695,6 +781,7 @@ def main():
                               ("tia_rf", 1e-3, "kohm"), ("tia_gm", 1e3, "ms"),
                               ("tia_lag_yx", 1e3, "ms"), ("tia_tau", 1e9, "ns"),
                               ("tia_lag2_yx", 1e3, "ms"), ("tia_tau2", 1e9, "ns"),
+                              ("tia_sat", 1.0, "per_v2"),
                               ("aux_gmn_code2", 1e3, "ms"), ("aux_gmp_code2", 1e3, "ms"),
                               ("hpf_c1_code2", 1e12, "pf"), ("hpf_rs_code2", 1.0, "ohm"),
                               ("hpf_r1", 1e-3, "kohm"),

@@ -69,7 +69,7 @@ module isaro_model #(
 
   // Parameter file
 
-  localparam int NAME_COUNT = 94;
+  localparam int NAME_COUNT = 95;
   localparam string NAMES [NAME_COUNT] = '{
       "f_lo", "src_r", "src_c",
       "lnta_gin_re", "lnta_gin_im", "lnta_gf_re", "lnta_gf_im",
@@ -82,7 +82,7 @@ module isaro_model #(
       "xnode_y3_re", "xnode_y3_im", "xnode_y4_re", "xnode_y4_im",
       "tia_g_xx", "tia_g_xy", "tia_g_yx", "tia_g_yy", "tia_c_xx", "tia_c_xy", "tia_c_yx", "tia_c_yy",
       "tia_lag_xx", "tia_lag_xy", "tia_lag_yx", "tia_lag_yy", "tia_tau",
-      "tia_lag2_xx", "tia_lag2_xy", "tia_lag2_yx", "tia_lag2_yy", "tia_tau2",
+      "tia_lag2_xx", "tia_lag2_xy", "tia_lag2_yx", "tia_lag2_yy", "tia_tau2", "tia_sat",
       "hpf_c1_code0", "hpf_c1_code1", "hpf_c1_code2", "hpf_c1_code3",
       "hpf_rs_code0", "hpf_rs_code1", "hpf_rs_code2", "hpf_rs_code3",
       "hpf_r1", "hpf_c2", "hpf_r2", "hpf_cg", "aux_cc", "aux_rp", "aux_cp",
@@ -198,7 +198,7 @@ module isaro_model #(
   real tia_c [2][2];
   real tia_lag [2][2];
   real tia_lag2 [2][2];
-  real tia_tau, tia_tau2;
+  real tia_tau, tia_tau2, tia_sat;
   real hpf_c1 [4];
   real hpf_rs [4];
   real hpf_r1, hpf_c2, hpf_r2, hpf_cg;
@@ -509,6 +509,7 @@ module isaro_model #(
     end
     tia_tau = value["tia_tau"];
     tia_tau2 = value["tia_tau2"];
+    tia_sat = value["tia_sat"];
     hpf_r1 = value["hpf_r1"];
     hpf_c2 = value["hpf_c2"];
     hpf_r2 = value["hpf_r2"];
@@ -577,11 +578,16 @@ module isaro_model #(
 
       for (int p = 0; p < PAIRS; p++) begin
         // TIA two-port, direct and lagged conductances
+        // The forward conductances into Y fall as 1/(1 + tia_sat Y^2), the output stage's
+        // loss of gm at a large swing, which compresses the blocker with the aux off.
         for (int r = X; r <= Y; r++) begin
           current[r] = 0.0;
-          for (int k = X; k <= Y; k++)
-            current[r] -= tia_g[r][k] * node[p][k] + tia_lag[r][k] * node[p][LAG_X + k]
-                          + tia_lag2[r][k] * node[p][LAG2_X + k];
+          for (int k = X; k <= Y; k++) begin
+            automatic real term = tia_g[r][k] * node[p][k] + tia_lag[r][k] * node[p][LAG_X + k]
+                                  + tia_lag2[r][k] * node[p][LAG2_X + k];
+            if (r == Y && k == X) term /= 1.0 + tia_sat * node[p][Y] * node[p][Y];
+            current[r] -= term;
+          end
           current[LAG_X + r] = node[p][r] - node[p][LAG_X + r];
           current[LAG2_X + r] = node[p][r] - node[p][LAG2_X + r];
         end

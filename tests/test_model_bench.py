@@ -131,6 +131,30 @@ def test_tia_parameters_read_both_runs(tmp_path):
     assert values["tia_lag_yx"] == pytest.approx(TIA["tia_lag_yx"], rel=1e-3)
 
 
+def test_swing_fit_recovers_the_saturation():
+    gains = mb.model_swing_gains(TIA, 9.0)
+    assert gains[0] > gains[1] > gains[2]
+    saturation, residual = mb.fit_swing(TIA, gains)
+    assert saturation == pytest.approx(9.0, rel=1e-3)
+    assert residual < 1e-3
+
+
+def test_swing_fit_of_a_linear_pair_is_zero():
+    saturation, residual = mb.fit_swing(TIA, mb.model_swing_gains(TIA, 0.0))
+    assert saturation < 1e-2
+    assert residual < 1e-3
+
+
+def test_swing_gains_read_each_pair(tmp_path):
+    time = np.linspace(70e-9, 122e-9, 2601)
+    columns = []
+    for level, gain in zip(mb.SWING_LEVELS, (1500.0, 1400.0, 1200.0)):
+        half = level * gain * np.sin(2 * np.pi * mb.SWING_FREQUENCY * time + 0.3)
+        columns += [time, 0.6 + half, time, 0.6 - half]
+    np.savetxt(tmp_path / "tia_swing", np.column_stack(columns))
+    assert mb.swing_gains(tmp_path) == pytest.approx([1500.0, 1400.0, 1200.0], rel=1e-3)
+
+
 def test_tia_parameters_need_the_output_run(tmp_path):
     frequency = np.logspace(6, 9, 61)
     (x_in, y_in), _ = terminal_voltages(mb.tia_admittance(TIA, frequency), frequency)
