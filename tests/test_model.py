@@ -178,10 +178,23 @@ def reference_gain_db(v, offset, aux, code=2):
     return 20 * np.log10(abs(2 * answer[1] / (port_source + port_x * answer[0])))
 
 
-def test_wanted_gain_matches_the_frequency_domain_solution():
-    v = read_parameters(TYPICAL)
-    result = blocker(TYPICAL)
+def test_wanted_gain_matches_the_frequency_domain_solution(tmp_path):
+    # the blocker compresses the wanted tone through tia_sat, so the linear check runs without it
+    params = edited(tmp_path, "tia_sat", 0)
+    v = read_parameters(params)
+    result = blocker(params)
     gain_on = reference_gain_db(v, 20e6, True)
     gain_off = reference_gain_db(v, 20e6, False)
     assert figure(result, "gain_db") == pytest.approx(gain_on, abs=0.02)
     assert figure(result, "inband_loss_db") == pytest.approx(gain_off - gain_on, abs=0.02)
+
+
+def test_tia_saturation_compresses_the_aux_off_blocker(tmp_path):
+    compressed = blocker(TYPICAL)
+    linear = blocker(edited(tmp_path, "tia_sat", 0))
+    assert float(typical_value("tia_sat")) > 0
+    off_drop = figure(linear, "blocker_off_db") - figure(compressed, "blocker_off_db")
+    on_drop = figure(linear, "blocker_on_db") - figure(compressed, "blocker_on_db")
+    assert off_drop > 0.5
+    assert abs(on_drop) < 0.2
+    assert improvement(compressed) < improvement(linear)

@@ -336,6 +336,7 @@ The model bench (isaro.model_bench, one command bench over bias, lnta, lo_gen, c
 The baseband reads like the circuit:
 
 - Each TIA pair is its differential two-port, Y(s) = G + sC + L/(1 + sτ) + L2/(1 + sτ2), every term a real 2 × 2 matrix. The tia deck drives a differential current into the inputs and then into the outputs, and the bench removes its own 300 Ω shunt from the input. For given lags the fit is linear, so they are found on a grid and refined. The second lag is kept only when one lag leaves more than 0.1% and the second more than halves that. In today's TIA the lags are the output-side control gates (1.5 pF, 17.3 ns at tt) and the amplifier's pMOS gates (2 pF and 14 kΩ, 33.8 ns at tt), and L2_yx = −5.8 mS is the pMOS half of gm, which is gone below a few MHz. A two-stage amplifier with one internal node has the one-lag form, with τ its first stage's pole. One whose preamplifier drives the AC-coupled pMOS gates needs both lags (tests/test_model_bench.py has an example of each).
+- The forward conductances of the TIA two-port into Y (G_yx and both lagged terms) are divided by 1 + tia_sat Y², with Y the pair's differential half at the output. That is the output stage losing gm at a large swing, which compresses the blocker with the aux off (see Compression of the TIA below).
 - Each high-pass network is C1 behind the code switch's Rs, R1, C2 and R2 with the nMOS gate (Cg) and the aux pMOS gate behind its coupling cap (Cc, feed Rp, gate Cp). They are fitted by Levenberg-Marquardt on the logarithms of the nine elements, from the gate voltage, the pMOS gate voltage and the input current from 5 to 300 MHz. The aux stage is gmn from the gate and gmp from the pMOS gate.
 - At x the aux stage has its output conductance and its gate-drain capacitances (Cgdn, Cgdp), through which x moves the gates. That feedback is why the measured conductance at x rises from 0.41 mS at 20 MHz to 0.52 mS at 80 MHz, which the old fit averaged, while the stage's own conductance is flat (0.35 mS at tt).
 
@@ -440,6 +441,49 @@ The two-stage TIA with a crossed preamplifier driving the pMOS gates through 2 p
 Every figure comes from `signoff sim signoff/isaro.toml model --corner C --samples 0 --out DIR` with the core extracted by `make extract`. The before column is the merged design with the earlier fits, which stopped at the high-pass fit at every corner. The other residuals at tt were 0.84% (aux gm), 0.14% (x) and 5.3% (codes). The gain agrees within 0.16 dB at every corner. As before, the transistors' in-band loss carries the aux-off blocker's compression, which the linear model does not follow, so the in-band difference is 0.57, 0.08 and 1.34 dB at tt, slow and fast. No blocker-free run was made on this design.
 
 tests/cases/model_tt.params now holds the tt run's parameters (the register bench's figures on them are below). The curve in doc/plots/gain_vs_offset.png is redrawn from them (`make model-sweep`). It peaks at 28.5 dB near 12 MHz with the aux on, and gives 25.90 dB on and 26.58 dB off at 20 MHz.
+
+### Compression of the TIA
+
+With the two-stage TIA and ib_aux at 14 µA, the model bench at fast gave an agreement of 1.585 dB (model 12.79 dB, transistors 11.21 dB), past the 1.5 dB row, and 1.009 dB at tt (11.81 against 10.80 dB). The gain at 20 MHz still agreed within 0.3 dB. A copy of the fast run's two blocker transients with only the blocker 10 dB lower (−35 dBm, run by hand, decks not kept) showed the TIA compressing:
+
+| fast, transistors | blocker −25 dBm | blocker −35 dBm |
+|---|---|---|
+| blocker gain, aux off (dB) | 29.61 | 31.06 |
+| blocker gain, aux on (dB) | 17.47 | 17.55 |
+| improvement (dB) | 11.21 | 12.63 |
+| wanted gain, aux off (dB) | 33.01 | 34.42 |
+| wanted gain, aux on (dB) | 29.73 | 29.96 |
+
+At −35 dBm the transistors are within 0.17 dB of the model's improvement. At −25 dBm the aux-off blocker is 0.28 V at each output half (0.55 V differential peak), while x moves by only about 0.04 V, so it is the output stage that compresses the blocker (by 1.45 dB) and the wanted tone beside it (by 1.41 dB).
+
+The model now divides the TIA's forward conductances into Y by 1 + tia_sat Y². The form is linear at tia_sat = 0 and never changes sign at a large swing. The new block deck (benches/model/tia_swing.sp) runs three TIA pairs, one from each 50 µA mirror of the reference, with the tia deck's 300 Ω source and 1 pF load. Each pair gets a differential current at 80 MHz, the blocker's offset, of 40, 130 and 220 µA a half, and the outputs are recorded over four periods (72 to 122 ns). The top level puts 0.25 to 0.28 V on the output half, the aux-off blocker's swing in the receiver. The bench takes the fundamental of each pair and fits tia_sat by a golden-section search so that the fitted two-port loses the same as the transistors at the two upper levels against the lowest. The two-port's loss is solved at the fundamental by harmonic balance over 64 phases.
+
+| corner | transistors' drop at 130 and 220 µA (dB) | model's drop (dB) | tia_sat (1/V²) |
+|---|---|---|---|
+| slow | −0.31, −1.05 | −0.40, −1.01 | 6.63 |
+| tt | −0.49, −1.43 | −0.58, −1.39 | 6.40 |
+| fast | −0.74, −1.90 | −0.83, −1.84 | 9.42 |
+
+A cubic term, 1 − k Y², was tried on the fast data in a script before the bench was changed. It steepens too fast at the top level (−0.88 and −2.30 dB with k = 8), while the saturating form follows both levels within 0.1 dB. The deck took 6.5 s at fast by hand, and the bench is still timed by its two blocker transients, which run beside the block decks.
+
+| corner | figure | before | after | transistors |
+|---|---|---|---|---|
+| tt | agreement_db | 1.009 | 0.172 | |
+| tt | improvement (dB) | 11.811 | 10.630 | 10.802 |
+| tt | gain aux on (dB) | 31.91 | 31.81 | 31.83 |
+| tt | in-band loss (dB) | −0.50 | −1.30 | −1.26 |
+| slow | agreement_db | | 0.152 | |
+| slow | improvement (dB) | | 8.092 | 8.245 |
+| slow | gain aux on (dB) | | 28.15 | 28.28 |
+| slow | in-band loss (dB) | | −1.88 | −1.77 |
+| fast | agreement_db | 1.585 | 0.571 | |
+| fast | improvement (dB) | 12.794 | 10.638 | 11.208 |
+| fast | gain aux on (dB) | 30.02 | 29.92 | 29.73 |
+| fast | in-band loss (dB) | 4.68 | 3.02 | 3.29 |
+
+Every figure comes from `signoff sim signoff/isaro.toml model --corner C --samples 0 --out DIR` with the core extracted by `make extract`. The before column is the same design with the linear TIA (commit 950cd1b), and slow was not run there. With the compression in the model, the in-band loss also agrees within 0.3 dB at every corner, because the model's wanted tone is now desensitized by the aux-off blocker as the transistors' is.
+
+tests/cases/model_tt.params now holds the parameters of the tt run above. On them `signoff sim signoff/isaro.toml ctrl --out DIR` prints failures = 0, with the blocker at −13.71, −15.16, −16.37 and −17.40 dBV for gm codes 0 to 3. The blocker's aux-on level sits far below the TIA's knee, so tia_sat moves these by little, and the rise against the figures below comes from the TIA's higher transimpedance. The curve in doc/plots/gain_vs_offset.png is redrawn from the same file (`model/build.sh sweep` and doc/plots/gain_vs_offset.py, as `make model-sweep` runs them). Its tone is small, so tia_sat plays no part there. It peaks at 33.3 dB near 13 MHz with the aux on and gives 31.75 dB on and 31.24 dB off at 20 MHz. The model's test of the wanted gain against the frequency-domain solution now runs with tia_sat = 0, and a new test checks that tia_sat compresses the aux-off blocker and leaves the aux-on one.
 
 ### Earlier work
 
