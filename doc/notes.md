@@ -483,7 +483,7 @@ A cubic term, 1 − k Y², was tried on the fast data in a script before the ben
 
 Every figure comes from `signoff sim signoff/isaro.toml model --corner C --samples 0 --out DIR` with the core extracted by `make extract`. The before column is the same design with the linear TIA (commit 950cd1b), and slow was not run there. With the compression in the model, the in-band loss also agrees within 0.3 dB at every corner, because the model's wanted tone is now desensitized by the aux-off blocker as the transistors' is.
 
-tests/cases/model_tt.params now holds the parameters of the tt run above. On them `signoff sim signoff/isaro.toml ctrl --out DIR` prints failures = 0, with the blocker at −13.71, −15.16, −16.37 and −17.40 dBV for gm codes 0 to 3. The blocker's aux-on level sits far below the TIA's knee, so tia_sat moves these by little, and the rise against the figures below comes from the TIA's higher transimpedance. The curve in doc/plots/gain_vs_offset.png is redrawn from the same file (`model/build.sh sweep` and doc/plots/gain_vs_offset.py, as `make model-sweep` runs them). Its tone is small, so tia_sat plays no part there. It peaks at 33.3 dB near 13 MHz with the aux on and gives 31.75 dB on and 31.24 dB off at 20 MHz. The model's test of the wanted gain against the frequency-domain solution now runs with tia_sat = 0, and a new test checks that tia_sat compresses the aux-off blocker and leaves the aux-on one.
+tests/cases/model_tt.params now holds the parameters of the tt run above. On them `signoff sim signoff/isaro.toml ctrl --out DIR` prints failures = 0, with the blocker at −13.71, −15.16, −16.37 and −17.40 dBV for gm codes 0 to 3. The curve in doc/plots/gain_vs_offset.png is redrawn from the same file (`model/build.sh sweep` and doc/plots/gain_vs_offset.py, as `make model-sweep` runs them). Its tone is small, so tia_sat plays no part there. It peaks at 33.3 dB near 13 MHz with the aux on and gives 31.75 dB on and 31.24 dB off at 20 MHz. The model's test of the wanted gain against the frequency-domain solution now runs with tia_sat = 0, and a new test checks that tia_sat compresses the aux-off blocker and leaves the aux-on one.
 
 ### Earlier work
 
