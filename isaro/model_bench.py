@@ -110,6 +110,15 @@ def finish(job, deck):
     return text
 
 
+def stop(jobs):
+    """Kill the decks of (job, deck) pairs that still run, and close their logs."""
+    for (process, log), _ in jobs:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+        log.close()
+
+
 def run(deck, directory):
     return finish(spawn(deck, directory), deck)
 
@@ -749,11 +758,7 @@ def main():
         return 1
     finally:
         # a failure before the transients were collected must not leave them running
-        for (process, log), deck in jobs:
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-            log.close()
+        stop(jobs)
 
     figures = {
         "agreement_db": abs(model["improvement_db"] - transistors),

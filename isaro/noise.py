@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from isaro import rx
-from isaro.model_bench import BenchError, finish, prepare, printed, spawn
+from isaro.model_bench import BenchError, finish, prepare, printed, spawn, stop
 from isaro.raw import RawFileError, read_raw
 from isaro.tones import WindowError, complex_phasor, real_phasor, uniform_window
 
@@ -128,11 +128,7 @@ def main():
         print(f"isaro.noise: {error}", file=sys.stderr)
         return 1
     finally:
-        for (process, log), deck in jobs:
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-            log.close()
+        stop(jobs)
 
     for name, value in result.items():
         print(f"{name} = {value:.5g}")

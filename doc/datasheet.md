@@ -2,7 +2,7 @@
 
 ISARO is a blocker-tolerant receiver front-end for the sub-2 GHz band on IHP SG13G2, built from sg13_lv MOS at 1.2 V with the kit's rsil resistors and cap_cmim capacitors. It takes a 50 Ω RF input and a 3.2 GHz clock and gives I and Q baseband voltages around an 800 MHz LO. An inverter LNTA with resistive shunt feedback turns the RF input into a current, a four-phase passive switch mixer with 25% LO phases moves it to baseband, and two inverter-based TIAs turn it into voltage.
 
-A band-limited aux path per phase feeds each TIA input from the opposite output through a two-pole high-pass near 40 MHz and an inverter Gm. Above the corner it lowers the baseband impedance, and because the passive mixer is transparent, it also lowers an out-of-band blocker at the LNTA output. At the default code a blocker 80 MHz from the LO is 8.7 to 13.2 dB weaker at baseband with the aux path on than with it off, while the wanted signal 20 MHz from the LO changes by 1.2 dB or less at tt and slow and loses 2.9 dB at fast, where the high-pass corner falls to 30 MHz (rx and aux_path benches, extracted core, CI run of commit 7390cbd).
+A band-limited aux path per phase feeds each TIA input from the opposite output through a two-pole high-pass near 40 MHz and an inverter Gm. Above the corner it lowers the baseband impedance, and because the passive mixer is transparent, it also lowers an out-of-band blocker at the LNTA output. At the default code a blocker 80 MHz from the LO is 8.7 to 12.6 dB weaker at baseband with the aux path on than with it off, while the wanted signal 20 MHz from the LO changes by 1.3 dB or less at tt and slow and loses 4.0 dB at fast, where the high-pass corner falls to 31 MHz (rx and aux_path benches, extracted core, CI run of commit 056bf04).
 
 ```
                        lnta             cc            core (drawn)                          tia_i / tia_q
@@ -107,11 +107,11 @@ Each row of the specification at each corner. The receiver's analog rows run wit
 Figures from the CI run of commit 7390cbd.
 <!-- end of performance table -->
 
-The two stretch rows gate nothing. The in-band change misses at fast, where the wcs passives put the high-pass corner near 28 MHz, close to the wanted offset. The noise figure misses at every corner, because the second shunt resistor of the high-pass adds its noise at the aux gate in band. The noise figure is an estimate from .noise with the switches frozen in phase 0, scaled to the 25% duty, since ngspice has no periodic noise analysis.
+The two stretch rows gate nothing. The in-band change misses at fast, where the wcs passives put the high-pass corner near 31 MHz, close to the wanted offset. A two-pole passive high-pass cannot hold the cancellation at slow and 1 dB of in-band change at fast over the corners' RC spread (doc/notes.md, In-band change). The noise figure misses at every corner, because the aux path's high-pass, gate feeds and devices add their noise at the TIA input in band. With the aux path off the same estimate is 7.7, 10.4 and 6.4 dB at tt, slow and fast (noise bench with `--at aux=0`, commit 615244e). ngspice has no periodic noise analysis, so the figure is an estimate: the .noise of the frozen phase 0 gives the baseband noise current, which is referred to the source through the conversion gain and baseband transimpedance of receiver transients with the LO running.
 
 ## Supply current by block
 
-From `make currents` (benches/currents.sp, each block on its own supply, LO running, default code, extracted core), on commit ac20acc, whose circuits are those of this datasheet. The total agrees with the rx bench's supply current within 0.01 mA.
+From `make currents` (benches/currents.sp, each block on its own supply, LO running, default code, extracted core), on commit ac20acc. The total then agreed with the rx bench's supply current within 0.01 mA. Since then the core's vb branch carries 200 µA in place of 25 µA, and the other blocks draw the same current, so the core row is about 0.18 mA low. The table was not run again.
 
 | block | tt (mA) | slow (mA) | fast (mA) |
 |---|---|---|---|
@@ -124,24 +124,24 @@ From `make currents` (benches/currents.sp, each block on its own supply, LO runn
 
 ## Codes
 
-From `make codes` (the loop bench at each code, extracted core, run on commit 7390cbd). The loop bench feeds both TIAs and the four aux paths through the mixer's baseband source impedance and compares the aux path on and off. suppression is at 80 MHz, loop gain is |L| at 80 MHz, and in-band is the change at 20 MHz (negative when the gain rises). Each sweep keeps the other code at 2.
+From `make codes` (the loop bench at each code, extracted core, run on commit 615244e). The loop bench feeds both TIAs and the four aux paths through the mixer's baseband source impedance and compares the aux path on and off. suppression is at 80 MHz, loop gain is |L| at 80 MHz, and in-band is the change at 20 MHz (negative when the gain rises). Each sweep keeps the other code at 2.
 
 | code | suppression tt | slow | fast | loop gain tt | slow | fast | in-band tt | slow | fast |
 |---|---|---|---|---|---|---|---|---|---|
-| gm 0 | 7.9 dB | 5.1 dB | 9.6 dB | 1.58 | 1.02 | 2.05 | −0.73 dB | −0.73 dB | 1.18 dB |
-| gm 1 | 9.1 dB | 6.1 dB | 11.0 dB | 1.96 | 1.25 | 2.55 | −0.69 dB | −0.88 dB | 1.94 dB |
-| gm 2 (default) | 10.1 dB | 6.9 dB | 12.0 dB | 2.31 | 1.45 | 3.02 | −0.55 dB | −1.01 dB | 2.70 dB |
-| gm 3 | 10.9 dB | 7.6 dB | 12.9 dB | 2.64 | 1.65 | 3.46 | −0.36 dB | −1.12 dB | 3.43 dB |
-| cap 0 | 5.3 dB | 2.7 dB | 7.6 dB | 1.04 | 0.60 | 1.50 | −0.43 dB | −0.08 dB | −0.13 dB |
-| cap 1 | 8.5 dB | 5.2 dB | 10.7 dB | 1.80 | 1.09 | 2.46 | −0.85 dB | −0.61 dB | 0.98 dB |
-| cap 2 (default) | 10.1 dB | 6.9 dB | 12.0 dB | 2.31 | 1.45 | 3.02 | −0.55 dB | −1.01 dB | 2.70 dB |
-| cap 3 | 11.0 dB | 7.9 dB | 12.8 dB | 2.64 | 1.71 | 3.36 | 0.15 dB | −1.23 dB | 4.15 dB |
+| gm 0 | 7.3 dB | 5.0 dB | 8.7 dB | 1.38 | 0.93 | 1.73 | −0.48 dB | −0.74 dB | 1.59 dB |
+| gm 1 | 8.4 dB | 5.9 dB | 10.0 dB | 1.71 | 1.14 | 2.18 | −0.38 dB | −0.89 dB | 2.36 dB |
+| gm 2 (default) | 9.4 dB | 6.7 dB | 11.1 dB | 2.03 | 1.34 | 2.60 | −0.20 dB | −1.02 dB | 3.13 dB |
+| gm 3 | 10.2 dB | 7.3 dB | 12.0 dB | 2.33 | 1.52 | 3.00 | 0.04 dB | −1.13 dB | 3.86 dB |
+| cap 0 | 5.4 dB | 2.8 dB | 7.6 dB | 1.05 | 0.62 | 1.50 | −0.59 dB | −0.19 dB | −0.25 dB |
+| cap 1 | 8.2 dB | 5.3 dB | 10.1 dB | 1.68 | 1.06 | 2.24 | −0.80 dB | −0.72 dB | 1.30 dB |
+| cap 2 (default) | 9.4 dB | 6.7 dB | 11.1 dB | 2.03 | 1.34 | 2.60 | −0.20 dB | −1.02 dB | 3.13 dB |
+| cap 3 | 10.1 dB | 7.5 dB | 11.6 dB | 2.24 | 1.51 | 2.80 | 0.69 dB | −1.08 dB | 4.50 dB |
 
-A higher gm code raises the loop gain by 14 to 24% a step. A higher capacitor code lowers the high-pass corner, which raises the suppression and the in-band change together. Its steps are uneven (the first series capacitor is 0.31, 0.68, 1.05 and 1.42 pF), and codes 0 and 1 give less than 6 dB of suppression at slow. A lower capacitor code is the way to trade suppression for in-band flatness at the fast corner.
+A higher gm code raises the loop gain by 13 to 26% a step. A higher capacitor code lowers the high-pass corner, which raises the suppression and the in-band change together. Its steps are uneven (the first series capacitor is 1.27, 2.74, 4.23 and 5.70 pF), and codes 0 and 1 give less than 6 dB of suppression at slow. A lower capacitor code is the way to trade suppression for in-band flatness at the fast corner.
 
 ## Curves
 
-Gain against offset from the real-number model alone, aux on and off, at the default code, on the parameters that the model bench extracted at tt (`make model-sweep`, doc/plots/gain_vs_offset.py, tests/cases/model_tt.params). The model holds the blocker improvement within 1.5 dB of the transistors. Its in-band change is less accurate: at fast it gives 5.7 dB at 20 MHz where the transistors give 2.95 dB (doc/notes.md, Model).
+Gain against offset from the real-number model alone, aux on and off, at the default code, on the parameters that the model bench extracted at tt (`make model-sweep`, doc/plots/gain_vs_offset.py, tests/cases/model_tt.params). The model bench compares the model with the transistors at each corner: the blocker improvement within 0.23 dB, the 20 MHz gain within 0.16 dB and the in-band change with the blocker present within 0.41 dB (doc/notes.md, Model).
 
 ![Gain against offset, model](plots/gain_vs_offset.png)
 

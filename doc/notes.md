@@ -231,8 +231,10 @@ Figures of the noise bench, extracted core, aux on (`signoff sim signoff/isaro.t
 | quarter-impedance core and shared input-side gate (commit 15c9bbf) | tt | 12.81 | 2.91 | 24.0 | 4.49 | 2231 / 2553 | 25.95 / 27.28 |
 | same | slow | 15.79 | 3.55 | 21.8 | 3.09 | 2248 / 3093 | 23.83 / 26.71 |
 | same | fast | 11.06 | 2.43 | 26.3 | 5.63 | 1549 / 1593 | 23.68 / 24.08 |
-| same, aux off (`--at aux=0`) | tt | 7.67 | 2.64 | 12.0 | 4.64 | 2272 / 3672 | 26.47 / 30.76 |
-AUXOFF_ROWS| two-stage TIA with ib_aux at 14 µA (commit b0dcd03, withdrawn) | tt | 9.38 | 2.76 | 16.0 | 4.76 | 4444 / 5375 | 32.08 / 33.91 |
+| same circuit, aux off (commit 615244e, `--at aux=0`) | tt | 7.66 | 2.64 | 12.0 | 4.65 | 2270 / 3672 | 26.48 / 30.77 |
+| same, aux off | slow | 10.45 | 3.25 | 11.4 | 3.22 | 1911 / 2747 | 22.65 / 25.93 |
+| same, aux off | fast | 6.37 | 2.21 | 12.8 | 5.58 | 2645 / 4569 | 28.74 / 33.55 |
+| two-stage TIA with ib_aux at 14 µA (commit b0dcd03, withdrawn) | tt | 9.38 | 2.76 | 16.0 | 4.76 | 4444 / 5375 | 32.08 / 33.91 |
 | same | slow | 12.11 | 3.41 | 14.7 | 3.31 | – | – |
 
 The old referral gave 22.28 dB at tt and 23.50 dB at slow on the same tree. At slow the frozen pair's transimpedance is 31 to 38% above the running one, so the implied gain is about 2.5 to 2.9 dB high there. The frozen-phase S_bb hardly depends on how x is loaded (with a noiseless 300 Ω shunt in place of the frozen switch it moved from 1.67e-21 to 1.78e-21 A²/Hz at tt), so the running transimpedance is the one that refers it.
@@ -510,6 +512,18 @@ A cubic term, 1 − k Y², was tried on the fast data in a script before the ben
 Every figure comes from `signoff sim signoff/isaro.toml model --corner C --samples 0 --out DIR` with the core extracted by `make extract`. The before column is the same design with the linear TIA (commit 950cd1b), and slow was not run there. With the compression in the model, the in-band loss also agrees within 0.3 dB at every corner, because the model's wanted tone is now desensitized by the aux-off blocker as the transistors' is.
 
 tests/cases/model_tt.params now holds the parameters of the tt run above. On them `signoff sim signoff/isaro.toml ctrl --out DIR` prints failures = 0, with the blocker at −13.71, −15.16, −16.37 and −17.40 dBV for gm codes 0 to 3. The curve in doc/plots/gain_vs_offset.png is redrawn from the same file (`model/build.sh sweep` and doc/plots/gain_vs_offset.py, as `make model-sweep` runs them). Its tone is small, so tia_sat plays no part there. It peaks at 33.3 dB near 13 MHz with the aux on and gives 31.75 dB on and 31.24 dB off at 20 MHz. The model's test of the wanted gain against the frequency-domain solution now runs with tia_sat = 0, and a new test checks that tia_sat compresses the aux-off blocker and leaves the aux-on one.
+
+### The committed design
+
+The two-stage TIA was withdrawn (TIA, Two-stage TIA with a smaller aux Gm), and the saturating TIA form stays, since the single-stage TIA compresses the aux-off blocker too, by less. On the committed circuit (single-stage TIA with the shared input-side gate, the quarter-impedance core, ib_aux at 50 µA), the model bench gives, from `signoff sim signoff/isaro.toml model --corner C --samples 0` on commit 615244e with the model of this section merged:
+
+| corner | agreement_db | improvement model / transistors (dB) | 20 MHz gain model / transistors (dB) | in-band loss model / transistors (dB) | tia_sat (1/V²) |
+|---|---|---|---|---|---|
+| tt | 0.05 | 11.12 / 11.17 | 25.87 / 25.89 | 0.01 / 0.09 | 6.28 |
+| slow | 0.11 | 8.59 / 8.70 | 23.68 / 23.76 | −1.47 / −1.31 | 5.58 |
+| fast | 0.23 | 12.36 / 12.59 | 23.77 / 23.61 | 3.56 / 3.98 | 9.74 |
+
+So the model's 20 MHz gain and in-band loss are within 0.16 and 0.41 dB of the transistors' at every corner, against 1.09 and 1.11 dB at tt before this work (25.19 against 26.28 dB, and +1.35 against +0.24 dB). tests/cases/model_tt.params holds the tt parameters of this table, the ctrl bench prints failures = 0 on them, and doc/plots/gain_vs_offset.png is drawn from them (`make model-sweep`).
 
 ### Earlier work
 
