@@ -11,7 +11,7 @@ ISARO is a blocker-tolerant receiver front-end for the sub-2 GHz band on IHP SG1
                           gates AC-coupled, biased by [bias]   [bias]: constant-gm reference for every inverter
 ```
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the operating conditions, the configuration register, every row of the specification at the three corners with the run that made it, the supply current by block, what each code does and the main curves. The drawn core (switch quad, high-pass networks and aux stages) passes DRC and LVS and is simulated extracted in every receiver bench. A real-number SystemVerilog model (model/isaro_model.sv) follows the transistors' blocker improvement within 0.6 dB, and their 20 MHz gain and in-band change within 0.5 dB, at every corner (model bench, model against the rx transients on the extracted core, CI run of commit 056bf04), and a small configuration register (rtl/isaro_ctrl.sv) drives the static pins and goes through the kit's stock OpenROAD flow.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the operating conditions, the configuration register, every row of the specification at the three corners with the run that made it, the supply current by block, what each code does and the main curves. The drawn core (switch quad, high-pass networks and aux stages) passes DRC and LVS and is simulated extracted in every receiver bench. A real-number SystemVerilog model (model/isaro_model.sv) follows the transistors' blocker improvement within 0.3 dB, and their 20 MHz gain and in-band change within 0.5 dB, at every corner (model bench, model against the rx transients on the extracted core, CI run of commit 056bf04), and a small configuration register (rtl/isaro_ctrl.sv) drives the static pins and goes through the kit's stock OpenROAD flow.
 
 ## Set-up and commands
 

@@ -72,39 +72,39 @@ Each row of the specification at each corner. The receiver's analog rows run wit
 <!-- performance table, written by doc/tables/performance.py -->
 | row | figure | limit | tt | slow | fast | simulated |
 |---|---|---|---|---|---|---|
-| function_typical | blocker cancellation at 80 MHz offset, aux on against off | ≥ 6 dB | 11.7 dB |  |  | extracted core |
-| cancellation | the same at every corner | ≥ 6 dB | 11.7 dB | 8.7 dB | 13.2 dB | extracted core |
-| gain | conversion gain at 20 MHz offset | ≥ 22 dB | 26.3 dB | 23.6 dB | 24.2 dB | extracted core |
-| s11_820 | S11 at 820 MHz, LO running | ≤ −7 dB | −27.5 dB | −18.0 dB | −16.9 dB | extracted core |
-| s11_880 | S11 at 880 MHz, LO running | ≤ −7 dB | −20.9 dB | −20.0 dB | −14.3 dB | extracted core |
-| blocker_tolerance | gain lost to the −25 dBm blocker | ≤ 1 dB | 0.09 dB | 0.15 dB | 0.04 dB | extracted core |
-| supply_current | supply current, LO generator included | ≤ 22 mA | 15.3 mA |  |  | extracted core |
-| mismatch | 80 MHz suppression of the aux loop, worst of 20 mismatch samples | ≥ 4 dB |  | 6.50 dB |  | extracted core |
-| loop_suppression | 80 MHz suppression of the aux loop, nominal | ≥ 6 dB | 10.1 dB | 6.9 dB | 12.0 dB | extracted core |
-| loop_phase_margin | aux loop phase margin, smaller of DM and CM | ≥ 45° | 69.1° | 76.3° | 66.5° | extracted core |
-| tia_phase_margin | TIA phase margin, aux off | ≥ 45° | 99.3° | 99.4° | 100.0° | extracted core |
+| function_typical | blocker cancellation at 80 MHz offset, aux on against off | ≥ 6 dB | 11.2 dB |  |  | extracted core |
+| cancellation | the same at every corner | ≥ 6 dB | 11.2 dB | 8.7 dB | 12.6 dB | extracted core |
+| gain | conversion gain at 20 MHz offset | ≥ 22 dB | 26.0 dB | 23.8 dB | 23.7 dB | extracted core |
+| s11_820 | S11 at 820 MHz, LO running | ≤ −7 dB | −28.0 dB | −17.8 dB | −16.7 dB | extracted core |
+| s11_880 | S11 at 880 MHz, LO running | ≤ −7 dB | −21.0 dB | −20.0 dB | −14.1 dB | extracted core |
+| blocker_tolerance | gain lost to the −25 dBm blocker | ≤ 1 dB | 0.08 dB | 0.09 dB | 0.05 dB | extracted core |
+| supply_current | supply current, LO generator included | ≤ 22 mA | 15.5 mA |  |  | extracted core |
+| mismatch | 80 MHz suppression of the aux loop, worst of 20 mismatch samples | ≥ 4 dB |  | 6.36 dB |  | extracted core |
+| loop_suppression | 80 MHz suppression of the aux loop, nominal | ≥ 6 dB | 9.4 dB | 6.7 dB | 11.1 dB | extracted core |
+| loop_phase_margin | aux loop phase margin, smaller of DM and CM | ≥ 45° | 72.4° | 82.9° | 67.1° | extracted core |
+| tia_phase_margin | TIA phase margin, aux off | ≥ 45° | 102.5° | 102.7° | 102.9° | extracted core |
 | lnta_phase_margin | LNTA phase margin | ≥ 45° | 158.4° | 155.6° | 154.0° | extracted core |
-| startup | supply ramp to every self-biased node settled | ≤ 500 ns | 396 ns | 453 ns | 390 ns | extracted core |
+| startup | supply ramp to every self-biased node settled | ≤ 500 ns | 248 ns | 341 ns | 354 ns | extracted core |
 | bias_slow_ramp | reference current after a 1 ms ramp, no clock | 40 to 60 µA | 49.4 µA | 51.2 µA | 47.9 µA | schematic |
 | lo_frequency | LO frequency | 799.5 to 800.5 MHz | 800.00 MHz | 799.99 MHz | 800.00 MHz | extracted core |
 | lo_nonoverlap | LO gap between phases | ≥ 0 ps | 37.1 ps | 57.5 ps | 26.6 ps | extracted core |
-| tia_cm_transimpedance | TIA common-mode transimpedance, 40 to 200 MHz | ≤ 200 Ω | 68.3 Ω | 64.7 Ω | 72.3 Ω | schematic |
-| hpf_corner | high-pass natural frequency, worst phase | 20 to 80 MHz | 41.7 MHz | 59.9 MHz | 29.7 MHz | extracted |
-| model_agreement | blocker improvement, model against transistors | ≤ 1.5 dB | 0.13 dB | 0.21 dB | 0.69 dB | model against extracted core |
+| tia_cm_transimpedance | TIA common-mode transimpedance, 40 to 200 MHz | ≤ 200 Ω | 74.3 Ω | 70.8 Ω | 78.4 Ω | schematic |
+| hpf_corner | high-pass natural frequency, worst phase | 20 to 80 MHz | 42.4 MHz | 58.9 MHz | 30.8 MHz | extracted |
+| model_agreement | blocker improvement, model against transistors | ≤ 1.5 dB | 0.05 dB | 0.11 dB | 0.23 dB | model against extracted core |
 | ctrl_bench | failed checks of the register's bench | 0 | 0 |  |  | model and RTL |
 | ctrl_reset | outputs unknown after reset | 0 | 0 |  |  | RTL |
 | flow_setup_slack | register's worst setup slack, 5% derate | ≥ 0 ns | 0.768 ns |  |  | routed, slow and fast |
 | flow_hold_slack | register's worst hold slack, 5% derate | ≥ 0 ns | 0.115 ns |  |  | routed, slow and fast |
 | flow_violations | register's routing violations | 0 | 0 |  |  | routed |
-| inband_loss | wanted gain lost by turning the aux on (stretch) | ≤ 1 dB | −0.41 dB | −1.15 dB | 2.94 dB | extracted core |
-| noise_figure | noise figure, .noise estimate (stretch) | ≤ 8 dB | 22.3 dB | 23.5 dB | 21.5 dB | extracted core |
+| inband_loss | wanted gain lost by turning the aux on (stretch) | ≤ 1 dB | 0.09 dB | −1.31 dB | 3.98 dB | extracted core |
+| noise_figure | noise figure, .noise estimate (stretch) | ≤ 8 dB | 12.8 dB | 15.8 dB | 11.1 dB | extracted core |
 
 | blocker improvement at 80 MHz | tt | slow | fast |
 |---|---|---|---|
-| model | 11.79 dB | 8.50 dB | 13.89 dB |
-| transistors | 11.66 dB | 8.71 dB | 13.20 dB |
+| model | 11.12 dB | 8.59 dB | 12.36 dB |
+| transistors | 11.17 dB | 8.70 dB | 12.59 dB |
 
-Figures from the CI run of commit 7390cbd.
+Figures from the CI run of commit 056bf04.
 <!-- end of performance table -->
 
 The two stretch rows gate nothing. The in-band change misses at fast, where the wcs passives put the high-pass corner near 31 MHz, close to the wanted offset. A two-pole passive high-pass cannot hold the cancellation at slow and 1 dB of in-band change at fast over the corners' RC spread (doc/notes.md, In-band change). The noise figure misses at every corner, because the aux path's high-pass, gate feeds and devices add their noise at the TIA input in band. With the aux path off the same estimate is 7.7, 10.4 and 6.4 dB at tt, slow and fast (noise bench with `--at aux=0`, commit 615244e). ngspice has no periodic noise analysis, so the figure is an estimate: the .noise of the frozen phase 0 gives the baseband noise current, which is referred to the source through the conversion gain and baseband transimpedance of receiver transients with the LO running.

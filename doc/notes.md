@@ -237,7 +237,7 @@ Figures of the noise bench, extracted core, aux on (`signoff sim signoff/isaro.t
 | two-stage TIA with ib_aux at 14 µA (commit b0dcd03, withdrawn) | tt | 9.38 | 2.76 | 16.0 | 4.76 | 4444 / 5375 | 32.08 / 33.91 |
 | same | slow | 12.11 | 3.41 | 14.7 | 3.31 | – | – |
 
-The old referral gave 22.28 dB at tt and 23.50 dB at slow on the same tree. At slow the frozen pair's transimpedance is 31 to 38% above the running one, so the implied gain is about 2.5 to 2.9 dB high there. The frozen-phase S_bb hardly depends on how x is loaded (with a noiseless 300 Ω shunt in place of the frozen switch it moved from 1.67e-21 to 1.78e-21 A²/Hz at tt), so the running transimpedance is the one that refers it.
+The CI run of commit 056bf04, with the running deck at reltol 1e-3, gives 12.80, 15.80 and 11.07 dB at tt, slow and fast for the committed circuit. The old referral gave 22.28 dB at tt and 23.50 dB at slow on the tree of commit 9334090. At slow the frozen pair's transimpedance is 31 to 38% above the running one, so the implied gain is about 2.5 to 2.9 dB high there. The frozen-phase S_bb hardly depends on how x is loaded (with a noiseless 300 Ω shunt in place of the frozen switch it moved from 1.67e-21 to 1.78e-21 A²/Hz at tt), so the running transimpedance is the one that refers it.
 
 The running deck brings x0 and x2 out of a copy of the top level's wiring, so that the test current can reach them. Its operating point at slow failed at first, with gmin at 1e-11 as in the rx bench. A 0 V source in the port's path made it converge, and so did moving no element at all but raising gmin to 1e-10, which shows that the solution of the divider's dynamic nodes rests on gmin and the nodeset alone. The deck runs at gmin 1e-10, which converges at every corner. The static divider (review R29) is the real repair.
 
@@ -515,7 +515,7 @@ tests/cases/model_tt.params now holds the parameters of the tt run above. On the
 
 ### The committed design
 
-The two-stage TIA was withdrawn (TIA, Two-stage TIA with a smaller aux Gm), and the saturating TIA form stays, since the single-stage TIA compresses the aux-off blocker too, by less. On the committed circuit (single-stage TIA with the shared input-side gate, the quarter-impedance core, ib_aux at 50 µA), the model bench gives, from `signoff sim signoff/isaro.toml model --corner C --samples 0` on commit 615244e with the model of this section merged:
+The two-stage TIA was withdrawn (TIA, Two-stage TIA with a smaller aux Gm), and the saturating TIA form stays, since the single-stage TIA compresses the aux-off blocker too, by less. On the committed circuit (single-stage TIA with the shared input-side gate, the quarter-impedance core, ib_aux at 50 µA), the model bench gives, from `signoff sim signoff/isaro.toml model --corner C --samples 0` on commit 615244e with the model of this section merged, which the CI run of commit 056bf04 repeats to the last digit:
 
 | corner | agreement_db | improvement model / transistors (dB) | 20 MHz gain model / transistors (dB) | in-band loss model / transistors (dB) | tia_sat (1/V²) |
 |---|---|---|---|---|---|
@@ -871,5 +871,24 @@ The step limit does not set the cost. With tstep and tmax at 20 ps in place of 1
 | inband_loss_db | −0.415 / −0.396 | 3.963 / 3.975 |
 
 So the rx deck, and through it the model bench's two blocker transients, run at reltol 1e-3, as the startup bench already did, and so does the noise bench's running deck. The settling was kept at 150 ns. A run with the record from 50 ns (quarter-impedance core, reltol 1e-3) gave figures over windows ending at 100, 125, 150, 175 and 200 ns. At slow the gain and cancellation were within 0.02 dB from 125 ns on, but at fast the aux-on run still carried components near 0 to 13 MHz only 10 dB below the wanted tone at 125 ns, and the compression read 1.18, 0.04, −0.09 and 0.05 dB over those windows. What each run saves was already only the port, the four outputs and the supply current.
+
+### CI time with the cheaper transients
+
+bash .ci/run on a fresh clone of commit 056bf04 beside the shared lock, HOME empty, CI=true and a bare environment, with the machine otherwise idle, passed in 16 min 35 s: 93 s of pytest, the core's sign-off, and 13.3 minutes of the receiver's benches with 85 s of its three faults. Both configurations gave SIGNOFF PASS. A run of commit 615244e (the same circuit, before the model's saturating TIA), made while other simulations shared the machine, passed in 20 min 29 s. The time of each bench's longest corner in the run of commit 056bf04, from the file times of its run folder:
+
+| bench | longest corner | time | time-out (minutes) |
+|---|---|---|---|
+| startup | fast | 787 s | 40 |
+| rx | fast | 539 s | 27 |
+| noise | fast | 263 s | 14 |
+| model | slow | 212 s | 11 |
+| ctrl | | 111 s | 6 |
+| flow | | 67 s | 4 |
+| lo | fast | 52 s | 3 |
+| bias | fast | 17 s | 1 |
+| stab | tt | 3 s | 1 |
+| loop, tia_op, aux_path | | 7 s or less | 1 |
+
+Each time-out is three times that time, rounded up to a whole minute. The startup bench at fast is now the last to finish.
 
 Before the model, a whole CI run (commit 9fd43a9) took 25 min 30 s, of which the startup bench at fast took 24 minutes. The first CI run of the first cut took 22 min 21 s (84 min of CPU time).
