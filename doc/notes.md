@@ -889,6 +889,6 @@ bash .ci/run on a fresh clone of commit 056bf04 beside the shared lock, HOME emp
 | stab | tt | 3 s | 1 |
 | loop, tia_op, aux_path | | 7 s or less | 1 |
 
-Each time-out is three times that time, rounded up to a whole minute. The startup bench at fast is now the last to finish.
+Each time-out is three times that time, rounded up to a whole minute. The startup bench at fast is now the last to finish. The run of commit 0041581, which sets these time-outs, passed in 16 min 18 s set up the same way, with every value equal to that of the run of commit 056bf04.
 
 Before the model, a whole CI run (commit 9fd43a9) took 25 min 30 s, of which the startup bench at fast took 24 minutes. The first CI run of the first cut took 22 min 21 s (84 min of CPU time).
