@@ -61,7 +61,7 @@ A frame is cs_n low and five rising edges of sclk with sdi MSB first. The regist
 | 3:2 | gm_code | 2 | aux Gm, binary-weighted slices |
 | 1:0 | cap_code | 2 | first series capacitor of each high-pass |
 
-With the LO stopped the switch quad leaves the TIA inputs unloaded, and the aux loop's differential phase margin falls to 34 to 44° (stab bench, aux_lo_stopped_pm_deg, extracted core), below the 45° that the loop needs. The register therefore holds its aux_en output low after reset until eight cycles of lo_clk have passed, whatever the register bit says. The sequence is armed by reset only, so before the LO is stopped, either write aux_en to 0 or assert rst_n, and release it once the clock runs again.
+With the LO stopped the switch quad leaves the TIA inputs unloaded, and the aux loop's differential phase margin falls to 41.5, 49.2 and 35.8° at tt, slow and fast (stab bench, aux_lo_stopped_pm_deg, extracted core, CI run of commit 056bf04), below the 45° that the loop needs at tt and fast. The register therefore holds its aux_en output low after reset until eight cycles of lo_clk have passed, whatever the register bit says. The sequence is armed by reset only, so before the LO is stopped, either write aux_en to 0 or assert rst_n, and release it once the clock runs again.
 
 The register is 20 flip-flops. Through the kit's stock OpenROAD flow it routes with no violation and keeps positive setup and hold slack at the slow and fast Liberty corners with a 5% derate (flow rows below).
 
@@ -107,7 +107,7 @@ Each row of the specification at each corner. The receiver's analog rows run wit
 Figures from the CI run of commit 056bf04.
 <!-- end of performance table -->
 
-The two stretch rows gate nothing. The in-band change misses at fast, where the wcs passives put the high-pass corner near 31 MHz, close to the wanted offset. A two-pole passive high-pass cannot hold the cancellation at slow and 1 dB of in-band change at fast over the corners' RC spread (doc/notes.md, In-band change). The noise figure misses at every corner, because the aux path's high-pass, gate feeds and devices add their noise at the TIA input in band. With the aux path off the same estimate is 7.7, 10.4 and 6.4 dB at tt, slow and fast (noise bench with `--at aux=0`, commit 615244e). ngspice has no periodic noise analysis, so the figure is an estimate: the .noise of the frozen phase 0 gives the baseband noise current, which is referred to the source through the conversion gain and baseband transimpedance of receiver transients with the LO running.
+The two stretch rows gate nothing. The in-band change misses at fast, where the wcs passives put the high-pass corner near 31 MHz, close to the wanted offset. A two-pole passive high-pass cannot hold the cancellation at slow and 1 dB of in-band change at fast over the corners' RC spread (doc/notes.md, In-band change). The noise figure misses at every corner, because the aux path's high-pass, gate feeds and devices add their noise at the TIA input in band. With the aux path off the same estimate is 7.7, 10.4 and 6.4 dB at tt, slow and fast (noise bench with `--at aux=0`, extracted core, signoff sim on commit 615244e). ngspice has no periodic noise analysis, so the figure is an estimate: the .noise of the frozen phase 0 gives the baseband noise current, which is referred to the source through the conversion gain and baseband transimpedance of receiver transients with the LO running.
 
 ## Supply current by block
 
@@ -141,7 +141,7 @@ A higher gm code raises the loop gain by 13 to 26% a step. A higher capacitor co
 
 ## Curves
 
-Gain against offset from the real-number model alone, aux on and off, at the default code, on the parameters that the model bench extracted at tt (`make model-sweep`, doc/plots/gain_vs_offset.py, tests/cases/model_tt.params). The model bench compares the model with the transistors at each corner: the blocker improvement within 0.23 dB, the 20 MHz gain within 0.16 dB and the in-band change with the blocker present within 0.41 dB (doc/notes.md, Model).
+Gain against offset from the real-number model alone, aux on and off, at the default code, on the parameters that the model bench extracted at tt on commit 615244e with the current model, the same as in the CI run of commit 056bf04 (`make model-sweep`, doc/plots/gain_vs_offset.py, tests/cases/model_tt.params). The model bench compares the model with the transistors on the extracted core at each corner: the blocker improvement within 0.23 dB, the 20 MHz gain within 0.16 dB and the in-band change with the blocker present within 0.41 dB (model bench, CI run of commit 056bf04, doc/notes.md, Model).
 
 ![Gain against offset, model](plots/gain_vs_offset.png)
 

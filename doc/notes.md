@@ -339,6 +339,8 @@ No block stops working there, and every binding figure of the two benches holds.
 - The noise bench first indexed its single-point results as vectors and named a third noise plot that ngspice never makes (a one-point .noise leaves only its spectrum plot). It now reads the scalars of noise1 and noise2.
 - The probe writer for the stab bench picked each amplifier's input as the nMOS gate that is no drain net. Once the TIA had control inverters at its inputs, x became a drain net and no input was found. It now leaves out gates on the named outputs instead.
 - The loop bench's aux-on sweep first set aux_en with `{vdd}` in an alter, which ngspice does not evaluate, so both datasheet curves were the aux-off one. It now reads the supply's DC value first.
+- The noise bench's frozen deck failed on its first run as a command bench with "unknown subckt: mixer". A plain deck gets the core's sub-blocks inlined by signoff, but a command bench's deck includes only the cells' netlist, where the core is the flat extracted one. The deck now includes spice/mixer.spice for its second switch quad.
+- After the TIA's input-side pMOS moved onto one shared gate, the startup bench stopped with "RHS v(xrx.xtiai.gxsp) invalid", because it still banded the eight gates that no longer exist. It now bands gx on each pair, and its loop runs over the 27 nodes of its list. The count in the loop is written by hand and must follow the list.
 
 ## Configuration register
 
