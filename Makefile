@@ -7,10 +7,11 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Sign-off of each configuration, the drawn core first, then the pending list;
+# Sign-off of each configuration, the drawn blocks first, then the pending list;
 # only SIGNOFF PASS is signed off
 signoff: extract
 	signoff run signoff/core.toml
+	signoff run signoff/bias.toml
 	signoff run signoff/isaro.toml
 	@echo "pending:"
 	@cat signoff/pending
@@ -83,11 +84,13 @@ model-sweep: packages
 plots: packages layout model-sweep
 	$(PYTHON) doc/plots/transimpedance.py
 	flock /tmp/isaro-klayout.lock env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/plots/core_layout.py
+	flock /tmp/isaro-klayout.lock env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/plots/bias_layout.py
 
-# Drawn core into build/gds/core.gds. The kit's PCell library writes helper files to the
-# temporary folder while it loads, so only one KLayout may run at a time.
+# Drawn core and bias reference into build/gds. The kit's PCell library writes helper files
+# to the temporary folder while it loads, so only one KLayout may run at a time.
 layout: $(wildcard layout/*.py)
 	flock /tmp/isaro-klayout.lock env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+	flock /tmp/isaro-klayout.lock env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bias.py
 
 # Extracted core for the receiver benches: Magic's netlist, with each multi-finger MOS
 # merged back into one device and the couplings under 0.1 fF returned to ground, because

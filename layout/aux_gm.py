@@ -36,9 +36,12 @@ class Mos:
     """
 
     def __init__(self, canvas, kind, w, l, ng, x, y):
+        # The kit's PCells break a finger under 0.3 um that is no multiple of 10 nm. Wider
+        # fingers need only the 5 nm grid.
         finger = round(w / ng, 4)
-        if abs(finger * 100 - round(finger * 100)) > 1e-6:
-            raise ValueError(f"{kind} finger {finger} um is off the 10 nm grid")
+        step = 100 if finger < 0.3 else 200
+        if abs(finger * step - round(finger * step)) > 1e-6:
+            raise ValueError(f"{kind} finger {finger} um is off the {1000 // step} nm grid")
         self.canvas, self.l, self.ng = canvas, l, ng
         self.finger = finger
         self.pitch = CONTACT + 2 * GATE_TO_CONTACT + l

@@ -5,10 +5,21 @@
 * beta multiplier, 25 uA a branch
 * XM1 runs in strong inversion, where gm R = 2 (1 - 1/sqrt(K)) holds best over corners.
 XM1 vn vn vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u           ; gm device, 6 uA/um
-XM2 vp vn ns vss sg13_lv_nmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u           ; K = 4
-XRS ns vss vss rsil w=0.5u l=37.6u b=7                                                    ; 4.1 kohm, gm of XM1 near 1/R
-XM3 vp vp vdd vdd sg13_lv_pmos w=12.5u l=1u ng=2 ad=2.38p as=4.25p pd=13.3u ps=26.4u
-XM4 vn vp vdd vdd sg13_lv_pmos w=12.5u l=1u ng=2 ad=2.38p as=4.25p pd=13.3u ps=26.4u
+XM2 vp vn ns vss sg13_lv_nmos w=16u l=1u ng=4 ad=3.04p as=5.44p pd=17.5u ps=34.7u           ; K = 4, two pairs either side of XM1
+XM3 vp vp vdd vdd sg13_lv_pmos w=12.5u l=1u ng=2 ad=4.25p as=2.38p pd=26.4u ps=13.3u         ; outer fingers of ABBA
+XM4 vn vp vdd vdd sg13_lv_pmos w=12.5u l=1u ng=2 ad=2.38p as=2.38p pd=13.3u ps=13.3u         ; inner fingers
+
+* XRS, 4.14 kohm at tt, gm of XM1 near 1/R
+* The kit's rsil cell draws no bends, so XRS is eight straight segments joined in Metal1.
+* The kit adds about 18 ohm a segment for its two heads.
+XRS_1 ns rs_1 vss rsil w=0.5u l=37.09u b=0
+XRS_2 rs_1 rs_2 vss rsil w=0.5u l=37.09u b=0
+XRS_3 rs_2 rs_3 vss rsil w=0.5u l=37.09u b=0
+XRS_4 rs_3 rs_4 vss rsil w=0.5u l=37.09u b=0
+XRS_5 rs_4 rs_5 vss rsil w=0.5u l=37.09u b=0
+XRS_6 rs_5 rs_6 vss rsil w=0.5u l=37.09u b=0
+XRS_7 rs_6 rs_7 vss rsil w=0.5u l=37.09u b=0
+XRS_8 rs_7 vss vss rsil w=0.5u l=37.09u b=0
 
 * start-up
 * A 1 ms supply ramp couples almost no charge into vp, so we never rely on it to leave the zero state.
@@ -30,9 +41,12 @@ XMT vsw vsw nr vss sg13_lv_nmos w=58u l=0.13u ng=10 ad=11p as=12.8p pd=61.8u ps=
 XMR nr nr vss vss sg13_lv_nmos w=2.75u l=0.25u ng=1 ad=0.935p as=0.935p pd=6.18u ps=6.18u    ; TIA nMOS density
 XCSW vsw vss cap_cmim w=45u l=45u                                                         ; 3 pF against the LO kick
 
-* wire estimates
-Cw_vn vn vss 30f
-Cw_vp vp vss 20f
-Cw_vsw vsw vss 40f
+* dummies at the ends of the mirror rows and of XRS
+XDN1 vss vss vss vss sg13_lv_nmos w=7.25u l=1u ng=2 ad=1.38p as=2.47p pd=8.01u ps=15.9u
+XDN2 vss vss vss vss sg13_lv_nmos w=7.25u l=1u ng=2 ad=1.38p as=2.47p pd=8.01u ps=15.9u
+XDP1 vdd vdd vdd vdd sg13_lv_pmos w=6.25u l=1u ng=1 ad=2.13p as=2.13p pd=13.2u ps=13.2u
+XDP2 vdd vdd vdd vdd sg13_lv_pmos w=6.25u l=1u ng=1 ad=2.13p as=2.13p pd=13.2u ps=13.2u
+XRD1 vss vss vss rsil w=0.5u l=37.09u b=0
+XRD2 vss vss vss rsil w=0.5u l=37.09u b=0
 
 .ends bias
