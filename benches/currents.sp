@@ -9,11 +9,11 @@ ISARO supply current by block at the default code, LO running, no tone
 
 * Receiver as in isaro_rx, one supply pin a block. It keeps the instance names
 * xrx and xlo so that the divider state file reaches the LO generator's nodes.
-.subckt rx_supplies rf_in clk_in bb_ip bb_in bb_qp bb_qn aux_en gm_code0 gm_code1 cap_code0 cap_code1
+.subckt rx_supplies rf_in clk_in bb_ip bb_in bb_qp bb_qn aux_en gm_code0 gm_code1 cap_code0 cap_code1 lo_mon
 + vdd_bias vdd_lnta vdd_lo vdd_core vdd_tiai vdd_tiaq vss
 xbias vdd_bias vss ib_lnta ib_tiai ib_tiaq ib_aux vsw bias
 xlnta rf_in rf_mix ib_lnta vdd_lnta vss lnta
-xlo clk_in lo0 lo1 lo2 lo3 vdd_lo vss lo_gen
+xlo clk_in lo0 lo1 lo2 lo3 lo_mon vdd_lo vss lo_gen
 xcore rf_mix lo0 lo1 lo2 lo3 x0 x1 x2 x3 bb_ip bb_qn bb_in bb_qp vsw ib_aux aux_en gm_code0 gm_code1 cap_code0 cap_code1 vdd_core vss core
 xtiai x0 x2 bb_ip bb_in ib_tiai vdd_tiai vss tia
 xtiaq x1 x3 bb_qn bb_qp ib_tiaq vdd_tiaq vss tia
@@ -42,13 +42,16 @@ vgm1 gm_code1 0 {vdd}
 vcap0 cap_code0 0 0
 vcap1 cap_code1 0 {vdd}
 
-xrx rf_in clk_in bb_ip bb_in bb_qp bb_qn aux_en gm_code0 gm_code1 cap_code0 cap_code1
+xrx rf_in clk_in bb_ip bb_in bb_qp bb_qn aux_en gm_code0 gm_code1 cap_code0 cap_code1 lo_mon
 + vdd_bias vdd_lnta vdd_lo vdd_core vdd_tiai vdd_tiaq 0 rx_supplies
 
 * divider state for the operating point
 .include divider_state.spice
+.include reg_clk.spice
 
-* next stage
+* next stage, and the register's lo_clk on the LO monitor, fed apart
+vreg vdd_reg 0 {vdd}
+xreg lo_mon vdd_reg 0 reg_clk
 cip bb_ip 0 1p
 cin bb_in 0 1p
 cqp bb_qp 0 1p

@@ -5,6 +5,7 @@ ISARO lo bench: lo_gen driving the switch quad
 .include ../spice/lo_gen.spice
 .include ../spice/core.spice
 .include ../spice/tia.spice
+.include reg_clk.spice
 
 * supplies, the divider on its own so that its current can be read
 * The divider starts from zero on its ramp.
@@ -19,7 +20,7 @@ RCLK clk_src clk_in 50
 * receiver around the quad: vsw from the reference, x at the TIA inputs' own level
 XBIAS vdd 0 ib_lnta ib_tiai ib_tiaq ib_aux vsw bias
 XLNTA rf_in rf_lnta ib_lnta vdd 0 lnta
-XLO clk_in lo0 lo1 lo2 lo3 vdd_lo 0 lo_gen
+XLO clk_in lo0 lo1 lo2 lo3 lo_mon vdd_lo 0 lo_gen
 XCORE rf_mix lo0 lo1 lo2 lo3 x0 x1 x2 x3 y0 y1 y2 y3 vsw ib_aux aux_en
 + gm_code0 gm_code1 cap_code0 cap_code1 vdd 0 core
 XTIAI x0 x2 y0 y2 ib_tiai vdd 0 tia
@@ -28,6 +29,9 @@ CL0 y0 0 1p
 CL1 y1 0 1p
 CL2 y2 0 1p
 CL3 y3 0 1p
+
+* lo_mon into the register's lo_clk
+XREG lo_mon vdd 0 reg_clk
 
 * LNTA from an idle port, its output loaded as by the mixer, since the reference needs
 * its ib_lnta load; the quad's rf_mix is left to the Ron feed below
@@ -61,7 +65,7 @@ let ggate = v(vsw) - 0.225 * v(vdd)
 alterparam ggate = $&ggate
 reset
 save v(lo0) v(lo1) v(lo2) v(lo3) v(xcore.xmix.g0) v(xcore.xmix.g1) v(xcore.xmix.g2) v(xcore.xmix.g3)
-save v(rf_mix) v(x0) v(x1) v(x2) v(x3) v(vsw) v(half) v(vdd) vddlo#branch
+save v(rf_mix) v(x0) v(x1) v(x2) v(x3) v(vsw) v(half) v(vdd) vddlo#branch v(lo_mon)
 tran 3p 20n 9n 3p
 
 * frequency over six periods
@@ -142,6 +146,24 @@ meas tran vch_avg avg v(x0) from=10n to=20n
 meas tran ghigh max v(xcore.xmix.g0) from=10n to=20n
 meas tran glow min v(xcore.xmix.g0) from=10n to=20n
 
+* LO monitor: one period from its first rise after 10 ns, and its edges
+meas tran mr1 when v(lo_mon)=v(half) rise=1 from=10n
+meas tran mf1 when v(lo_mon)=v(half) fall=1 from=$&mr1
+meas tran mr2 when v(lo_mon)=v(half) rise=1 from=$&mf1
+let mon_high = (mf1 - mr1)*1e12
+let mon_low = (mr2 - mf1)*1e12
+let mon_duty = mon_high/(mon_high + mon_low)
+let mlow = 0.1*mean(v(vdd))
+let mhigh = 0.9*mean(v(vdd))
+let tedge = mr1 - 100p
+meas tran mr10 when v(lo_mon)=$&mlow rise=1 from=$&tedge
+meas tran mr90 when v(lo_mon)=$&mhigh rise=1 from=$&mr10
+let tedge = mf1 - 100p
+meas tran mf90 when v(lo_mon)=$&mhigh fall=1 from=$&tedge
+meas tran mf10 when v(lo_mon)=$&mlow fall=1 from=$&mf90
+let mon_tr = (mr90 - mr10)*1e12
+let mon_tf = (mf10 - mf90)*1e12
+
 echo "freq_mhz = $&freq"
 echo "gap_ps = $&gap_ps"
 echo "ron_ohm = $&ron"
@@ -149,6 +171,11 @@ echo "vox_max_v = $&vox"
 echo "idd_lo_ma = $&idd"
 echo "vsw_v = $&vsw_avg"
 echo "vch_v = $&vch_avg"
+echo "mon_duty = $&mon_duty"
+echo "mon_high_ps = $&mon_high"
+echo "mon_low_ps = $&mon_low"
+echo "mon_tr_ps = $&mon_tr"
+echo "mon_tf_ps = $&mon_tf"
 .endc
 
 .end

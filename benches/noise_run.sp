@@ -4,6 +4,7 @@ ISARO noise bench, running receiver: conversion gain and baseband transimpedance
 .include ../spice/lo_gen.spice
 .include ../spice/core.spice
 .include ../spice/tia.spice
+.include reg_clk.spice
 
 .param emf=0.632m inject=0 aux=1
 
@@ -34,7 +35,8 @@ vcap1 cap_code1 0 {vdd}
 .subckt rx_probe rf_in clk_in y0 y1 y2 y3 x0 x2 aux_en gm_code0 gm_code1 cap_code0 cap_code1 vdd vss
 xbias vdd vss ib_lnta ib_tiai ib_tiaq ib_aux vsw bias
 xlnta rf_in rf_mix ib_lnta vdd vss lnta
-xlo clk_in lo0 lo1 lo2 lo3 vdd vss lo_gen
+xlo clk_in lo0 lo1 lo2 lo3 lo_mon vdd vss lo_gen
+xreg lo_mon vdd vss reg_clk
 xcore rf_mix lo0 lo1 lo2 lo3 x0 x1 x2 x3 y0 y1 y2 y3 vsw ib_aux aux_en gm_code0 gm_code1 cap_code0 cap_code1 vdd vss core
 xtiai x0 x2 y0 y2 ib_tiai vdd vss tia
 xtiaq x1 x3 y1 y3 ib_tiaq vdd vss tia

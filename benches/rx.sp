@@ -5,6 +5,7 @@ ISARO rx bench: wanted alone, then wanted and blocker with the aux on and off
 .include ../spice/core.spice
 .include ../spice/tia.spice
 .include ../spice/isaro_rx.spice
+.include reg_clk.spice
 
 .param blocker=0 aux=1
 * reltol 1e-3 halves the CPU time of each transient and moves every figure by less than
@@ -31,13 +32,14 @@ vgm1 gm_code1 0 {vdd}
 vcap0 cap_code0 0 0
 vcap1 cap_code1 0 {vdd}
 
-xrx rf_in clk_in bb_ip bb_in bb_qp bb_qn aux_en gm_code0 gm_code1 cap_code0 cap_code1 vdd 0 isaro_rx
+xrx rf_in clk_in bb_ip bb_in bb_qp bb_qn aux_en gm_code0 gm_code1 cap_code0 cap_code1 lo_mon vdd 0 isaro_rx
 
 * divider state for the operating point
 * gmin is 1e-11, ten times the default, for the operating point of the run with the aux stages off.
 .include divider_state.spice
 
-* next stage
+* next stage, and the register's lo_clk on the LO monitor
+xreg lo_mon vdd 0 reg_clk
 cip bb_ip 0 1p
 cin bb_in 0 1p
 cqp bb_qp 0 1p

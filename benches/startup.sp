@@ -5,6 +5,7 @@ ISARO start-up bench: 100 ns supply ramp with the clock running
 .include ../spice/core.spice
 .include ../spice/tia.spice
 .include ../spice/isaro_rx.spice
+.include reg_clk.spice
 
 * reltol 1e-3 against the other benches' 1e-4: the bands are 20 to 50 mV, the settle time moved
 * by less than 0.05 ns, and the run takes a third of the time
@@ -27,7 +28,8 @@ vgm1 gm_code1 vdd 0
 vcap0 cap_code0 0 0
 vcap1 cap_code1 vdd 0
 
-xrx rf_in clk_in bb_ip bb_in bb_qp bb_qn aux_en gm_code0 gm_code1 cap_code0 cap_code1 vdd 0 isaro_rx
+xrx rf_in clk_in bb_ip bb_in bb_qp bb_qn aux_en gm_code0 gm_code1 cap_code0 cap_code1 lo_mon vdd 0 isaro_rx
+xreg lo_mon vdd 0 reg_clk
 
 * divider state for the operating point, as in the rx bench
 .include divider_state.spice

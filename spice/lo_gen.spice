@@ -1,12 +1,12 @@
 * ISARO LO generator, 3.2 GHz clock to four 25% phases at 800 MHz
 
-.subckt lo_gen clk_in lo0 lo1 lo2 lo3 vdd vss
+.subckt lo_gen clk_in lo0 lo1 lo2 lo3 lo_mon vdd vss
 
 * input buffer
-XBUF1N clkb clk_in vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XBUF1P clkb clk_in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XBUF2N clk clkb vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u   ; drives the ten clock gates of both flip-flops
-XBUF2P clk clkb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.7u ps=24.7u
+XBUF1N clkb clk_in vss vss sg13_lv_nmos w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
+XBUF1P clkb clk_in vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+XBUF2N clk clkb vss vss sg13_lv_nmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u   ; drives the twelve clock gates of both flip-flops
+XBUF2P clk clkb vdd vdd sg13_lv_pmos w=17u l=0.13u ng=1 ad=5.78p as=5.78p pd=34.68u ps=34.68u
 
 * two-stage Johnson counter, every state legal, so it cannot lock up
 
@@ -21,6 +21,24 @@ XF1P4 f1o f1b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u 
 XF1N4 f1o clk f1k vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 XF1N5 f1k f1b vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 
+* keepers of flip-flop 1
+* Each keeper is a small switch in series with a long device that limits it to about 1 uA,
+* enough to hold f1a, f1b and f1o against leakage with the clock stopped, and too weak to
+* move the counter's timing. f1b is held with the clock high, f1o with the clock low, and
+* f1a low while f1b stays high. The f1a keeper has a clock switch of its own, because
+* through f1n it would form a path from f1b to f1a with the clock low.
+XF1KBP f1b f1o f1bp vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XF1LBP f1bp vss vdd vdd sg13_lv_pmos w=0.15u l=5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XF1KBN f1b f1o f1bn vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XF1LBN f1bn vdd f1n vss sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XF1KAN f1a f1b f1an vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XF1LAN f1an vdd f1al vss sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XF1CAN f1al clk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XF1KOP f1o q1b f1op vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XF1LOP f1op vss vdd vdd sg13_lv_pmos w=0.15u l=5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XF1KON f1o q1b f1on vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XF1LON f1on vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
 * flip-flop 2, samples q1b, output f2o = q2
 XF2P1 f2m d2 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 XF2P2 f2a clk f2m vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
@@ -31,6 +49,19 @@ XF2N3 f2n clk vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps
 XF2P4 f2o f2b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XF2N4 f2o clk f2k vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 XF2N5 f2k f2b vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+
+* keepers of flip-flop 2
+XF2KBP f2b f2o f2bp vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XF2LBP f2bp vss vdd vdd sg13_lv_pmos w=0.15u l=5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XF2KBN f2b f2o f2bn vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XF2LBN f2bn vdd f2n vss sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XF2KAN f2a f2b f2an vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XF2LAN f2an vdd f2al vss sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XF2CAN f2al clk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XF2KOP f2o q2b f2op vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XF2LOP f2op vss vdd vdd sg13_lv_pmos w=0.15u l=5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XF2KON f2o q2b f2on vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XF2LON f2on vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * state buffers
 * The first inverter of each pair falls slowly, so that phases ended through one inverter
@@ -47,6 +78,19 @@ XQ2P q2 q2b vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=1
 * second flip-flop data
 XQDN d2 f1o vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u   ; an inverter of its own, small, so that its slow edge keeps the hold margin
 XQDP d2 f1o vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+
+* LO monitor, q1 buffered to the register
+* Every state gets the same first inverter, so the decoders of all four phases see equal loads.
+XMA1N monb q1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMA1P monb q1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMB1N mdum1 q1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMB1P mdum1 q1b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMC1N mdum2 q2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMC1P mdum2 q2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMD1N mdum3 q2b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMD1P mdum3 q2b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMO2N lo_mon monb vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XMO2P lo_mon monb vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 
 * Each phase is released only once the driver input of the phase before it has gone high,
 * so lo0 cannot rise before lo3 falls. The gap is one NAND delay and tracks the corner,
@@ -114,5 +158,6 @@ Cw_lo0 lo0 vss 20f
 Cw_lo1 lo1 vss 20f
 Cw_lo2 lo2 vss 20f
 Cw_lo3 lo3 vss 20f
+Cw_mon lo_mon vss 5f
 
 .ends lo_gen

@@ -5,6 +5,7 @@ ISARO model parameters: switch conductance over the LO period, quad driven by th
 .include ../../spice/lo_gen.spice
 .include ../../spice/core.spice
 .include ../../spice/tia.spice
+.include ../reg_clk.spice
 
 * supplies; the divider starts from zero on its ramp
 vdd vdd 0 {vdd}
@@ -31,7 +32,8 @@ clq3 yq3 0 1p
 * quad under test: x held at the TIA input level, rf_mix 10 mV above it and then level
 * with it. The difference of the two currents over the period is each switch's
 * conductance times 10 mV, free of the charge that the gate edges inject. Aux stages off.
-xlo clk_in lo0 lo1 lo2 lo3 vdd_lo 0 lo_gen
+xlo clk_in lo0 lo1 lo2 lo3 lo_mon vdd_lo 0 lo_gen
+xreg lo_mon vdd 0 reg_clk
 xcore rf_mix lo0 lo1 lo2 lo3 x0 x1 x2 x3 y y y y vsw ib_aux 0
 + 0 vdd 0 vdd vdd 0 core
 .param level=0.5 step=0.01
