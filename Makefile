@@ -83,21 +83,24 @@ model-sweep: packages
 # is drawn by KLayout, so under the same lock as the layout target
 plots: packages layout model-sweep
 	$(PYTHON) doc/plots/transimpedance.py
-	flock /tmp/isaro-klayout.lock env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/plots/core_layout.py
-	flock /tmp/isaro-klayout.lock env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/plots/bias_layout.py
+	for block in $(DRAWN); do $(KLAYOUT) -r doc/plots/$${block}_layout.py || exit 1; done
 
-# Drawn core and bias reference into build/gds. The kit's PCell library writes helper files
-# to the temporary folder while it loads, so only one KLayout may run at a time.
+# Drawn blocks into build/gds. The kit's PCell library writes helper files to the
+# temporary folder while it loads, so only one KLayout may run at a time.
+DRAWN = core bias
+KLAYOUT = flock /tmp/isaro-klayout.lock env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
 layout: $(wildcard layout/*.py)
-	flock /tmp/isaro-klayout.lock env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
-	flock /tmp/isaro-klayout.lock env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bias.py
+	for block in $(DRAWN); do $(KLAYOUT) -r layout/$$block.py || exit 1; done
 
-# Extracted core for the receiver benches: Magic's netlist, with each multi-finger MOS
+# Extracted blocks for the receiver benches: Magic's netlists, with each multi-finger MOS
 # merged back into one device and the couplings under 0.1 fF returned to ground, because
 # as extracted the transients run about five times slower
 extract: layout
-	signoff extract signoff/core.toml core
-	$(PYTHON) layout/reduce_extracted.py build/extracted/core.spice build/extracted/core_reduced.spice
+	for block in $(DRAWN); do \
+	  signoff extract signoff/$$block.toml $$block || exit 1; \
+	  $(PYTHON) layout/reduce_extracted.py build/extracted/$$block.spice build/extracted/$${block}_reduced.spice || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-ISARO bias bench: reference start-up from a 1 ms and a 100 ns supply ramp, no clock
+ISARO bias bench: reference start-up from a 100 ns supply ramp, no clock
 .include ../spice/bias.spice
 
 .options method=gear reltol=1e-4
@@ -28,13 +28,6 @@ cg2 g2 0 50f
 cg3 g3 0 50f
 .ends swgates
 
-* slow ramp, 1 ms
-vdd_s vdd_s 0 dc {vdd} pwl(0 0 1m {vdd})
-vdl_s vdl_s 0 dc {vdd} pwl(0 0 1m {vdd})
-xb_s vdd_s 0 il_s ii_s iq_s ia_s vsw_s bias
-xl_s il_s ii_s iq_s ia_s vdl_s loads
-xg_s vsw_s swgates
-
 * fast ramp, 100 ns
 vdd_f vdd_f 0 dc {vdd} pwl(0 0 100n {vdd})
 vdl_f vdl_f 0 dc {vdd} pwl(0 0 100n {vdd})
@@ -46,13 +39,14 @@ xg_f vsw_f swgates
 set num_threads=1
 
 * correct operating point, from the DC value of the supplies
+* The 1 ms ramp is the bench of the reference alone, in its own configuration.
 op
-let iref_op = -i(v.xl_s.vam) * 1e6
+let iref_op = -i(v.xl_f.vam) * 1e6
 echo "iref_op_ua = $&iref_op"
 set iref_opv = $&iref_op
 
 * 100 ns ramp: reference current band of 5 % around the operating point
-save i(v.xl_f.vam) i(vdd_f) v(vsw_f) v(xb_f.ns) @n.xb_f.xm1.nsg13_lv_nmos[gm] @n.xb_f.xm2.nsg13_lv_nmos[ids]
+save i(v.xl_f.vam) i(vdd_f) v(vsw_f)
 tran 2n 100.1u uic
 let iref_f = -i(v.xl_f.vam) * 1e6
 let err_f = abs(iref_f - $iref_opv) - 0.05 * abs($iref_opv)
@@ -62,20 +56,6 @@ let settle_ns = (m_settle_f - 0) * 1e9
 echo "iref_fast_ua = $&m_iref_f"
 echo "settle_fast_ns = $&settle_ns"
 
-* 1 ms ramp
-save i(v.xl_s.vam) i(vdd_s) v(vsw_s) v(xb_s.ns) @n.xb_s.xm1.nsg13_lv_nmos[gm] @n.xb_s.xm2.nsg13_lv_nmos[ids]
-tran 1u 1.1m uic
-let iref_s = -i(v.xl_s.vam) * 1e6
-let ibias_s = -i(vdd_s) * 1e3
-let gmr_s = @n.xb_s.xm1.nsg13_lv_nmos[gm] * v(xb_s.ns) / @n.xb_s.xm2.nsg13_lv_nmos[ids]
-meas tran m_iref find iref_s at=1.1m
-meas tran m_gmr find gmr_s at=1.1m
-meas tran m_vsw find v(vsw_s) at=1.1m
-meas tran m_ibias find ibias_s at=1.1m
-echo "iref_ua = $&m_iref"
-echo "gmr = $&m_gmr"
-echo "vsw_v = $&m_vsw"
-echo "ibias_ma = $&m_ibias"
 .endc
 
 .end

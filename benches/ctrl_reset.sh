@@ -13,7 +13,7 @@ for tool in iverilog vvp; do
 done
 
 # compile and run
-if ! iverilog -g2012 -Wall -Wno-timescale -s ctrl_reset -o "$out/ctrl_reset.vvp" \
+if ! iverilog -g2012 -Wall -Wno-timescale -Ibenches -s ctrl_reset -o "$out/ctrl_reset.vvp" \
     benches/ctrl_reset.sv rtl/isaro_ctrl.sv > "$out/ctrl_reset_compile.log" 2>&1; then
   cat "$out/ctrl_reset_compile.log" >&2
   echo "ctrl_reset: iverilog failed" >&2

@@ -26,10 +26,12 @@ module ctrl_reset;
       .cap_code(cap_code)
   );
 
-  // one LO period of 1.25 ns
+  `include "lo_mon.svh"
+
+  // one LO period of the monitor's waveform
   task automatic lo_cycle();
-    #0.625 lo_clk = 1'b1;
-    #0.625 lo_clk = 1'b0;
+    #(LO_MON_LOW_PS / 1000.0) lo_clk = 1'b1;
+    #(LO_MON_HIGH_PS / 1000.0) lo_clk = 1'b0;
   endtask
 
   // Count unknown bits, and bits that differ from the default code (x counts there too).

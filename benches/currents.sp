@@ -7,8 +7,7 @@ ISARO supply current by block at the default code, LO running, no tone
 
 .options method=gear reltol=1e-4
 
-* Receiver as in isaro_rx, one supply pin a block. It keeps the instance names
-* xrx and xlo so that the divider state file reaches the LO generator's nodes.
+* Receiver as in isaro_rx, one supply pin a block
 .subckt rx_supplies rf_in clk_in bb_ip bb_in bb_qp bb_qn aux_en gm_code0 gm_code1 cap_code0 cap_code1 lo_mon
 + vdd_bias vdd_lnta vdd_lo vdd_core vdd_tiai vdd_tiaq vss
 xbias vdd_bias vss ib_lnta ib_tiai ib_tiaq ib_aux vsw bias
@@ -45,8 +44,6 @@ vcap1 cap_code1 0 {vdd}
 xrx rf_in clk_in bb_ip bb_in bb_qp bb_qn aux_en gm_code0 gm_code1 cap_code0 cap_code1 lo_mon
 + vdd_bias vdd_lnta vdd_lo vdd_core vdd_tiai vdd_tiaq 0 rx_supplies
 
-* divider state for the operating point
-.include divider_state.spice
 .include reg_clk.spice
 
 * next stage, and the register's lo_clk on the LO monitor, fed apart

@@ -8,9 +8,8 @@ ISARO noise bench, running receiver: conversion gain and baseband transimpedance
 
 .param emf=0.632m inject=0 aux=1
 
-* The divider's dynamic nodes have no DC path with the clock static, so the operating
-* point rests on the nodeset and gmin. With gmin at 1e-11 it failed at slow.
-.options method=gear reltol=1e-3 gmin=1e-10
+* gmin is 1e-11 as in the rx bench, for the operating point of the run with the aux stages off
+.options method=gear reltol=1e-3 gmin=1e-11
 
 vdd vdd 0 {vdd}
 
@@ -31,7 +30,7 @@ vcap0 cap_code0 0 0
 vcap1 cap_code1 0 {vdd}
 
 * the receiver with its I inputs brought out
-* Same wiring as isaro_rx. The instance is xrx, so that the divider state applies.
+* Same wiring as isaro_rx.
 .subckt rx_probe rf_in clk_in y0 y1 y2 y3 x0 x2 aux_en gm_code0 gm_code1 cap_code0 cap_code1 vdd vss
 xbias vdd vss ib_lnta ib_tiai ib_tiaq ib_aux vsw bias
 xlnta rf_in rf_mix ib_lnta vdd vss lnta
@@ -47,8 +46,6 @@ xrx rf_in clk_in y0 y1 y2 y3 x0 x2 aux_en gm_code0 gm_code1 cap_code0 cap_code1 
 * baseband test tone, 1 uA into x0 and out of x2 through 100 kohm
 vinj inj x2 dc 0 sin(0 {inject} 20meg)
 rinj inj x0 100k
-
-.include divider_state.spice
 
 * next stage
 c0 y0 0 1p

@@ -34,12 +34,13 @@ vcap1 cap_code1 0 {vdd}
 
 xrx rf_in clk_in bb_ip bb_in bb_qp bb_qn aux_en gm_code0 gm_code1 cap_code0 cap_code1 lo_mon vdd 0 isaro_rx
 
-* divider state for the operating point
 * gmin is 1e-11, ten times the default, for the operating point of the run with the aux stages off.
-.include divider_state.spice
 
-* next stage, and the register's lo_clk on the LO monitor
-xreg lo_mon vdd 0 reg_clk
+* the register's lo_clk on the LO monitor, on a supply of its own so that idd is the receiver's
+vreg vdd_reg 0 {vdd}
+xreg lo_mon vdd_reg 0 reg_clk
+
+* next stage
 cip bb_ip 0 1p
 cin bb_in 0 1p
 cqp bb_qp 0 1p

@@ -31,9 +31,6 @@ vcap1 cap_code1 vdd 0
 xrx rf_in clk_in bb_ip bb_in bb_qp bb_qn aux_en gm_code0 gm_code1 cap_code0 cap_code1 lo_mon vdd 0 isaro_rx
 xreg lo_mon vdd 0 reg_clk
 
-* divider state for the operating point, as in the rx bench
-.include divider_state.spice
-
 cip bb_ip 0 1p
 cin bb_in 0 1p
 cqp bb_qp 0 1p

@@ -51,6 +51,10 @@ report_checks -path_delay max -group_path_count 3 -format full_clock_expanded
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded
 puts "corner_setup_ns [sta::worst_slack -max]"
 puts "corner_hold_ns [sta::worst_slack -min]"
+set_cmd_units -time ps
+puts "pulse_width_report"
+report_check_types -min_pulse_width -verbose
+puts "pulse_width_end"
 TCL
 
 platform_lib="$FLOW_HOME/platforms/ihp-sg13g2/lib"
@@ -61,6 +65,7 @@ declare -A corner_lib=(
 
 setup_worst=""
 hold_worst=""
+pulse_worst=""
 number='^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$'
 for corner in slow fast; do
   log="$work/timing_$corner.log"
@@ -77,16 +82,27 @@ for corner in slow fast; do
   hold=$(awk '$1 == "corner_hold_ns" { print $2 }' "$log")
   [[ "$setup" =~ $number && "$hold" =~ $number ]] || fail "no slack read at $corner, see $log"
 
+  # Worst minimum-pulse-width check, the last slack line of its verbose report. The report
+  # is read in ps because it prints two decimals whatever the unit.
+  pulse=$(awk '$1 == "pulse_width_report" { on = 1; next }
+               $1 == "pulse_width_end" { on = 0 }
+               on && $2 == "slack" && $3 ~ /^\((MET|VIOLATED)\)$/ { last = $1 }
+               END { if (last != "") print last / 1000 }' "$log")
+  [[ "$pulse" =~ $number ]] || fail "no pulse-width check read at $corner, see $log"
+
   # OpenSTA gives a huge slack when nothing is timed.
   awk -v s="$setup" -v h="$hold" 'BEGIN { exit !(s < 1e6 && h < 1e6) }' \
     || fail "no timed path at $corner, see $log"
 
-  echo "$corner corner: setup slack $setup ns, hold slack $hold ns" >&2
+  echo "$corner corner: setup slack $setup ns, hold slack $hold ns, pulse-width slack $pulse ns" >&2
   if [ -z "$setup_worst" ] || awk -v a="$setup" -v b="$setup_worst" 'BEGIN { exit !(a < b) }'; then
     setup_worst=$setup
   fi
   if [ -z "$hold_worst" ] || awk -v a="$hold" -v b="$hold_worst" 'BEGIN { exit !(a < b) }'; then
     hold_worst=$hold
+  fi
+  if [ -z "$pulse_worst" ] || awk -v a="$pulse" -v b="$pulse_worst" 'BEGIN { exit !(a < b) }'; then
+    pulse_worst=$pulse
   fi
 done
 
@@ -104,5 +120,6 @@ python3 -c '
 import math, sys
 print(f"setup_slack_ns = {math.floor(float(sys.argv[1]) * 1000) / 1000:.3f}")
 print(f"hold_slack_ns = {math.floor(float(sys.argv[2]) * 1000) / 1000:.3f}")
-' "$setup_worst" "$hold_worst"
+print(f"pulse_width_slack_ns = {math.floor(float(sys.argv[3]) * 1000) / 1000:.3f}")
+' "$setup_worst" "$hold_worst" "$pulse_worst"
 echo "route_violations = $violations"

@@ -27,17 +27,17 @@ build() {
     mkdir -p "$OUT"
     (
         cd "$ROOT"
-        for file in $files model/two_tone.svh; do
+        for file in $files model/two_tone.svh benches/lo_mon.svh; do
             [ -f "$file" ] || { echo "model/build.sh: $file is missing" >&2; exit 1; }
         done
         mkdir -p "$OUT"
         flock 9
-        if [ -x "$binary" ] && [ -z "$(find $files model/two_tone.svh model/build.sh -newer "$binary")" ]; then
+        if [ -x "$binary" ] && [ -z "$(find $files model/two_tone.svh benches/lo_mon.svh model/build.sh -newer "$binary")" ]; then
             exit 0
         fi
         command -v verilator > /dev/null || { echo "model/build.sh: verilator not found" >&2; exit 1; }
         rm -rf "$OUT/$bench"
-        verilator --binary --timing -j 2 -CFLAGS -O2 --top-module "${bench}_bench" -Imodel \
+        verilator --binary --timing -j 2 -CFLAGS -O2 --top-module "${bench}_bench" -Imodel -Ibenches \
             --Mdir "$OUT/$bench" -o "${bench}_bench" $files > "$OUT/$bench.build.log" 2>&1 || {
             tail -n 30 "$OUT/$bench.build.log" >&2
             echo "model/build.sh: the $bench bench did not build, see $OUT/$bench.build.log" >&2

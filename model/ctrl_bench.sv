@@ -17,9 +17,6 @@ module ctrl_bench;
       .rst_n, .sclk, .sdi, .cs_n, .lo_clk,
       .aux_en(reg_aux_en), .gm_code(reg_gm_code), .cap_code(reg_cap_code));
 
-  // The LO only has to fill the register's 8-stage run detector, so a slow bench clock serves.
-  always #25 lo_clk = ~lo_clk;
-
   // model, from the register or straight from the bench
   logic clk = 1'b0;
   logic model_rst_n = 1'b0;
@@ -32,6 +29,16 @@ module ctrl_bench;
   real bb_i, bb_q, port_re, port_im;
 
   `include "two_tone.svh"
+  `include "lo_mon.svh"
+
+  // lo_clk with the monitor's waveform, on the model's time scale of two bench units a step of DT
+  localparam real UNITS_PER_PS = 2.0 / (DT * 1e12);
+  localparam real LO_PERIOD_UNITS = (LO_MON_HIGH_PS + LO_MON_LOW_PS) * UNITS_PER_PS;
+
+  always begin
+    #(LO_MON_LOW_PS * UNITS_PER_PS) lo_clk = 1'b1;
+    #(LO_MON_HIGH_PS * UNITS_PER_PS) lo_clk = 1'b0;
+  end
 
   isaro_model #(.DT(DT)) model (
       .clk, .rst_n(model_rst_n), .vs_re, .vs_im,
@@ -100,7 +107,7 @@ module ctrl_bench;
     // register reset, then the LO fills the run detector
     rst_n = 1'b0;
     #100 rst_n = 1'b1;
-    #1000;
+    #(10 * LO_PERIOD_UNITS);
     check("reset_code", {reg_aux_en, reg_gm_code, reg_cap_code} == DEFAULT_WORD);
 
     // from here on the register drives the model

@@ -12,7 +12,7 @@ A band-limited aux path per phase feeds each TIA input from the opposite output 
  clk_in 3.2 GHz ── [lo_gen ÷4, 25%] ─ lo0..3 └─ sw3 ── x3   (x1, x3 alike with y3, y1)      y3, y1 = bb_qp, bb_qn
                           gates AC-coupled, biased by [bias]   [bias]: constant-gm reference for every inverter
 
- sclk, sdi, cs_n, rst_n ── [isaro_ctrl] ── aux_en, gm_code[1:0], cap_code[1:0]      lo0 ── lo_clk
+ sclk, sdi, cs_n, rst_n ── [isaro_ctrl] ── aux_en, gm_code[1:0], cap_code[1:0]   lo_mon ── lo_clk
 ```
 
 ## Pins
@@ -28,12 +28,13 @@ The analog receiver is the subcircuit isaro_rx (spice/isaro_rx.spice). Its stati
 | aux_en | isaro_rx | static logic | in | 1 turns the aux path on |
 | gm_code1, gm_code0 | isaro_rx | static logic | in | aux Gm code |
 | cap_code1, cap_code0 | isaro_rx | static logic | in | high-pass capacitor code |
+| lo_mon | isaro_rx | CMOS clock | out | LO monitor, a buffered 50% state of the divider at 800 MHz, for the register's lo_clk only. It drives one standard-cell input and a short wire. |
 | vdd, vss | isaro_rx | supply | | 1.08 to 1.32 V |
 | rst_n | isaro_ctrl | logic | in | asynchronous reset, active low |
 | sclk | isaro_ctrl | logic | in | serial clock, up to 50 MHz, data taken on the rising edge |
 | sdi | isaro_ctrl | logic | in | serial data, MSB first |
 | cs_n | isaro_ctrl | logic | in | frame select, active low |
-| lo_clk | isaro_ctrl | logic | in | the LO phase lo0 (800 MHz), used only to tell that the LO runs |
+| lo_clk | isaro_ctrl | logic | in | from the receiver's lo_mon (800 MHz, 50%), used only to tell that the LO runs |
 | aux_en, gm_code[1:0], cap_code[1:0] | isaro_ctrl | logic | out | to the receiver's static pins of the same name |
 
 An RF tone at f_LO + Δf appears in I + jQ at +Δf, so Q lags I by 90°. Gains are given from the RF port voltage (between the 50 Ω source and the DC block) to the differential baseband voltage.
