@@ -83,11 +83,13 @@ model-sweep: packages
 plots: packages layout model-sweep
 	$(PYTHON) doc/plots/transimpedance.py
 	flock /tmp/isaro-klayout.lock env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/plots/core_layout.py
+	flock /tmp/isaro-klayout.lock env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/plots/lo_gen_layout.py
 
-# Drawn core into build/gds/core.gds. The kit's PCell library writes helper files to the
+# Drawn core and LO generator into build/gds. The kit's PCell library writes helper files to the
 # temporary folder while it loads, so only one KLayout may run at a time.
 layout: $(wildcard layout/*.py)
 	flock /tmp/isaro-klayout.lock env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+	flock /tmp/isaro-klayout.lock env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lo_gen.py
 
 # Extracted core for the receiver benches: Magic's netlist, with each multi-finger MOS
 # merged back into one device and the couplings under 0.1 fF returned to ground, because
