@@ -12,16 +12,11 @@ if HERE not in sys.path:
 
 import kit  # noqa: E402
 
-# kit MOS PCell at l = 0.13 um
-PITCH = 0.51
-ENDCAP = 0.18
-
 # row, bottom up: ptap rail, nMOS with tops aligned, track channel, pMOS with bottoms aligned, ntap rail
 TAP = 0.8
 TAP_GAP = 0.5
 CHANNEL_EDGE = 0.55
 TRACK_SPACE = 0.31
-TRACK_WIDTH = 0.29
 NTAP = 1.0
 NTAP_GAP = 0.6
 COLUMN_GAP = 1.3
@@ -29,46 +24,86 @@ PAD_OFFSET = 0.65
 M1_SPACE = 0.18
 M3_SPACE = 0.3
 STUB_WIDTH = 0.4
+GATE_NECK = 0.2
 
 
 class Device:
-    """One kit PCell in a column: total width, fingers and the net on each strip."""
+    """One kit PCell in a column: total width, length, fingers and the net on each strip."""
 
-    def __init__(self, w, ng, nets):
-        self.w, self.ng = w, ng
+    shapes = {}
+
+    def __init__(self, w, ng, nets, l=0.13):
+        self.w, self.ng, self.l = w, ng, l
         self.nets = nets.split()
         if len(self.nets) != ng + 1:
             raise ValueError(f"{nets}: {ng} fingers need {ng + 1} strips")
-        self.finger = round(w / ng, 4)
-        if abs(self.finger * 100 - round(self.finger * 100)) > 1e-6:
-            raise ValueError(f"finger {self.finger} um is off the 10 nm grid")
+        finger = round(w / ng, 4)
+        if abs(finger * 100 - round(finger * 100)) > 1e-6:
+            raise ValueError(f"finger {finger} um is off the 10 nm grid")
 
-    def mirrored(self):
-        return Device(self.w, self.ng, " ".join(reversed(self.nets)))
+    def mirrored(self, rename):
+        return Device(self.w, self.ng, " ".join(rename.get(n, n) for n in reversed(self.nets)), self.l)
+
+    def params(self):
+        return {"w": f"{self.w:g}u", "l": f"{self.l:g}u", "ng": str(self.ng)}
+
+    def geometry(self, ly, kind):
+        """The PCell, its strips as (x, bottom, top), gate boxes and active box, read from the drawn cell."""
+        key = (kind, self.w, self.l, self.ng)
+        if key not in Device.shapes:
+            cell = ly.create_cell(kind, "SG13_dev", self.params())
+            strips = {}
+            for shape in cell.shapes(ly.layer(8, 0)).each():
+                box = shape.dbbox()
+                x = round(box.center().x, 3)
+                low, high = strips.get(x, (box.bottom, box.top))
+                strips[x] = (min(low, box.bottom), max(high, box.top))
+            gates = sorted({(round(shape.dbbox().left, 3), shape.dbbox()) for shape in
+                            cell.shapes(ly.layer(5, 0)).each()}, key=lambda item: item[0])
+            active = pya.DBox()
+            for shape in cell.shapes(ly.layer(1, 0)).each():
+                active += shape.dbbox()
+            Device.shapes[key] = (cell, [(x, *strips[x]) for x in sorted(strips)],
+                                  [box for _, box in gates], active)
+        return Device.shapes[key]
 
 
 class Column:
-    """A pMOS over an nMOS sharing one gate net; side is where the gate pad sits (+1 right)."""
+    """A pMOS over an nMOS sharing one gate net; side is where the gate pad sits (+1 right).
 
-    def __init__(self, gate, side, p=None, n=None):
+    A gate written "a/b" gives the nMOS gate a and the pMOS gate b, whose track must lie above a's.
+    A column with no devices is an empty space of the given width."""
+
+    def __init__(self, gate, side, p=None, n=None, width=0.0):
         self.gate, self.side, self.p, self.n = gate, side, p, n
-        self.ng = max(d.ng for d in (p, n) if d)
-        self.width = self.ng * PITCH + 0.30
+        self.space = width
 
-    def mirrored(self, rename=None):
-        rename = rename or {}
+    def gate_of(self, kind):
+        nets = self.gate.split("/")
+        return nets[-1] if kind == "pmos" else nets[0]
 
+    def width(self, ly):
+        found = [d.geometry(ly, kind)[3].right for kind, d in (("pmos", self.p), ("nmos", self.n)) if d]
+        return max(found, default=self.space)
+
+    def mirrored(self, rename):
+        def swap(device):
+            return device.mirrored(rename) if device else None
+
+        gate = "/".join(rename.get(g, g) for g in self.gate.split("/")) if self.gate else None
+        return Column(gate, -self.side, swap(self.p), swap(self.n), self.space)
+
+    def renamed(self, rename):
         def swap(device):
             if device is None:
                 return None
-            flipped = device.mirrored()
-            flipped.nets = [rename.get(net, net) for net in flipped.nets]
-            return flipped
+            return Device(device.w, device.ng, " ".join(rename.get(n, n) for n in device.nets), device.l)
 
-        return Column(rename.get(self.gate, self.gate), -self.side, swap(self.p), swap(self.n))
+        gate = "/".join(rename.get(g, g) for g in self.gate.split("/")) if self.gate else None
+        return Column(gate, self.side, swap(self.p), swap(self.n), self.space)
 
 
-def column_xs(columns, origin=0.0):
+def column_xs(ly, columns, origin=0.0):
     """Left edge of each column; a gap that holds two gate pads is widened."""
     xs, x = [], origin
     for i, column in enumerate(columns):
@@ -76,7 +111,7 @@ def column_xs(columns, origin=0.0):
             both = columns[i - 1].side > 0 and column.side < 0
             x += 2.0 if both else COLUMN_GAP
         xs.append(x)
-        x += column.width
+        x += column.width(ly)
     return xs
 
 
@@ -85,20 +120,20 @@ class Row:
 
     def __init__(self, canvas, columns, tracks, left_margin, right_margin, origin=0.0):
         self.canvas = canvas
+        self.ly = canvas.ly
         self.columns = columns
         self.m1 = []
         self.m3 = []
+        self.vias = []
         self.spans = {}
-
-        xs = column_xs(columns, origin)
-        self.xs = xs
-        self.left = xs[0] - left_margin
-        self.right = xs[-1] + columns[-1].width + right_margin
+        self.xs = column_xs(self.ly, columns, origin)
+        self.left = self.xs[0] - left_margin
+        self.right = self.xs[-1] + columns[-1].width(self.ly) + right_margin
 
         # heights
-        n_finger = max((c.n.finger for c in columns if c.n), default=0.0)
-        p_finger = max((c.p.finger for c in columns if c.p), default=0.0)
-        self.n_top = TAP + TAP_GAP + n_finger
+        n_height = max((c.n.geometry(self.ly, "nmos")[3].top for c in columns if c.n), default=0.0)
+        p_height = max((c.p.geometry(self.ly, "pmos")[3].top for c in columns if c.p), default=0.0)
+        self.n_top = TAP + TAP_GAP + n_height
         self.track = {}
         y = self.n_top + CHANNEL_EDGE
         for names, width in tracks:
@@ -107,14 +142,15 @@ class Row:
                 self.track[net] = (centre, width)
             y += width + TRACK_SPACE
         self.p_bottom = y - TRACK_SPACE + CHANNEL_EDGE
-        self.p_top = self.p_bottom + p_finger
+        self.p_top = self.p_bottom + p_height
         self.ntap_bottom = self.p_top + NTAP_GAP
         self.top = self.ntap_bottom + NTAP
         self.vss_y = TAP / 2
         self.vdd_y = self.ntap_bottom + NTAP / 2
 
-        for column, x in zip(columns, xs):
-            self.place(column, x)
+        for column, x in zip(columns, self.xs):
+            if column.n or column.p:
+                self.place(column, x)
         self.rails()
 
     def y(self, net):
@@ -129,46 +165,54 @@ class Row:
         self.m1.append((net, box))
 
     def via1(self, net, x, y):
+        # The strips of an nMOS and a pMOS that meet in the channel can be a few tens of nm apart.
+        if any(n == net and abs(vx - x) < 0.3 and abs(vy - y) < 1e-6 for n, vx, vy in self.vias):
+            return
+        self.vias.append((net, x, y))
         self.canvas.via("Metal1", "Metal2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
         self.m1.append((net, pya.DBox(x - 0.145, y - 0.145, x + 0.145, y + 0.145)))
         self.extend(net, x)
 
     def place(self, column, x):
         c = self.canvas
-        strip = [x + 0.15 + PITCH * k for k in range(column.ng + 1)]
-        gate = [x + 0.405 + PITCH * k for k in range(column.ng)]
-        ty = self.y(column.gate)
+        gate_xs = {}
+        for kind, device in (("nmos", column.n), ("pmos", column.p)):
+            if device is None:
+                continue
+            gate_net = column.gate_of(kind)
+            ty = self.y(gate_net)
+            cell, strips, gates, active = device.geometry(self.ly, kind)
+            y = self.n_top - active.top if kind == "nmos" else self.p_bottom
+            c.cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+            rail, rail_y = ("vss", self.vss_y) if kind == "nmos" else ("vdd", self.vdd_y)
 
-        # devices and their strips
-        if column.n:
-            bottom = self.n_top - column.n.finger
-            c.pcell("nmos", {"w": f"{column.n.w:g}u", "l": "0.13u", "ng": str(column.n.ng)}, x, bottom)
-            for k, net in enumerate(column.n.nets):
-                if net == "vss":
-                    self.m1_rect(net, strip[k] - 0.08, self.vss_y, strip[k] + 0.08, bottom + 0.01)
+            # strips to the rail or to their track
+            for (sx, bottom, top), net in zip(strips, device.nets):
+                sx += x
+                inner, outer = (y + top, y + bottom) if kind == "nmos" else (y + bottom, y + top)
+                if net == rail:
+                    self.m1_rect(net, sx - 0.08, rail_y, sx + 0.08, outer)
                 else:
-                    self.m1_rect(net, strip[k] - 0.08, self.n_top - 0.01, strip[k] + 0.08, self.y(net))
-                    self.via1(net, strip[k], self.y(net))
-            for k in range(column.n.ng):
-                c.rect("GatPoly", gate[k] - 0.065, self.n_top + ENDCAP - 0.01, gate[k] + 0.065, ty)
-        if column.p:
-            c.pcell("pmos", {"w": f"{column.p.w:g}u", "l": "0.13u", "ng": str(column.p.ng)}, x, self.p_bottom)
-            top = self.p_bottom + column.p.finger
-            for k, net in enumerate(column.p.nets):
-                if net == "vdd":
-                    self.m1_rect(net, strip[k] - 0.08, top - 0.01, strip[k] + 0.08, self.vdd_y)
-                else:
-                    self.m1_rect(net, strip[k] - 0.08, self.y(net), strip[k] + 0.08, self.p_bottom + 0.01)
-                    self.via1(net, strip[k], self.y(net))
-            for k in range(column.p.ng):
-                c.rect("GatPoly", gate[k] - 0.065, ty, gate[k] + 0.065, self.p_bottom - ENDCAP + 0.01)
+                    self.m1_rect(net, sx - 0.08, inner, sx + 0.08, self.y(net))
+                    self.via1(net, sx, self.y(net))
+
+            # gate necks into the channel
+            for box in gates:
+                middle = x + box.center().x
+                neck = min(device.l, GATE_NECK) / 2
+                edge = y + (box.top if kind == "nmos" else box.bottom)
+                c.rect("GatPoly", middle - neck, edge, middle + neck, ty)
+                gate_xs.setdefault(gate_net, []).append(middle)
 
         # gate bar and pad beside the column
-        pad = x + column.width + PAD_OFFSET if column.side > 0 else x - PAD_OFFSET
-        c.rect("GatPoly", min(gate[0] - 0.065, pad - 0.15), ty - 0.15, max(gate[-1] + 0.065, pad + 0.15), ty + 0.15)
-        c.rect("Cont", pad - 0.08, ty - 0.08, pad + 0.08, ty + 0.08)
-        self.m1_rect(column.gate, pad - 0.17, ty - 0.17, pad + 0.17, ty + 0.17)
-        self.via1(column.gate, pad, ty)
+        width = column.width(self.ly)
+        pad = x + width + PAD_OFFSET if column.side > 0 else x - PAD_OFFSET
+        for net, xs in gate_xs.items():
+            ty = self.y(net)
+            c.rect("GatPoly", min(min(xs) - 0.1, pad - 0.15), ty - 0.15, max(max(xs) + 0.1, pad + 0.15), ty + 0.15)
+            c.rect("Cont", pad - 0.08, ty - 0.08, pad + 0.08, ty + 0.08)
+            self.m1_rect(net, pad - 0.17, ty - 0.17, pad + 0.17, ty + 0.17)
+            self.via1(net, pad, ty)
 
     def rails(self):
         c = self.canvas
@@ -191,7 +235,19 @@ class Row:
 
     def finish(self):
         for net, (low, high) in self.spans.items():
+            for other, (low2, high2) in self.spans.items():
+                if net < other and self.track[net][0] == self.track[other][0] and low2 < high + 0.6 and low < high2 + 0.6:
+                    raise RuntimeError(f"Metal2: {net} and {other} meet on their shared track")
+        # gates tied to a supply reach it through a track and a Metal1 riser in the left margin
+        for net, x, rail_y in (("vss", self.left + 0.5, self.vss_y), ("vdd", self.left + 1.2, self.vdd_y)):
+            if net in self.spans:
+                self.via1(net, x, self.y(net))
+                self.m1_rect(net, x - 0.08, min(rail_y, self.y(net)), x + 0.08, max(rail_y, self.y(net)))
+        for net, (low, high) in self.spans.items():
             ty, width = self.track[net]
+            # a lone via still needs the Metal2 minimum area
+            if high - low < 0.3:
+                low, high = (low + high) / 2 - 0.15, (low + high) / 2 + 0.15
             self.canvas.rect("Metal2", low - 0.145, ty - width / 2, high + 0.145, ty + width / 2)
         check(self.m1, M1_SPACE, "Metal1")
         check(self.m3, M3_SPACE, "Metal3")
@@ -224,46 +280,62 @@ def build_phase(ly):
     """One phase path; its inputs leave at the bottom edge and lo at the top edge."""
     canvas = kit.Canvas(ly, "lo_phase")
     row = Row(canvas, PHASE_COLUMNS, PHASE_TRACKS, left_margin=3.0, right_margin=3.2)
-    first, last = row.xs[0], row.xs[-1] + row.columns[-1].width
+    first, last = row.xs[0], row.xs[-1] + row.columns[-1].width(ly)
     ports = {}
     for net, x in (("b", first - 2.4), ("prev", first - 1.4), ("a", last + 1.6), ("lob", last + 2.6)):
         ports[net] = row.stub(net, x, 0.0)
-    driver = row.xs[-1] + row.columns[-1].width / 2
+    driver = row.xs[-1] + row.columns[-1].width(ly) / 2
     ports["lo"] = row.stub("lo", driver, row.top, LO_WIDTH)
     row.finish()
     return canvas.cell, row, ports
 
 
-# counter row: flip-flop 1, its state buffers, then d2 inverter, clock buffers, then the mirror
-# image of the same for flip-flop 2
+# counter row: flip-flop 1 with its keepers, state buffers and monitor loads, then the lo_mon
+# buffer, the d2 inverter and the clock buffers, then the mirror image of flip-flop 1 for flip-flop 2
+# The long keeper loads sit at the outer end, so that the clock, d and output wires stay short.
 FLIP_FLOP = [
+    Column("vdd", +1, n=Device(0.15, 1, "vss fon", l=10)),
+    Column("vdd/vss", +1, p=Device(0.15, 1, "vdd fop", l=5), n=Device(0.15, 1, "fal fan", l=10)),
+    Column("vdd/vss", +1, p=Device(0.15, 1, "vdd fbp", l=5), n=Device(0.15, 1, "fbn fn", l=10)),
+    Column("qb", +1, p=Device(0.15, 1, "fop fo"), n=Device(0.15, 1, "fon fo")),
+    Column("fo", +1, p=Device(0.15, 1, "fbp fb"), n=Device(0.15, 1, "fbn fb")),
+    Column("fb", +1, n=Device(0.15, 1, "fan fa")),
+    Column("clk", +1, n=Device(0.15, 1, "vss fal")),
+    Column("fa", +1, n=Device(5, 1, "fn fb")),
     Column("d", +1, p=Device(3, 1, "vdd fm"), n=Device(0.8, 1, "vss fa")),
     Column("clk", +1, p=Device(3, 1, "fm fa"), n=Device(5, 1, "vss fn")),
-    Column("fa", +1, n=Device(5, 1, "fn fb")),
     Column("clk", +1, p=Device(2, 1, "vdd fb"), n=Device(2.5, 1, "fk fo")),
     Column("fb", +1, p=Device(4, 1, "vdd fo"), n=Device(2.5, 1, "vss fk")),
     Column("fo", +1, p=Device(5.2, 1, "vdd qb"), n=Device(2.2, 1, "vss qb")),
     Column("qb", +1, p=Device(5, 1, "vdd q"), n=Device(3, 1, "vss q")),
+    Column("qb", +1, p=Device(1, 1, "vdd mqb"), n=Device(0.5, 1, "vss mqb")),
+    Column("q", +1, p=Device(1, 1, "vdd mq"), n=Device(0.5, 1, "vss mq")),
 ]
+MONITOR = Column("monb", -1, p=Device(2.4, 1, "vdd lo_mon"), n=Device(1.2, 1, "vss lo_mon"))
 CENTRE = [
+    MONITOR,
     Column("f1o", -1, p=Device(2.5, 1, "vdd d2"), n=Device(1.2, 1, "vss d2")),
-    Column("clkb", +1, p=Device(12, 1, "vdd clk"), n=Device(5, 1, "vss clk")),
-    Column("clk_in", +1, p=Device(4, 1, "vdd clkb"), n=Device(1.5, 1, "vss clkb")),
+    Column("clkb", +1, p=Device(17, 1, "vdd clk"), n=Device(7, 1, "vss clk")),
+    Column("clk_in", +1, p=Device(6, 1, "vdd clkb"), n=Device(2.2, 1, "vss clkb")),
+    Column(None, -MONITOR.side, width=0.81),
 ]
-FF1 = {"d": "f2o", "fm": "f1m", "fa": "f1a", "fb": "f1b", "fn": "f1n", "fk": "f1k", "fo": "f1o",
-       "qb": "q1b", "q": "q1"}
-FF2 = {"d": "d2", "fm": "f2m", "fa": "f2a", "fb": "f2b", "fn": "f2n", "fk": "f2k", "fo": "f2o",
-       "qb": "q2b", "q": "q2"}
-# q2 is the axis of the phase paths, near the row's middle; q1 and q1b sit one pitch either side of it
-COUNT_TRACKS = [("f1n f2n", 0.29), ("f1k f2k", 0.29), ("f1a f2a", 0.29), ("f1o", 0.29), ("f2o", 0.29),
-                ("f1m f2m", 0.29), ("f1b f2b", 0.29), ("clk", 0.29), ("clkb", 0.29), ("clk_in", 0.29),
-                ("d2", 0.29), ("q2b", 0.29), ("q1b", 0.29), ("q2", 0.29), ("q1", 0.29)]
+CLOCK_BUFFER = 2
+ROLES = ["fm", "fa", "fb", "fn", "fk", "fo", "fbp", "fbn", "fan", "fal", "fop", "fon"]
+FF1 = {role: "f1" + role[1:] for role in ROLES}
+FF1.update({"d": "f2o", "qb": "q1b", "q": "q1", "mq": "monb", "mqb": "mdum1"})
+FF2 = {role: "f2" + role[1:] for role in ROLES}
+FF2.update({"d": "d2", "qb": "q2b", "q": "q2", "mq": "mdum2", "mqb": "mdum3"})
+# Tracks with spans that never meet are shared. The keeper tracks lie at the channel's edges and
+# the flip-flops' own nodes in its middle, where their strips and gates are nearest.
+# q2 is the axis of the phase paths; q1 and q1b sit one pitch either side of it.
+COUNT_TRACKS = [(names, 0.29) for names in (
+    "f1n f2n", "f1k f2k clkb", "f1bn f2bn monb mdum1 mdum2 mdum3", "f1an f2an d2", "f1al f2al clk_in",
+    "f1on f2on", "vdd", "f1a f2a lo_mon", "f1o", "f2o", "clk", "f1b f2b", "f1m f2m", "vss",
+    "f1bp f2bp", "f1op f2op", "q1b", "q2", "q1 q2b")]
 
 
 def counter_columns():
-    first = [Column(FF1.get(c.gate, c.gate), c.side,
-                    *[Device(d.w, d.ng, " ".join(FF1.get(n, n) for n in d.nets)) if d else None
-                      for d in (c.p, c.n)]) for c in FLIP_FLOP]
+    first = [c.renamed(FF1) for c in FLIP_FLOP]
     second = [c.mirrored(FF2) for c in reversed(FLIP_FLOP)]
     return first + CENTRE + second
 
@@ -272,18 +344,19 @@ def build_counter(ly):
     """Counter row with the clock buffer's gate on x = 0."""
     canvas = kit.Canvas(ly, "lo_count")
     columns = counter_columns()
-    axis = column_xs(columns)[len(FLIP_FLOP) + 1] + 0.405
+    clock = len(FLIP_FLOP) + CLOCK_BUFFER
+    axis = column_xs(ly, columns)[clock] + columns[clock].width(ly) / 2
     row = Row(canvas, columns, COUNT_TRACKS, left_margin=2.0, right_margin=2.0, origin=-axis)
     return canvas.cell, row
 
 
 # top-level channels, outward from the counter row
 CHANNEL = ["a", "b", "ring", "next"]
-CHANNEL_WIDTH = 0.6
-CHANNEL_PITCH = 1.3
+CHANNEL_WIDTH = 0.3
+CHANNEL_PITCH = 1.0
 EDGE = 1.5
 AXIS_GAP = 5.0
-BAR_WIDTH = 0.6
+BAR_WIDTH = 0.4
 STRAP_WIDTH = 1.5
 
 
@@ -335,10 +408,11 @@ def build(ly):
         return box.center().x
 
     # sides: bars next to the cells, then vdd and vss straps
-    cells_left = min(dx + phase_row.left, count_row.left)
-    q_x = cells_left - 1.5
+    # The side bars run beside the phase cells and over the counter row, so that every state
+    # and ring wire stays short; the straps sit outside everything.
+    q_x = dx + phase_row.left - 1.5
     ring_x = q_x - 1.3
-    vdd_x = ring_x - 1.6
+    vdd_x = min(ring_x, count_row.left) - 1.6
     vss_x = vdd_x - STRAP_WIDTH - 0.8
     q_bar = {-1: q_x, 1: -q_x}
     ring_bar = {-1: ring_x, 1: -ring_x}
@@ -357,14 +431,16 @@ def build(ly):
 
     # q2b from the row to a bar on the left, q2 to a bar on the right, each fed at the axis
     # q2b steps down to the axis on Metal3 beside the clock buffer, because q2 runs on its track.
-    jog = count_row.xs[len(FLIP_FLOP) + 2] + count_row.columns[len(FLIP_FLOP) + 2].width + PAD_OFFSET
+    first_buffer = len(FLIP_FLOP) + CLOCK_BUFFER + 1
+    jog = count_row.xs[first_buffer] + count_row.columns[first_buffer].width(ly) + PAD_OFFSET
     count_row.extend("q2b", jog)
     canvas.via("Metal2", "Metal3", jog - 0.2, count_row.y("q2b") - 0.145, jog + 0.2, count_row.y("q2b") + 0.145)
     vertical("q2b", jog, count_row.y("q2b"), axis_y, STUB_WIDTH)
     via34(jog, axis_y, STUB_WIDTH)
     horizontal("q2b", axis_y, jog, q_bar[-1])
-    count_row.extend("q2", count_row.right)
-    canvas.rect("Metal2", count_row.right, axis_y - 0.145, q_bar[1] + BAR_WIDTH / 2, axis_y + 0.145)
+    # q2's track runs back to the mirror image of the q2b step, so that both trunks are alike
+    count_row.extend("q2", -jog)
+    count_row.extend("q2", q_bar[1])
     canvas.via("Metal2", "Metal3", q_bar[1] - BAR_WIDTH / 2, axis_y - 0.145, q_bar[1] + BAR_WIDTH / 2, axis_y + 0.145)
     via34(q_bar[-1], axis_y)
     for side, net, cells in ((-1, "q2b", (0, 3)), (1, "q2", (1, 2))):
@@ -391,6 +467,13 @@ def build(ly):
     canvas.via("Metal2", "Metal3", clock_x - 0.2, count_row.y("clk_in") - 0.145, clock_x + 0.2, count_row.y("clk_in") + 0.145)
     vertical("clk_in", clock_x, count_row.y("clk_in"), top, STUB_WIDTH)
     labels.append(("Metal3", "clk_in", clock_x, top - 0.5))
+
+    # lo_mon down to the bottom edge, beside the q1b riser
+    monitor_x = -1.2
+    count_row.extend("lo_mon", monitor_x)
+    canvas.via("Metal2", "Metal3", monitor_x - 0.2, count_row.y("lo_mon") - 0.145, monitor_x + 0.2, count_row.y("lo_mon") + 0.145)
+    vertical("lo_mon", monitor_x, count_row.y("lo_mon"), bottom, STUB_WIDTH)
+    labels.append(("Metal3", "lo_mon", monitor_x, bottom + 0.5))
 
     # rails out to the straps
     rails = [(count_row, pya.DCplxTrans(), side) for side in (-1, 1)]

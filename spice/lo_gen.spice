@@ -152,12 +152,4 @@ XG3PB lob3 lob2 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68
 XO3N lo3 lob3 vss vss sg13_lv_nmos w=12u l=0.13u ng=3 ad=2.88p as=2.88p pd=17.4u ps=17.4u
 XO3P lo3 lob3 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.1u
 
-* wire estimates
-Cw_clk clk vss 10f
-Cw_lo0 lo0 vss 20f
-Cw_lo1 lo1 vss 20f
-Cw_lo2 lo2 vss 20f
-Cw_lo3 lo3 vss 20f
-Cw_mon lo_mon vss 5f
-
 .ends lo_gen

@@ -10,7 +10,7 @@ GDS = ROOT / "build" / "gds" / "lo_gen.gds"
 OUT = Path(__file__).resolve().with_suffix(".png")
 LYP = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
 
-WIDTH, HEIGHT = 560, 940
+WIDTH = 900
 
 # labels as polygons of the default text generator, kept in memory only; a dark halo under each
 LABEL_LAYER = pya.LayerInfo(1000, 0)
@@ -37,7 +37,8 @@ def add_labels(view, ly, top):
     for inst in top.each_inst():
         box = inst.dbbox()
         if inst.cell.name == "lo_count":
-            label(ly, top, "counter", box.center().x - 12.0, box.center().y)
+            label(ly, top, "flip-flop 1", box.left + box.width() * 0.2, box.center().y)
+            label(ly, top, "flip-flop 2", box.right - box.width() * 0.2, box.center().y)
             label(ly, top, "clock buffer", 0.0, box.top + 1.6)
             continue
         for name, point in pins.items():
@@ -63,8 +64,10 @@ def main():
     view.min_hier_levels = 0
     view.max_hier_levels = top.hierarchy_levels() + 1
     view.zoom_fit()
-    view.save_image(str(OUT), WIDTH, HEIGHT)
-    print(f"lo_gen_layout: wrote {OUT.relative_to(ROOT)}, {WIDTH} x {HEIGHT}, {OUT.stat().st_size} bytes")
+    box = top.dbbox()
+    height = int(round(WIDTH * box.height() / box.width())) + 20
+    view.save_image(str(OUT), WIDTH, height)
+    print(f"lo_gen_layout: wrote {OUT.relative_to(ROOT)}, {WIDTH} x {height}, {OUT.stat().st_size} bytes")
 
 
 if __name__ == "__main__":
