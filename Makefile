@@ -11,6 +11,7 @@ pytest:
 # only SIGNOFF PASS is signed off
 signoff: extract
 	signoff run signoff/core.toml
+	signoff run signoff/lo_gen.toml
 	signoff run signoff/bias.toml
 	signoff run signoff/isaro.toml
 	@echo "pending:"
@@ -87,7 +88,7 @@ plots: packages layout model-sweep
 
 # Drawn blocks into build/gds. The kit's PCell library writes helper files to the
 # temporary folder while it loads, so only one KLayout may run at a time.
-DRAWN = core bias
+DRAWN = core lo_gen bias
 KLAYOUT = flock /tmp/isaro-klayout.lock env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout: $(wildcard layout/*.py)

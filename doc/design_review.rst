@@ -212,18 +212,18 @@ Review of the finished specification
    * - R27
      - The register enables the aux path after eight LO cycles on lo_clk, but isaro_rx has no LO output pin, so an application built as delivered never enables the cancellation.
      - breaks the main function in the application
-     - An LO monitor output buffered from a 50% divider state.
-     - not built yet, listed in signoff/pending
+     - lo_gen and isaro_rx have an output lo_mon, q1 buffered through two inverters, with the same first inverter on q1b, q2 and q2b so the decoders see equal loads. Every bench that holds the LO generator loads lo_mon with the routed register's clock input (benches/reg_clk.spice).
+     - lo bench (mon_duty, mon_high_ps, mon_low_ps, mon_tr_ps, mon_tf_ps, with lo_nonoverlap met), rx bench with lo_mon loaded, and the register's benches driven with the monitor's high and low times (exists)
    * - R28
      - The flow constrains lo_clk as a 50% clock of 1.25 ns, while lo0 is a 25% pulse, so the minimum-pulse-width check passes on a wrong waveform.
      - false pass of the flow rows
-     - Clock the LO detect from the 50% monitor of R27 and report the pulse-width check.
-     - not built yet, listed in signoff/pending
+     - lo_clk is constrained with the monitor's shortest high time (574 ps at slow in the lo bench) and its slowest edge (0.10 ns). With a 192 ps pulse the same check gives −0.032 ns at the slow Liberty corner.
+     - flow bench, which prints pulse_width_slack_ns, held by the row flow_pulse_width (exists)
    * - R29
      - The divider's TSPC flip-flops are dynamic. A stopped clock lets their nodes leak to mid-rail and the drive move to another phase, and the receiver's operating point needs a nodeset of the divider.
      - risk at a mode change
-     - Pseudo-static flip-flops, and a clock-stop bench at slow and fast.
-     - not built yet, listed in signoff/pending
+     - Each dynamic node (f1a, f1b, f1o and those of flip-flop 2) has a keeper made of a small switch in series with a long device, about 1 µA, so the nodes hold against leakage and the counter's timing is kept. The receiver's operating point converges with no nodeset.
+     - lo_stop bench, eight copies stopped high and low in every counter state for 2 µs, with rows on phase changes and current (exists)
    * - R30
      - The model's gain at 20 MHz was about 1 dB below the transistors', and its in-band change with the aux on was +1.35 dB against +0.24 dB, so the datasheet's gain curve was wrong where the wanted signal lies.
      - false figure of a datasheet curve
