@@ -1,7 +1,7 @@
 """Performance table of doc/datasheet.md from a sign-off run's values.
 
 Usage: performance.py RUN, where RUN names the run (for example "CI run of commit abc1234").
-Reads build/signoff/isaro and build/signoff/core as `signoff run` left them and replaces the
+Reads build/signoff/isaro, core, lo_gen and bias as `signoff run` left them and replaces the
 table between the two markers in doc/datasheet.md.
 """
 
@@ -12,13 +12,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 DATASHEET = ROOT / "doc" / "datasheet.md"
-RUNS = {"isaro": ROOT / "build" / "signoff" / "isaro", "core": ROOT / "build" / "signoff" / "core"}
+RUNS = {name: ROOT / "build" / "signoff" / name for name in ("isaro", "core", "lo_gen", "bias")}
 BEGIN = "<!-- performance table, written by doc/tables/performance.py -->"
 END = "<!-- end of performance table -->"
 CORNERS = ("tt", "slow", "fast")
 
 # row, what it measures, configuration, what is simulated, limit as printed, format
-EXTRACTED = "extracted core"
+EXTRACTED = "drawn blocks extracted"
 ROWS = [
     ("function_typical", "blocker cancellation at 80 MHz offset, aux on against off", "isaro", EXTRACTED, "≥ 6 dB", "{:.1f} dB"),
     ("cancellation", "the same at every corner", "isaro", EXTRACTED, "≥ 6 dB", "{:.1f} dB"),
@@ -33,16 +33,22 @@ ROWS = [
     ("tia_phase_margin", "TIA phase margin, aux off", "isaro", EXTRACTED, "≥ 45°", "{:.1f}°"),
     ("lnta_phase_margin", "LNTA phase margin", "isaro", EXTRACTED, "≥ 45°", "{:.1f}°"),
     ("startup", "supply ramp to every self-biased node settled", "isaro", EXTRACTED, "≤ 500 ns", "{:.0f} ns"),
-    ("bias_slow_ramp", "reference current after a 1 ms ramp, no clock", "isaro", "schematic", "40 to 60 µA", "{:.1f} µA"),
+    ("bias_startup", "reference current after a 1 ms ramp, no clock, reference alone", "bias", "extracted", "40 to 60 µA", "{:.1f} µA"),
     ("lo_frequency", "LO frequency", "isaro", EXTRACTED, "799.5 to 800.5 MHz", "{:.2f} MHz"),
     ("lo_nonoverlap", "LO gap between phases", "isaro", EXTRACTED, "≥ 0 ps", "{:.1f} ps"),
+    ("lo_gen_nonoverlap", "LO gap between phases, LO generator alone", "lo_gen", "extracted", "≥ 0 ps", "{:.1f} ps"),
+    ("lo_stop_phase_changes_high", "LO phase changes in 2 µs with the clock stopped high", "isaro", EXTRACTED, "0", "{:.0f}"),
+    ("lo_stop_phase_changes_low", "LO phase changes in 2 µs with the clock stopped low", "isaro", EXTRACTED, "0", "{:.0f}"),
+    ("lo_stop_current_high", "LO generator current, clock stopped high", "isaro", EXTRACTED, "≤ 20 µA", "{:.2f} µA"),
+    ("lo_stop_current_low", "LO generator current, clock stopped low", "isaro", EXTRACTED, "≤ 20 µA", "{:.2f} µA"),
     ("tia_cm_transimpedance", "TIA common-mode transimpedance, 40 to 200 MHz", "isaro", "schematic", "≤ 200 Ω", "{:.1f} Ω"),
     ("hpf_corner", "high-pass natural frequency, worst phase", "core", "extracted", "20 to 80 MHz", "{:.1f} MHz"),
-    ("model_agreement", "blocker improvement, model against transistors", "isaro", "model against extracted core", "≤ 1.5 dB", "{:.2f} dB"),
+    ("model_agreement", "blocker improvement, model against transistors", "isaro", "model against the extracted blocks", "≤ 1.5 dB", "{:.2f} dB"),
     ("ctrl_bench", "failed checks of the register's bench", "isaro", "model and RTL", "0", "{:.0f}"),
     ("ctrl_reset", "outputs unknown after reset", "isaro", "RTL", "0", "{:.0f}"),
     ("flow_setup_slack", "register's worst setup slack, 5% derate", "isaro", "routed, slow and fast", "≥ 0 ns", "{:.3f} ns"),
     ("flow_hold_slack", "register's worst hold slack, 5% derate", "isaro", "routed, slow and fast", "≥ 0 ns", "{:.3f} ns"),
+    ("flow_pulse_width", "register's worst minimum-pulse-width slack, lo_clk from lo_mon", "isaro", "routed, slow and fast", "≥ 0 ns", "{:.3f} ns"),
     ("flow_violations", "register's routing violations", "isaro", "routed", "0", "{:.0f}"),
     ("inband_loss", "wanted gain lost by turning the aux on (stretch)", "isaro", EXTRACTED, "≤ 1 dB", "{:.2f} dB"),
     ("noise_figure", "noise figure, .noise estimate (stretch)", "isaro", EXTRACTED, "≤ 8 dB", "{:.1f} dB"),

@@ -64,7 +64,7 @@ A frame is cs_n low and five rising edges of sclk with sdi MSB first. The regist
 
 With the LO stopped the switch quad leaves the TIA inputs unloaded, and the aux loop's differential phase margin falls to 41.5, 49.2 and 35.8° at tt, slow and fast (stab bench, aux_lo_stopped_pm_deg, extracted core, CI run of commit 056bf04), below the 45° that the loop needs at tt and fast. The register therefore holds its aux_en output low after reset until eight cycles of lo_clk have passed, whatever the register bit says. The sequence is armed by reset only, so before the LO is stopped, either write aux_en to 0 or assert rst_n, and release it once the clock runs again.
 
-The register is 20 flip-flops. Through the kit's stock OpenROAD flow it routes with no violation and keeps positive setup and hold slack at the slow and fast Liberty corners with a 5% derate (flow rows below).
+The register is 20 flip-flops. Through the kit's stock OpenROAD flow it routes with no violation and keeps positive setup, hold and minimum-pulse-width slack at the slow and fast Liberty corners with a 5% derate, with lo_clk constrained as the LO monitor's waveform (flow rows below).
 
 ## Performance
 

@@ -844,6 +844,62 @@ Stab bench at the default code (degrees):
 
 The figures were made on copies of the project with `make extract`, `signoff sim signoff/core.toml aux_path --at cap_code=0,1,2,3` (with the cap code given as a deck parameter, as in the loop bench), `signoff sim signoff/isaro.toml loop --at cap_code=0,1,2,3`, the stab bench at each corner and `signoff run signoff/core.toml`. The sweep rows came from a scratch script that edited only the three MIM sizes in a copy of the extracted netlist.
 
+## LO boundary and the drawn LO generator and reference
+
+### Static divider
+
+The TSPC flip-flops of the Johnson counter were dynamic, so a stopped clock let f1b and f1o leak to mid-rail and move the drive to another phase (ISARO design review, R29). Each dynamic node (f1a, f1b, f1o and those of flip-flop 2) now has a keeper made of a small switch in series with a long device (0.15/10 µm nMOS or 0.15/5 µm pMOS), which sources or sinks about 1 µA. That holds the nodes against leakage and leaves the counter's timing alone. The lo_stop bench runs eight copies of the LO generator with the quad's gate networks and the register's clock input, four stopped high and four stopped low after 24 to 27 cycles, so every counter state is held at each clock level for 2 µs. On the schematic it gives no phase change at slow and fast, and 0.73 and 0.69 µA at the end of the high and low stops at fast, about 2 nA at slow (signoff sim, lo_stop bench). The old divider in the same bench gave 10 phase changes and up to 404 µA at fast, so the bench catches the failure.
+
+With a DC state of its own, the receiver's operating point converges with no nodeset. An `op` of the rx deck at slow without benches/divider_state.spice landed in a legal state (lo3 on), and the rx bench at slow then gave the same figures as before (gain 23.82 dB, cancellation 8.67 dB, signoff sim on commit 3c70d65). The rx, startup, noise and currents benches no longer include the nodesets, and the file is gone.
+
+Failures met on the way:
+
+- Keepers gated from the slow q1b inverter pulled f1o back down in the next clock-low half. The keepers are now gated from fast nodes or made too weak to matter.
+- A keeper from f1a to f1n, or even a small inverter's gate on f1a, turned the slow corner's divide-by-4 into divide-by-5 or 6. A long device used directly as a keeper puts 10 to 20 fF of gate on the node, so the keepers are current-limited switches in series with long devices.
+- The f1a and f1b keepers sharing f1n gave a path from f1b to f1a while the clock is low (0.8 µA at the end of a low stop at slow). The f1a keeper has its own clock switch.
+- Dropping devices while writing vectors that no longer existed left an old raw file in place, and a few ablation runs read it. Each run now deletes its raw file first.
+
+The divider's margin at slow is small. The LO generator alone at ss and −20 °C divides by four at 1.08 V and fails at 1.04 V, before and after the keepers (scratch runs counting lo0's rising edges from 10 to 20 ns).
+
+### LO monitor and the register's clock
+
+lo_mon is q1 buffered through two inverters, with the same first inverter on q1b, q2 and q2b as dummies, so the decoders of all four phases see equal loads (ISARO design review, R27). Every bench that holds the LO generator loads lo_mon with benches/reg_clk.spice, the input of the sg13g2_buf_4 at the root of the routed register's clock tree and 10 fF of wire. In the lo bench the monitor is high for 574 ps and low for 676 ps at slow (duty 0.459), and its slowest edge is 103 ps (signoff sim, lo bench at slow, commit 3c70d65). Its rising edge trails the falling one by about 45 ps.
+
+The register's benches clock lo_clk with those high and low times (benches/lo_mon.svh), and the flow constrains lo_clk with a high time of 0.57 ns and a 0.10 ns input transition (ISARO design review, R28). flow/run.sh prints the worst minimum-pulse-width slack of the slow and fast Liberty corners, read in ps from OpenSTA's verbose report because it prints two decimals in any unit. With the monitor's waveform it gives 0.342 ns. With a 192 ps high time, the shortest phase of the earlier notes, the same check gave −0.032 ns at the slow corner (a scratch copy of the flow folder), so the row flow_pulse_width would catch a 25% clock.
+
+### Drawn bias reference
+
+layout/bias.py draws the reference in 96 × 48 µm. The nMOS row holds XM1 between the two halves of XM2 with the output mirrors outside and dummies at both ends, the pMOS row holds XM3 and XM4 as one four-finger device in ABBA order over XM1, and XRS is eight straight rsil segments with a dummy segment at each end. XRS was rewritten in the schematic as the eight segments drawn (rsil w=0.5u l=37.09u, 4138 Ω against 4136 Ω for the bent resistor at tt). The reference current moved by at most 0.7% (50.81 against 51.19 µA at slow), because the segment ends do not follow the corner's sheet resistance. signoff/bias.toml runs the reference alone from a 1 ms ramp with its receiving loads (benches/bias_alone.sp) and gives SIGNOFF PASS, with iref_ua 49.35, 50.81 and 48.07 µA at tt, slow and fast, equal extracted and on the schematic to every printed digit (signoff sim on branch bias). Because device names do not survive extraction, that bench takes gm·R from a copy of XM1 held at the reference's own vn and a copy of XRS across ns. The receiver's bias bench keeps only the 100 ns ramp.
+
+Failures met on the way:
+
+- Drawing XMO as one 7.25 µm finger instead of two raised the reference current from 49.35 to 56.18 µA at tt, because the sg13_lv threshold depends on the finger width. LVS accepts either, since it compares total w and l, so every mirror is drawn with the schematic's fingers.
+- A Via1 pad on XMSS's drain sat 0.1 µm above the Metal1 line to XMSK's gate (M1.b). The via moved up 0.4 µm.
+- XMSU's 10 µm gate blocked both vp and vs. XMSK's drain joins vp on Metal2 through the channel, and vs runs on Metal3.
+
+### Drawn LO generator
+
+layout/lo_gen.py draws the four phase paths as one cell placed four times (plain, mirrored left to right, top to bottom, and turned), so the wire from each driver to its pin is the same in all four (6.1 fF each extracted). The counter is one row with the clock buffer's gate on the axis and flip-flop 2 drawn as the mirror of flip-flop 1, and each state net branches symmetrically to its two phase paths. The block is 15,164 µm². DRC, LVS and extraction take 7, 1 and 1 s.
+
+The extracted gaps against the schematic ones (lo_gen bench, signoff sim on commit 682b4ac, schematic with its former wire estimates):
+
+| corner | gap_ps schematic / extracted | freq_mhz | idd_ma schematic / extracted |
+|---|---|---|---|
+| tt | 34.43 / 36.02 | 800.0 / 800.0 | 1.962 / 1.987 |
+| slow | 55.27 / no value | 800.0 / no value | 1.640 / – |
+| fast | 24.43 / 25.04 | 800.0 / 800.0 | 2.306 / 2.316 |
+
+At tt the four gaps at half supply are 66.8, 61.2, 65.8 and 62.0 ps extracted, against 62.6, 61.9, 61.9 and 62.9 ps on the schematic. The lob1 and lob3 interlock wires run along the side bars and extract at 21.3 fF against 16.1 fF for lob0 and lob2, a result of the mirrored placement.
+
+At slow, extracted, the counter drops clock edges. Flip-flop 2 puts out a 60 ps glitch on f2o at the clock's rising edge, and flip-flop 1 samples it. Each of these loads alone broke slow on the schematic: 6 fF on d2 (4 fF passed), 5 fF on f1a and f2a with 4 fF on f1m and f2m, the extracted f1o and f2o loads (15.5 and 21.7 fF), or 0.3 times all the extracted counter loads. The clock net tolerated 25 fF.
+
+Layout failures met:
+
+- Two Via1 merged where an nMOS and a pMOS strip of one net met 60 nm apart in the channel (V1.a). Each net gets one via within 0.3 µm.
+- A net with a single via left a Metal2 track under the minimum area (M2.d). Every track is at least 0.3 µm long.
+- The keeper's clock switch at the outer end of the row stretched the clock net to 31.7 fF. Moving the long keepers outward brought it to 17 fF.
+- On the first cut the state wiring shifted the phase widths from 261, 233, 262 and 245 ps to 264, 239, 268 and 221 ps at tt. The monitor's dummy loads and shorter state wires evened them.
+
 ## Time
 
 The first whole CI run with the model, the register and the flow (bash .ci/run on a fresh clone of commit f0b19f5 beside the shared lock, HOME empty, CI=true) passed in 39 min 10 s, while other simulations shared the machine. The run of commit 018c3f0, with the machine otherwise idle, passed in 34 min 34 s: 1.5 minutes of pytest, layout, extraction and the core's sign-off, 32.2 minutes of the receiver's benches and 1.3 minutes of its three faults. The startup bench was the last to finish, about 30 minutes at fast, after the aux stages' keepers had added 24 devices to the extracted core. It now runs with reltol 1e-3. Its settle times moved from 395.58, 452.65 and 389.98 ns to 395.57, 452.68 and 390.02 ns (signoff sim, startup bench, each corner), and its runs took 10.3, 7.6 and 12 minutes with the three corners side by side.
