@@ -57,10 +57,12 @@ set num_threads=1
 save v(lo0) v(lo1) v(lo2) v(lo3) v(g0) v(g1) v(g2) v(g3) v(lo_mon) v(vsw) v(half) v(vdd) vddlo#branch
 tran 3p 20n 9n 3p
 
-* frequency over six periods
+* frequency over four periods
+* Four periods fit the record even for a divider that slips to seven clocks a period, so a
+* wrong count prints a wrong frequency rather than a failed measure.
 meas tran ta when v(lo0)=v(half) rise=1 from=10n
-meas tran tb when v(lo0)=v(half) rise=7 from=10n
-let freq = 6/(tb - ta)/1e6
+meas tran tb when v(lo0)=v(half) rise=5 from=10n
+let freq = 4/(tb - ta)/1e6
 
 * gaps, falling phase to the next rising, at half supply and at the gate turn-on level
 set first = ( lo0 lo1 lo2 lo3 g0 g1 g2 g3 )

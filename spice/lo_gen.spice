@@ -3,23 +3,23 @@
 .subckt lo_gen clk_in lo0 lo1 lo2 lo3 lo_mon vdd vss
 
 * input buffer
-XBUF1N clkb clk_in vss vss sg13_lv_nmos w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
-XBUF1P clkb clk_in vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-XBUF2N clk clkb vss vss sg13_lv_nmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u   ; drives the twelve clock gates of both flip-flops
-XBUF2P clk clkb vdd vdd sg13_lv_pmos w=17u l=0.13u ng=1 ad=5.78p as=5.78p pd=34.68u ps=34.68u
+XBUF1N clkb clk_in vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XBUF1P clkb clk_in vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XBUF2N clk clkb vss vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u   ; drives the twelve clock gates of both flip-flops
+XBUF2P clk clkb vdd vdd sg13_lv_pmos w=32u l=0.13u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
 
 * two-stage Johnson counter, every state legal, so it cannot lock up
 
 * flip-flop 1, samples q2 straight from f2o, output f1o = q1
-XF1P1 f1m f2o vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XF1P2 f1a clk f1m vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u   ; stage 1 charges in the low half clock, sized for ss
-XF1N1 f1a f2o vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u   ; weak, so that new data reaches f1a only after f1b has evaluated
-XF1P3 f1b clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XF1N2 f1b f1a f1n vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u   ; fast discharge of f1b keeps the glitch on f1o small
-XF1N3 f1n clk vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u
-XF1P4 f1o f1b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XF1N4 f1o clk f1k vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XF1N5 f1k f1b vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+XF1P1 f1m f2o vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XF1P2 f1a clk f1m vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u   ; stage 1 charges in the low half clock, sized for ss
+XF1N1 f1a f2o vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; weak, so that new data reaches f1a only after f1b has evaluated
+XF1P3 f1b clk vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+XF1N2 f1b f1a f1n vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u   ; fast discharge of f1b keeps the glitch on f1o small
+XF1N3 f1n clk vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XF1P4 f1o f1b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XF1N4 f1o clk f1k vss sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.33p as=2.38p pd=7.76u ps=15.36u
+XF1N5 f1k f1b vss vss sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.33p as=2.38p pd=7.76u ps=15.36u
 
 * keepers of flip-flop 1
 * Each keeper is a small switch in series with a long device that limits it to about 1 uA,
@@ -40,15 +40,15 @@ XF1KON f1o q1b f1on vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd
 XF1LON f1on vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * flip-flop 2, samples q1b, output f2o = q2
-XF2P1 f2m d2 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XF2P2 f2a clk f2m vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XF2N1 f2a d2 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-XF2P3 f2b clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XF2N2 f2b f2a f2n vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u
-XF2N3 f2n clk vss vss sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u
-XF2P4 f2o f2b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XF2N4 f2o clk f2k vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XF2N5 f2k f2b vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+XF2P1 f2m d2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XF2P2 f2a clk f2m vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XF2N1 f2a d2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XF2P3 f2b clk vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+XF2N2 f2b f2a f2n vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XF2N3 f2n clk vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XF2P4 f2o f2b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XF2N4 f2o clk f2k vss sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.33p as=2.38p pd=7.76u ps=15.36u
+XF2N5 f2k f2b vss vss sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.33p as=2.38p pd=7.76u ps=15.36u
 
 * keepers of flip-flop 2
 XF2KBP f2b f2o f2bp vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -66,18 +66,18 @@ XF2LON f2on vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0
 * state buffers
 * The first inverter of each pair falls slowly, so that phases ended through one inverter
 * (lo0, lo3) and through two (lo1, lo2) end at the same time after the clock.
-XQ1BN q1b f1o vss vss sg13_lv_nmos w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
-XQ1BP q1b f1o vdd vdd sg13_lv_pmos w=5.2u l=0.13u ng=1 ad=1.77p as=1.77p pd=11.1u ps=11.1u
-XQ1N q1 q1b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XQ1P q1 q1b vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u
-XQ2BN q2b f2o vss vss sg13_lv_nmos w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
-XQ2BP q2b f2o vdd vdd sg13_lv_pmos w=5.2u l=0.13u ng=1 ad=1.77p as=1.77p pd=11.1u ps=11.1u
-XQ2N q2 q2b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XQ2P q2 q2b vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.7u ps=10.7u
+XQ1BN q1b f1o vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XQ1BP q1b f1o vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XQ1N q1 q1b vss vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+XQ1P q1 q1b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XQ2BN q2b f2o vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+XQ2BP q2b f2o vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XQ2N q2 q2b vss vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+XQ2P q2 q2b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
 * second flip-flop data
-XQDN d2 f1o vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u   ; an inverter of its own, small, so that its slow edge keeps the hold margin
-XQDP d2 f1o vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+XQDN d2 f1o vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u   ; an inverter of its own, small, so that its slow edge keeps the hold margin
+XQDP d2 f1o vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
 
 * LO monitor, q1 buffered to the register
 * Every state gets the same first inverter, so the decoders of all four phases see equal loads.
