@@ -330,7 +330,7 @@ FF2.update({"d": "d2", "qb": "q2b", "q": "q2", "mq": "mdum2", "mqb": "mdum3"})
 # q2 is the axis of the phase paths; q1 and q1b sit one pitch either side of it.
 COUNT_TRACKS = [(names, 0.29) for names in (
     "f1n f2n", "f1k f2k clkb", "f1bn f2bn monb mdum1 mdum2 mdum3", "f1an f2an d2", "f1al f2al clk_in",
-    "f1on f2on", "vdd", "f1a f2a lo_mon", "f1o", "f2o", "clk", "f1b f2b", "f1m f2m", "vss",
+    "f1on f2on", "vdd", "f1a f2a lo_mon", "f1o", "f2o", "vss", "clk", "f1b f2b", "f1m f2m",
     "f1bp f2bp", "f1op f2op", "q1b", "q2", "q1 q2b")]
 
 
