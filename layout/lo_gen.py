@@ -301,11 +301,11 @@ FLIP_FLOP = [
     Column("fo", +1, p=Device(0.15, 1, "fbp fb"), n=Device(0.15, 1, "fbn fb")),
     Column("fb", +1, n=Device(0.15, 1, "fan fa")),
     Column("clk", +1, n=Device(0.15, 1, "vss fal")),
-    Column("fa", +1, n=Device(8, 2, "fn fb fn")),
-    Column("d", +1, p=Device(8, 2, "vdd fm vdd"), n=Device(2, 1, "vss fa")),
-    Column("clk", +1, p=Device(8, 2, "fm fa fm"), n=Device(10, 2, "vss fn vss")),
-    Column("clk", +1, p=Device(5, 2, "vdd fb vdd"), n=Device(7, 2, "fk fo fk")),
-    Column("fb", +1, p=Device(10, 2, "vdd fo vdd"), n=Device(7, 2, "vss fk vss")),
+    Column("fa", +1, n=Device(10, 2, "fn fb fn")),
+    Column("d", +1, p=Device(10, 2, "vdd fm vdd"), n=Device(2.5, 1, "vss fa")),
+    Column("clk", +1, p=Device(10, 2, "fm fa fm"), n=Device(12.4, 2, "vss fn vss")),
+    Column("clk", +1, p=Device(6.2, 2, "vdd fb vdd"), n=Device(8.8, 2, "fk fo fk")),
+    Column("fb", +1, p=Device(12.4, 2, "vdd fo vdd"), n=Device(8.8, 2, "vss fk vss")),
     Column("fo", +1, p=Device(8, 2, "vdd qb vdd"), n=Device(4, 2, "vss qb vss")),
     Column("qb", +1, p=Device(8, 2, "vdd q vdd"), n=Device(5, 2, "vss q vss")),
     Column("qb", +1, p=Device(1, 1, "vdd mqb"), n=Device(0.5, 1, "vss mqb")),
@@ -314,9 +314,9 @@ FLIP_FLOP = [
 MONITOR = Column("monb", -1, p=Device(2.4, 1, "vdd lo_mon"), n=Device(1.2, 1, "vss lo_mon"))
 CENTRE = [
     MONITOR,
-    Column("f1o", -1, p=Device(6, 2, "vdd d2 vdd"), n=Device(2.5, 1, "vss d2")),
-    Column("clkb", +1, p=Device(32, 4, "vdd clk vdd clk vdd"), n=Device(12, 2, "vss clk vss")),
-    Column("clk_in", +1, p=Device(10, 2, "vdd clkb vdd"), n=Device(4, 2, "vss clkb vss")),
+    Column("f1o", -1, p=Device(7.6, 2, "vdd d2 vdd"), n=Device(3.1, 1, "vss d2")),
+    Column("clkb", +1, p=Device(48, 4, "vdd clk vdd clk vdd"), n=Device(18, 2, "vss clk vss")),
+    Column("clk_in", +1, p=Device(15, 2, "vdd clkb vdd"), n=Device(6, 2, "vss clkb vss")),
     Column(None, -MONITOR.side, width=0.81),
 ]
 CLOCK_BUFFER = 2

@@ -3,23 +3,23 @@
 .subckt lo_gen clk_in lo0 lo1 lo2 lo3 lo_mon vdd vss
 
 * input buffer
-XBUF1N clkb clk_in vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
-XBUF1P clkb clk_in vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
-XBUF2N clk clkb vss vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u   ; drives the twelve clock gates of both flip-flops
-XBUF2P clk clkb vdd vdd sg13_lv_pmos w=32u l=0.13u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u
+XBUF1N clkb clk_in vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
+XBUF1P clkb clk_in vdd vdd sg13_lv_pmos w=15u l=0.13u ng=2 ad=2.85p as=5.1p pd=15.76u ps=31.36u
+XBUF2N clk clkb vss vss sg13_lv_nmos w=18u l=0.13u ng=2 ad=3.42p as=6.12p pd=18.76u ps=37.36u   ; drives the twelve clock gates of both flip-flops
+XBUF2P clk clkb vdd vdd sg13_lv_pmos w=48u l=0.13u ng=4 ad=9.12p as=12.72p pd=49.52u ps=74.12u
 
 * two-stage Johnson counter, every state legal, so it cannot lock up
 
 * flip-flop 1, samples q2 straight from f2o, output f1o = q1
-XF1P1 f1m f2o vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XF1P2 f1a clk f1m vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u   ; stage 1 charges in the low half clock, sized for ss
-XF1N1 f1a f2o vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; weak, so that new data reaches f1a only after f1b has evaluated
-XF1P3 f1b clk vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-XF1N2 f1b f1a f1n vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u   ; fast discharge of f1b keeps the glitch on f1o small
-XF1N3 f1n clk vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
-XF1P4 f1o f1b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
-XF1N4 f1o clk f1k vss sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.33p as=2.38p pd=7.76u ps=15.36u
-XF1N5 f1k f1b vss vss sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.33p as=2.38p pd=7.76u ps=15.36u
+XF1P1 f1m f2o vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XF1P2 f1a clk f1m vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u   ; stage 1 charges in the low half clock, sized for ss
+XF1N1 f1a f2o vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u   ; weak, so that new data reaches f1a only after f1b has evaluated
+XF1P3 f1b clk vdd vdd sg13_lv_pmos w=6.2u l=0.13u ng=2 ad=1.178p as=2.108p pd=6.96u ps=13.76u
+XF1N2 f1b f1a f1n vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u   ; fast discharge of f1b keeps the glitch on f1o small
+XF1N3 f1n clk vss vss sg13_lv_nmos w=12.4u l=0.13u ng=2 ad=2.356p as=4.216p pd=13.16u ps=26.16u
+XF1P4 f1o f1b vdd vdd sg13_lv_pmos w=12.4u l=0.13u ng=2 ad=2.356p as=4.216p pd=13.16u ps=26.16u
+XF1N4 f1o clk f1k vss sg13_lv_nmos w=8.8u l=0.13u ng=2 ad=1.672p as=2.992p pd=9.56u ps=18.96u
+XF1N5 f1k f1b vss vss sg13_lv_nmos w=8.8u l=0.13u ng=2 ad=1.672p as=2.992p pd=9.56u ps=18.96u
 
 * keepers of flip-flop 1
 * Each keeper is a small switch in series with a long device that limits it to about 1 uA,
@@ -40,15 +40,15 @@ XF1KON f1o q1b f1on vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd
 XF1LON f1on vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * flip-flop 2, samples q1b, output f2o = q2
-XF2P1 f2m d2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XF2P2 f2a clk f2m vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XF2N1 f2a d2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XF2P3 f2b clk vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
-XF2N2 f2b f2a f2n vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
-XF2N3 f2n clk vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
-XF2P4 f2o f2b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
-XF2N4 f2o clk f2k vss sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.33p as=2.38p pd=7.76u ps=15.36u
-XF2N5 f2k f2b vss vss sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.33p as=2.38p pd=7.76u ps=15.36u
+XF2P1 f2m d2 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XF2P2 f2a clk f2m vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XF2N1 f2a d2 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+XF2P3 f2b clk vdd vdd sg13_lv_pmos w=6.2u l=0.13u ng=2 ad=1.178p as=2.108p pd=6.96u ps=13.76u
+XF2N2 f2b f2a f2n vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XF2N3 f2n clk vss vss sg13_lv_nmos w=12.4u l=0.13u ng=2 ad=2.356p as=4.216p pd=13.16u ps=26.16u
+XF2P4 f2o f2b vdd vdd sg13_lv_pmos w=12.4u l=0.13u ng=2 ad=2.356p as=4.216p pd=13.16u ps=26.16u
+XF2N4 f2o clk f2k vss sg13_lv_nmos w=8.8u l=0.13u ng=2 ad=1.672p as=2.992p pd=9.56u ps=18.96u
+XF2N5 f2k f2b vss vss sg13_lv_nmos w=8.8u l=0.13u ng=2 ad=1.672p as=2.992p pd=9.56u ps=18.96u
 
 * keepers of flip-flop 2
 XF2KBP f2b f2o f2bp vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -76,8 +76,8 @@ XQ2N q2 q2b vss vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=
 XQ2P q2 q2b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
 * second flip-flop data
-XQDN d2 f1o vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u   ; an inverter of its own, small, so that its slow edge keeps the hold margin
-XQDP d2 f1o vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
+XQDN d2 f1o vss vss sg13_lv_nmos w=3.1u l=0.13u ng=1 ad=1.054p as=1.054p pd=6.88u ps=6.88u   ; an inverter of its own, small, so that its slow edge keeps the hold margin
+XQDP d2 f1o vdd vdd sg13_lv_pmos w=7.6u l=0.13u ng=2 ad=1.444p as=2.584p pd=8.36u ps=16.56u
 
 * LO monitor, q1 buffered to the register
 * Every state gets the same first inverter, so the decoders of all four phases see equal loads.
