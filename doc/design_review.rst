@@ -217,7 +217,7 @@ Review of the finished specification
    * - R28
      - The flow constrains lo_clk as a 50% clock of 1.25 ns, while lo0 is a 25% pulse, so the minimum-pulse-width check passes on a wrong waveform.
      - false pass of the flow rows
-     - lo_clk is constrained with the monitor's shortest high time (574 ps at slow in the lo bench) and its slowest edge (0.10 ns). With a 192 ps pulse the same check gives −0.032 ns at the slow Liberty corner.
+     - lo_clk is constrained with the monitor's shortest high time (569 ps at slow in the lo bench, extracted) and its slowest edge (0.11 ns). With a 192 ps pulse the same check gives −0.032 ns at the slow Liberty corner.
      - flow bench, which prints pulse_width_slack_ns, held by the row flow_pulse_width (exists)
    * - R29
      - The divider's TSPC flip-flops are dynamic. A stopped clock lets their nodes leak to mid-rail and the drive move to another phase, and the receiver's operating point needs a nodeset of the divider.

@@ -3,8 +3,8 @@ current_design isaro_ctrl
 
 # clocks
 # lo_clk is the receiver's lo_mon, a state of the LO divider at 800 MHz, not a 25% phase. Its
-# high time is the shortest of the lo bench (574 ps at slow), and its edges are the slowest.
-create_clock -name lo_clk -period 1.25 -waveform {0 0.57} [get_ports lo_clk]
+# high time is the shortest of the lo bench (569 ps at slow), and its edges are the slowest.
+create_clock -name lo_clk -period 1.25 -waveform {0 0.56} [get_ports lo_clk]
 create_clock -name sclk -period 20 [get_ports sclk]
 
 # sclk and lo_clk share no data path, and come from unrelated sources.
@@ -17,7 +17,7 @@ set_timing_derate -late 1.05
 # port environment
 # lo_clk arrives with the monitor buffer's own edges.
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {rst_n sclk sdi cs_n}]
-set_input_transition 0.10 [get_ports lo_clk]
+set_input_transition 0.11 [get_ports lo_clk]
 set_load 0.01 [all_outputs]
 
 # serial port, launched on the falling sclk edge by the host

@@ -68,7 +68,7 @@ The register is 20 flip-flops. Through the kit's stock OpenROAD flow it routes w
 
 ## Performance
 
-Each row of the specification at each corner. The receiver's analog rows run with every block as transistors: the drawn core (switch quad, high-pass networks and aux stages) extracted with capacitance only, and the bias, LNTA, LO generator and TIAs as schematics with estimated wire loads. The column "simulated" says so. The signoff table itself labels the receiver's rows "schematic", because those four blocks have no layout. The mismatch row gives the worst of 20 samples at slow. model_agreement compares the real-number model's blocker improvement with that of the transistors at the same corner, both from the model bench.
+Each row of the specification at each corner. The receiver's analog rows run with every block as transistors: the three drawn blocks (the core with the switch quad, high-pass networks and aux stages, the LO generator and the bias reference) extracted with capacitance only, and the LNTA and TIAs as schematics with estimated wire loads. The column "simulated" says so. The rows lo_gen_nonoverlap and bias_startup judge the LO generator and the reference alone, each in a configuration of its own. The mismatch row gives the worst of 20 samples at slow. model_agreement compares the real-number model's blocker improvement with that of the transistors at the same corner, both from the model bench.
 
 <!-- performance table, written by doc/tables/performance.py -->
 | row | figure | limit | tt | slow | fast | simulated |
@@ -112,16 +112,16 @@ The two stretch rows gate nothing. The in-band change misses at fast, where the 
 
 ## Supply current by block
 
-From `make currents` (benches/currents.sp, each block on its own supply, LO running, default code, extracted core), on commit ac20acc. The total then agreed with the rx bench's supply current within 0.01 mA. Since then the core's vb branch carries 200 µA in place of 25 µA, and the other blocks draw the same current, so the core row is about 0.18 mA low. The table was not run again.
+From `make currents` (benches/currents.sp, each block on its own supply, LO running, default code, the three drawn blocks extracted), run on the tree of this release before its CI run. The totals equal the rx bench's supply current at slow (15.14 mA in both).
 
 | block | tt (mA) | slow (mA) | fast (mA) |
 |---|---|---|---|
 | bias reference | 0.11 | 0.09 | 0.10 |
-| LNTA | 5.10 | 4.40 | 5.76 |
-| LO generator | 1.79 | 1.51 | 2.08 |
-| core (four aux stages and their bias) | 2.02 | 2.00 | 2.05 |
-| TIAs, I and Q, with common-mode control | 6.28 | 6.18 | 6.35 |
-| total | 15.30 | 14.17 | 16.34 |
+| LNTA | 5.10 | 4.37 | 5.78 |
+| LO generator | 2.75 | 2.39 | 3.18 |
+| core (four aux stages and their bias) | 2.20 | 2.16 | 2.23 |
+| TIAs, I and Q, with common-mode control | 6.27 | 6.14 | 6.36 |
+| total | 16.43 | 15.14 | 17.65 |
 
 ## Codes
 

@@ -863,9 +863,9 @@ The divider's margin at slow is small. The LO generator alone at ss and −20 °
 
 ### LO monitor and the register's clock
 
-lo_mon is q1 buffered through two inverters, with the same first inverter on q1b, q2 and q2b as dummies, so the decoders of all four phases see equal loads (ISARO design review, R27). Every bench that holds the LO generator loads lo_mon with benches/reg_clk.spice, the input of the sg13g2_buf_4 at the root of the routed register's clock tree and 10 fF of wire. In the lo bench the monitor is high for 574 ps and low for 676 ps at slow (duty 0.459), and its slowest edge is 103 ps (signoff sim, lo bench at slow, commit 3c70d65). Its rising edge trails the falling one by about 45 ps.
+lo_mon is q1 buffered through two inverters, with the same first inverter on q1b, q2 and q2b as dummies, so the decoders of all four phases see equal loads (ISARO design review, R27). Every bench that holds the LO generator loads lo_mon with benches/reg_clk.spice, the input of the sg13g2_buf_4 at the root of the routed register's clock tree and 10 fF of wire. With the drawn LO generator extracted, the monitor in the lo bench is high for 569 ps and low for 681 ps at slow (duty 0.455), and its slowest edge is 105 ps (signoff sim, lo bench at slow, on the merge of commit b8e77f8). Its rising edge trails the falling one by about 45 ps.
 
-The register's benches clock lo_clk with those high and low times (benches/lo_mon.svh), and the flow constrains lo_clk with a high time of 0.57 ns and a 0.10 ns input transition (ISARO design review, R28). flow/run.sh prints the worst minimum-pulse-width slack of the slow and fast Liberty corners, read in ps from OpenSTA's verbose report because it prints two decimals in any unit. With the monitor's waveform it gives 0.342 ns. With a 192 ps high time, the shortest phase of the earlier notes, the same check gave −0.032 ns at the slow corner (a scratch copy of the flow folder), so the row flow_pulse_width would catch a 25% clock.
+The register's benches clock lo_clk with those high and low times (benches/lo_mon.svh), and the flow constrains lo_clk with a high time of 0.56 ns and a 0.11 ns input transition (ISARO design review, R28). flow/run.sh prints the worst minimum-pulse-width slack of the slow and fast Liberty corners, read in ps from OpenSTA's verbose report because it prints two decimals in any unit. With the monitor's waveform it gives 0.332 ns. With a 192 ps high time, the shortest phase of the earlier notes, the same check gave −0.032 ns at the slow corner (a scratch copy of the flow folder), so the row flow_pulse_width would catch a 25% clock.
 
 ### Drawn bias reference
 
@@ -891,7 +891,25 @@ The extracted gaps against the schematic ones (lo_gen bench, signoff sim on comm
 
 At tt the four gaps at half supply are 66.8, 61.2, 65.8 and 62.0 ps extracted, against 62.6, 61.9, 61.9 and 62.9 ps on the schematic. The lob1 and lob3 interlock wires run along the side bars and extract at 21.3 fF against 16.1 fF for lob0 and lob2, a result of the mirrored placement.
 
-At slow, extracted, the counter drops clock edges. Flip-flop 2 puts out a 60 ps glitch on f2o at the clock's rising edge, and flip-flop 1 samples it. Each of these loads alone broke slow on the schematic: 6 fF on d2 (4 fF passed), 5 fF on f1a and f2a with 4 fF on f1m and f2m, the extracted f1o and f2o loads (15.5 and 21.7 fF), or 0.3 times all the extracted counter loads. The clock net tolerated 25 fF.
+At slow, extracted, that first drawing dropped clock edges. Flip-flop 2 put out a 60 ps glitch on f2o at the clock's rising edge, and flip-flop 1 sampled it. Each of these loads alone broke slow on the schematic: 6 fF on d2 (4 fF passed), 5 fF on f1a and f2a with 4 fF on f1m and f2m, the extracted f1o and f2o loads (15.5 and 21.7 fF), or 0.3 times all the extracted counter loads.
+
+The main cause was the clock, not the glitch. The single-finger clock buffer (7 and 17 µm devices) carries a large gate resistance in the kit's model, and at slow with the drawn load the clock was a triangle peaking at 0.78 to 0.88 V. Wider single fingers made it worse. With the buffer fingered (6/15 µm and 18/48 µm in two and four fingers) the clock reaches the supply in about 60 ps. The flip-flops were then sized for their wiring: f?b was not precharged within a low half-period, f?o took several cycles to fall and f?a missed setup. The precharge pMOS is now 6.2 µm, the f?b discharge pair 10 and 12.4 µm, the output pMOS 12.4 µm, the output nMOS stack 8.8 µm, the first-stage pMOS pair 10 µm each, the data nMOS 2.5 µm and the d2 inverter 3.1/7.6 µm, each wide device in fingers. The f2o track lay beside the clock track and coupled 8.4 fF to it, which kicked f2o down while only its keeper held it. A ground track between them brings that to 0.4 fF.
+
+The LO generator alone, extracted and on the schematic (lo_gen bench, signoff run signoff/lo_gen.toml and signoff sim --schematic on commit b8e77f8):
+
+| corner | gap_ps schematic / extracted | freq_mhz extracted | idd_ma schematic / extracted |
+|---|---|---|---|
+| tt | 37.96 / 35.72 | 799.99 | 2.82 / 2.97 |
+| slow | 61.90 / 61.47 | 799.99 | 2.38 / 2.55 |
+| fast | 26.98 / 24.57 | 799.99 | 3.34 / 3.44 |
+
+The block is now 15,585 µm² with 451 fF of extracted wiring, and it draws about 1 mA more than before. In the lo bench with the core, extracted, the gap is 34.6, 57.6 and 24.4 ps and Ron 19.0, 22.3 and 20.7 Ω at tt, slow and fast, and the monitor is high for 587, 569 and 597 ps with its slowest edge 105 ps at slow (signoff sim, lo bench, the merge of commit b8e77f8). The flow's constraint and the register's benches take the slow corner's 569 and 681 ps and 0.11 ns, and the flow then gives 0.332 ns of pulse-width slack.
+
+The margin is thin at slow. With the extracted capacitances scaled on the schematic (a scratch harness), the counter holds at slow with 1.3 times its wiring, but the phase paths do not: at 1.3 times phase 2 runs a full slot late and phase 3 never starts, because each phase waits for the previous phase's driver input. At 1.15 and 1.2 times the gap is about 79 ps. At 1.04 V at slow phase 3 is squeezed out the same way. A further margin would come from the phase paths or lighter state nets.
+
+The image rejection that the rx bench prints beside its figures (no row holds it) fell with the drawn LO generator, from 36.5 to 25.2 dB at slow (signoff sim, rx bench at slow, schematic LO generator on commit 3c70d65 and the drawn one on the merge of commit b8e77f8). The mirrored placement leaves lob1 and lob3 on longer wires than lob0 and lob2, so the phases are no longer equal. Equal interlock wires would be the next change to the drawing.
+
+For the fault lo_decoder_swap the patch changes both the schematic and layout/lo_gen.py (lob3 runs on along the lower ring track to phase 2's interlock, and lob1 stops at its side bar), and the build redraws and extracts. On the first drawing the faulted layout with the original schematic failed LVS, both patched passed it, and the lo bench at tt gave a gap of −64.7 ps.
 
 Layout failures met:
 
