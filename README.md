@@ -11,7 +11,7 @@ ISARO is a blocker-tolerant receiver front-end for the sub-2 GHz band on IHP SG1
                           gates AC-coupled, biased by [bias]   [bias]: constant-gm reference for every inverter
 ```
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the operating conditions, the configuration register, every row of the specification at the three corners with the run that made it, the supply current by block, what each code does and the main curves. Three blocks are drawn: the core (switch quad, high-pass networks and aux stages), the LO generator and the bias reference. Each passes DRC and LVS in a configuration of its own, and the receiver's benches simulate the drawn blocks extracted; the LNTA and TIAs are schematics. A real-number SystemVerilog model (model/isaro_model.sv) follows the transistors' blocker improvement within 0.3 dB, and their 20 MHz gain and in-band change within 0.5 dB, at every corner (model bench, model against the rx transients on the extracted core, CI run of commit 056bf04), and a small configuration register (rtl/isaro_ctrl.sv) drives the static pins and goes through the kit's stock OpenROAD flow.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the operating conditions, the configuration register, every row of the specification at the three corners with the run that made it, the supply current by block, what each code does and the main curves. Three blocks are drawn: the core (switch quad, high-pass networks and aux stages), the LO generator and the bias reference. Each passes DRC and LVS in a configuration of its own, and the receiver's benches simulate the drawn blocks extracted; the LNTA and TIAs are schematics. A real-number SystemVerilog model (model/isaro_model.sv) follows the transistors' blocker improvement within 0.3 dB, and their 20 MHz gain and in-band change within 0.5 dB, at every corner (model bench, model against the rx transients with the drawn blocks extracted, CI run of commit 95f0ad3), and a small configuration register (rtl/isaro_ctrl.sv) drives the static pins and goes through the kit's stock OpenROAD flow.
 
 ## Pins
 
@@ -48,7 +48,7 @@ Outside CI, `make model-sweep` runs the model alone for the gain against offset,
 | loop | .ac of both TIAs with the core, switches off, aux on against off | suppression_db, loop_gain_80 |
 | stab | Tian's method on the TIA pair (differential and common mode, aux off and on, and the aux on with the LO stopped) and on the LNTA | aux_pm_deg, tia_pm_deg, lnta_pm_deg, cm_loop_gain_db, aux_lo_stopped_pm_deg |
 | startup | 1 µs from a 100 ns supply ramp with the clock running and a 470 pF DC block, with every bias node, split gate and output common mode banded on its mean over an LO period | settle_ns |
-| bias | the reference from a 100 ns supply ramp with no clock | iref_op_ua, iref_fast_ua, settle_fast_ns |
+| bias | the reference from a 100 ns supply ramp with no clock, at the crossings only (no row) | iref_op_ua, iref_fast_ua, settle_fast_ns |
 | lo | the LO generator driving the core, with the bias block, LNTA and TIAs around it and lo_mon into the register's clock input | freq_mhz, gap_ps, ron_ohm, vox_max_v, vsw_v, vch_v, mon_duty, mon_high_ps, mon_low_ps, mon_tr_ps, mon_tf_ps |
 | lo_stop | eight LO generators with the quad's gate networks, the clock stopped high in four and low in four after 24 to 27 cycles, for 2 µs | phase_changes_high, phase_changes_low, idd_stop_high_ua, idd_stop_low_ua |
 | noise | command bench (isaro.noise): .noise with the switches frozen in phase 0 for the baseband noise current, referred to the source through the conversion gain and baseband transimpedance of two receiver transients with the LO running, an estimate | nf_db, gain_db, gain_implied_db |

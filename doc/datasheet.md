@@ -2,7 +2,7 @@
 
 ISARO is a blocker-tolerant receiver front-end for the sub-2 GHz band on IHP SG13G2, built from sg13_lv MOS at 1.2 V with the kit's rsil resistors and cap_cmim capacitors. It takes a 50 Ω RF input and a 3.2 GHz clock and gives I and Q baseband voltages around an 800 MHz LO. An inverter LNTA with resistive shunt feedback turns the RF input into a current, a four-phase passive switch mixer with 25% LO phases moves it to baseband, and two inverter-based TIAs turn it into voltage.
 
-A band-limited aux path per phase feeds each TIA input from the opposite output through a two-pole high-pass near 40 MHz and an inverter Gm. Above the corner it lowers the baseband impedance, and because the passive mixer is transparent, it also lowers an out-of-band blocker at the LNTA output. At the default code a blocker 80 MHz from the LO is 8.7 to 12.6 dB weaker at baseband with the aux path on than with it off, while the wanted signal 20 MHz from the LO changes by 1.3 dB or less at tt and slow and loses 4.0 dB at fast, where the high-pass corner falls to 31 MHz (rx and aux_path benches, extracted core, CI run of commit 056bf04).
+A band-limited aux path per phase feeds each TIA input from the opposite output through a two-pole high-pass near 40 MHz and an inverter Gm. Above the corner it lowers the baseband impedance, and because the passive mixer is transparent, it also lowers an out-of-band blocker at the LNTA output. At the default code a blocker 80 MHz from the LO is 8.6 to 12.5 dB weaker at baseband with the aux path on than with it off, while the wanted signal 20 MHz from the LO changes by 1.3 dB or less at tt and slow and loses 3.9 dB at fast, where the high-pass corner falls to 31 MHz (rx and aux_path benches, drawn blocks extracted, CI run of commit 95f0ad3).
 
 ```
                        lnta             cc            core (drawn)                          tia_i / tia_q
@@ -62,7 +62,7 @@ A frame is cs_n low and five rising edges of sclk with sdi MSB first. The regist
 | 3:2 | gm_code | 2 | aux Gm, binary-weighted slices |
 | 1:0 | cap_code | 2 | first series capacitor of each high-pass |
 
-With the LO stopped the switch quad leaves the TIA inputs unloaded, and the aux loop's differential phase margin falls to 41.5, 49.2 and 35.8° at tt, slow and fast (stab bench, aux_lo_stopped_pm_deg, extracted core, CI run of commit 056bf04), below the 45° that the loop needs at tt and fast. The register therefore holds its aux_en output low after reset until eight cycles of lo_clk have passed, whatever the register bit says. The sequence is armed by reset only, so before the LO is stopped, either write aux_en to 0 or assert rst_n, and release it once the clock runs again.
+With the LO stopped the switch quad leaves the TIA inputs unloaded, and the aux loop's differential phase margin falls to 41.5, 49.2 and 35.8° at tt, slow and fast (stab bench, aux_lo_stopped_pm_deg, extracted core, CI run of commit 95f0ad3), below the 45° that the loop needs at tt and fast. The register therefore holds its aux_en output low after reset until eight cycles of lo_clk have passed, whatever the register bit says. The sequence is armed by reset only, so before the LO is stopped, either write aux_en to 0 or assert rst_n, and release it once the clock runs again.
 
 The register is 20 flip-flops. Through the kit's stock OpenROAD flow it routes with no violation and keeps positive setup, hold and minimum-pulse-width slack at the slow and fast Liberty corners with a 5% derate, with lo_clk constrained as the LO monitor's waveform (flow rows below).
 
@@ -73,46 +73,52 @@ Each row of the specification at each corner. The receiver's analog rows run wit
 <!-- performance table, written by doc/tables/performance.py -->
 | row | figure | limit | tt | slow | fast | simulated |
 |---|---|---|---|---|---|---|
-| function_typical | blocker cancellation at 80 MHz offset, aux on against off | ≥ 6 dB | 11.2 dB |  |  | extracted core |
-| cancellation | the same at every corner | ≥ 6 dB | 11.2 dB | 8.7 dB | 12.6 dB | extracted core |
-| gain | conversion gain at 20 MHz offset | ≥ 22 dB | 26.0 dB | 23.8 dB | 23.7 dB | extracted core |
-| s11_820 | S11 at 820 MHz, LO running | ≤ −7 dB | −28.0 dB | −17.8 dB | −16.7 dB | extracted core |
-| s11_880 | S11 at 880 MHz, LO running | ≤ −7 dB | −21.0 dB | −20.0 dB | −14.1 dB | extracted core |
-| blocker_tolerance | gain lost to the −25 dBm blocker | ≤ 1 dB | 0.08 dB | 0.09 dB | 0.05 dB | extracted core |
-| supply_current | supply current, LO generator included | ≤ 22 mA | 15.5 mA |  |  | extracted core |
-| mismatch | 80 MHz suppression of the aux loop, worst of 20 mismatch samples | ≥ 4 dB |  | 6.36 dB |  | extracted core |
-| loop_suppression | 80 MHz suppression of the aux loop, nominal | ≥ 6 dB | 9.4 dB | 6.7 dB | 11.1 dB | extracted core |
-| loop_phase_margin | aux loop phase margin, smaller of DM and CM | ≥ 45° | 72.4° | 82.9° | 67.1° | extracted core |
-| tia_phase_margin | TIA phase margin, aux off | ≥ 45° | 102.5° | 102.7° | 102.9° | extracted core |
-| lnta_phase_margin | LNTA phase margin | ≥ 45° | 158.4° | 155.6° | 154.0° | extracted core |
-| startup | supply ramp to every self-biased node settled | ≤ 500 ns | 248 ns | 341 ns | 354 ns | extracted core |
-| bias_slow_ramp | reference current after a 1 ms ramp, no clock | 40 to 60 µA | 49.4 µA | 51.2 µA | 47.9 µA | schematic |
-| lo_frequency | LO frequency | 799.5 to 800.5 MHz | 800.00 MHz | 799.99 MHz | 800.00 MHz | extracted core |
-| lo_nonoverlap | LO gap between phases | ≥ 0 ps | 37.1 ps | 57.5 ps | 26.6 ps | extracted core |
+| function_typical | blocker cancellation at 80 MHz offset, aux on against off | ≥ 6 dB | 11.1 dB |  |  | drawn blocks extracted |
+| cancellation | the same at every corner | ≥ 6 dB | 11.1 dB | 8.6 dB | 12.5 dB | drawn blocks extracted |
+| gain | conversion gain at 20 MHz offset | ≥ 22 dB | 26.0 dB | 23.9 dB | 23.7 dB | drawn blocks extracted |
+| s11_820 | S11 at 820 MHz, LO running | ≤ −7 dB | −28.7 dB | −18.0 dB | −16.8 dB | drawn blocks extracted |
+| s11_880 | S11 at 880 MHz, LO running | ≤ −7 dB | −21.0 dB | −20.4 dB | −14.2 dB | drawn blocks extracted |
+| blocker_tolerance | gain lost to the −25 dBm blocker | ≤ 1 dB | 0.06 dB | 0.10 dB | 0.05 dB | drawn blocks extracted |
+| supply_current | supply current, LO generator included | ≤ 22 mA | 16.4 mA |  |  | drawn blocks extracted |
+| mismatch | 80 MHz suppression of the aux loop, worst of 20 mismatch samples | ≥ 4 dB |  | 6.25 dB |  | drawn blocks extracted |
+| loop_suppression | 80 MHz suppression of the aux loop, nominal | ≥ 6 dB | 9.4 dB | 6.6 dB | 11.1 dB | drawn blocks extracted |
+| loop_phase_margin | aux loop phase margin, smaller of DM and CM | ≥ 45° | 72.4° | 82.9° | 67.1° | drawn blocks extracted |
+| tia_phase_margin | TIA phase margin, aux off | ≥ 45° | 102.5° | 102.7° | 102.9° | drawn blocks extracted |
+| lnta_phase_margin | LNTA phase margin | ≥ 45° | 158.4° | 155.6° | 154.0° | drawn blocks extracted |
+| startup | supply ramp to every self-biased node settled | ≤ 500 ns | 248 ns | 341 ns | 354 ns | drawn blocks extracted |
+| bias_startup | reference current after a 1 ms ramp, no clock, reference alone | 40 to 60 µA | 49.3 µA | 50.8 µA | 48.1 µA | extracted |
+| lo_frequency | LO frequency | 799.5 to 800.5 MHz | 799.99 MHz | 799.98 MHz | 799.99 MHz | drawn blocks extracted |
+| lo_nonoverlap | LO gap between phases | ≥ 0 ps | 34.6 ps | 57.6 ps | 24.4 ps | drawn blocks extracted |
+| lo_gen_nonoverlap | LO gap between phases, LO generator alone | ≥ 0 ps | 35.7 ps | 61.5 ps | 24.6 ps | extracted |
+| lo_stop_phase_changes_high | LO phase changes in 2 µs with the clock stopped high | 0 | 0 | 0 | 0 | drawn blocks extracted |
+| lo_stop_phase_changes_low | LO phase changes in 2 µs with the clock stopped low | 0 | 0 | 0 | 0 | drawn blocks extracted |
+| lo_stop_current_high | LO generator current, clock stopped high | ≤ 20 µA | 0.03 µA | 0.00 µA | 0.99 µA | drawn blocks extracted |
+| lo_stop_current_low | LO generator current, clock stopped low | ≤ 20 µA | 0.02 µA | 0.00 µA | 0.98 µA | drawn blocks extracted |
 | tia_cm_transimpedance | TIA common-mode transimpedance, 40 to 200 MHz | ≤ 200 Ω | 74.3 Ω | 70.8 Ω | 78.4 Ω | schematic |
 | hpf_corner | high-pass natural frequency, worst phase | 20 to 80 MHz | 42.4 MHz | 58.9 MHz | 30.8 MHz | extracted |
-| model_agreement | blocker improvement, model against transistors | ≤ 1.5 dB | 0.05 dB | 0.11 dB | 0.23 dB | model against extracted core |
+| model_agreement | blocker improvement, model against transistors | ≤ 1.5 dB | 0.10 dB | 0.15 dB | 0.25 dB | model against the extracted blocks |
 | ctrl_bench | failed checks of the register's bench | 0 | 0 |  |  | model and RTL |
 | ctrl_reset | outputs unknown after reset | 0 | 0 |  |  | RTL |
 | flow_setup_slack | register's worst setup slack, 5% derate | ≥ 0 ns | 0.768 ns |  |  | routed, slow and fast |
 | flow_hold_slack | register's worst hold slack, 5% derate | ≥ 0 ns | 0.115 ns |  |  | routed, slow and fast |
+| flow_pulse_width | register's worst minimum-pulse-width slack, lo_clk from lo_mon | ≥ 0 ns | 0.332 ns |  |  | routed, slow and fast |
 | flow_violations | register's routing violations | 0 | 0 |  |  | routed |
-| inband_loss | wanted gain lost by turning the aux on (stretch) | ≤ 1 dB | 0.09 dB | −1.31 dB | 3.98 dB | extracted core |
-| noise_figure | noise figure, .noise estimate (stretch) | ≤ 8 dB | 12.8 dB | 15.8 dB | 11.1 dB | extracted core |
+| inband_loss | wanted gain lost by turning the aux on (stretch) | ≤ 1 dB | 0.08 dB | −1.31 dB | 3.93 dB | drawn blocks extracted |
+| noise_figure | noise figure, .noise estimate (stretch) | ≤ 8 dB | 12.6 dB | 15.2 dB | 11.0 dB | drawn blocks extracted |
 
 | blocker improvement at 80 MHz | tt | slow | fast |
 |---|---|---|---|
-| model | 11.12 dB | 8.59 dB | 12.36 dB |
-| transistors | 11.17 dB | 8.70 dB | 12.59 dB |
+| model | 11.03 dB | 8.47 dB | 12.29 dB |
+| transistors | 11.13 dB | 8.62 dB | 12.54 dB |
 
-Figures from the CI run of commit 056bf04.
+Figures from the CI run of commit 95f0ad3.
 <!-- end of performance table -->
 
 The two stretch rows gate nothing. The in-band change misses at fast, where the wcs passives put the high-pass corner near 31 MHz, close to the wanted offset. A two-pole passive high-pass cannot hold the cancellation at slow and 1 dB of in-band change at fast over the corners' RC spread (doc/notes.md, In-band change). The noise figure misses at every corner, because the aux path's high-pass, gate feeds and devices add their noise at the TIA input in band. With the aux path off the same estimate is 7.7, 10.4 and 6.4 dB at tt, slow and fast (noise bench with `--at aux=0`, extracted core, signoff sim on commit 615244e). ngspice has no periodic noise analysis, so the figure is an estimate: the .noise of the frozen phase 0 gives the baseband noise current, which is referred to the source through the conversion gain and baseband transimpedance of receiver transients with the LO running.
 
 ## Supply current by block
 
-From `make currents` (benches/currents.sp, each block on its own supply, LO running, default code, the three drawn blocks extracted), run on the tree of this release before its CI run. The totals equal the rx bench's supply current at slow (15.14 mA in both).
+From `make currents` (benches/currents.sp, each block on its own supply, LO running, default code, the three drawn blocks extracted), run on commit 95f0ad3 before its CI run. The totals equal the rx bench's supply current at slow (15.14 mA in both).
 
 | block | tt (mA) | slow (mA) | fast (mA) |
 |---|---|---|---|
@@ -153,3 +159,11 @@ Baseband transimpedance of the loop bench at tt with the core extracted, aux on 
 The drawn core (`make plots`, doc/plots/core_layout.py): the switch quad on top in common centroid, the aux stages in columns 0, 2, 1, 3 with their high-pass networks below, and the aux bias with its decoupling at the right. It is 263 × 462 µm and passes DRC and LVS in `signoff run signoff/core.toml`. The high-pass caps and the aux gate caps run at four times their former area, which makes the columns tall.
 
 ![Layout of the drawn core](plots/core_layout.png)
+
+The drawn LO generator (`make plots`, doc/plots/lo_gen_layout.py): the counter row on the axis with the clock buffer at its centre and the two flip-flops mirrored about it, and one phase cell placed four times, mirrored, above and below. It is 16,552 µm² (LVS figure, CI run of commit 95f0ad3) and passes DRC and LVS in `signoff run signoff/lo_gen.toml`.
+
+![Layout of the drawn LO generator](plots/lo_gen_layout.png)
+
+The drawn bias reference (`make plots`, doc/plots/bias_layout.py): the interdigitated nMOS mirror row with dummies, the pMOS row in ABBA order above it, the segmented rsil with dummy segments, and the 3 pF switch-gate decoupling at the right. It is 96 × 48 µm and passes DRC and LVS in `signoff run signoff/bias.toml`.
+
+![Layout of the drawn bias reference](plots/bias_layout.png)

@@ -903,7 +903,7 @@ The LO generator alone, extracted and on the schematic (lo_gen bench, signoff ru
 | slow | 61.90 / 61.47 | 799.99 | 2.38 / 2.55 |
 | fast | 26.98 / 24.57 | 799.99 | 3.34 / 3.44 |
 
-The block is now 15,585 µm² with 451 fF of extracted wiring, and it draws about 1 mA more than before. In the lo bench with the core, extracted, the gap is 34.6, 57.6 and 24.4 ps and Ron 19.0, 22.3 and 20.7 Ω at tt, slow and fast, and the monitor is high for 587, 569 and 597 ps with its slowest edge 105 ps at slow (signoff sim, lo bench, the merge of commit b8e77f8). The flow's constraint and the register's benches take the slow corner's 569 and 681 ps and 0.11 ns, and the flow then gives 0.332 ns of pulse-width slack.
+The block is now 16,552 µm² with 464 fF of extracted wiring (CI run of commit 95f0ad3), and it draws about 1 mA more than before. In the lo bench with the core, extracted, the gap is 34.6, 57.6 and 24.4 ps and Ron 19.0, 22.3 and 20.7 Ω at tt, slow and fast, and the monitor is high for 587, 569 and 597 ps with its slowest edge 105 ps at slow (signoff sim, lo bench, the merge of commit b8e77f8). The flow's constraint and the register's benches take the slow corner's 569 and 681 ps and 0.11 ns, and the flow then gives 0.332 ns of pulse-width slack.
 
 The margin is thin at slow. With the extracted capacitances scaled on the schematic (a scratch harness), the counter holds at slow with 1.3 times its wiring, but the phase paths do not: at 1.3 times phase 2 runs a full slot late and phase 3 never starts, because each phase waits for the previous phase's driver input. At 1.15 and 1.2 times the gap is about 79 ps. At 1.04 V at slow phase 3 is squeezed out the same way. A further margin would come from the phase paths or lighter state nets.
 
@@ -968,3 +968,23 @@ bash .ci/run on a fresh clone of commit 056bf04 beside the shared lock, HOME emp
 Each time-out is three times that time, rounded up to a whole minute. The startup bench at fast is now the last to finish. The run of commit 0041581, which sets these time-outs, passed in 16 min 18 s set up the same way, with every value equal to that of the run of commit 056bf04.
 
 Before the model, a whole CI run (commit 9fd43a9) took 25 min 30 s, of which the startup bench at fast took 24 minutes. The first CI run of the first cut took 22 min 21 s (84 min of CPU time).
+
+### CI time with three drawn blocks
+
+bash .ci/run on a fresh clone of commit 95f0ad3 beside the shared lock, HOME empty, CI=true, with the machine otherwise idle, passed in 24 min 23 s. All four configurations gave SIGNOFF PASS: the core, the LO generator and the bias reference alone (DRC, LVS, extraction and their rows) and the receiver with the three blocks extracted (every row met at every corner, all three faults caught). The longest corner of each bench, from the file times of its run folder:
+
+| bench | longest corner | time | time-out (minutes) |
+|---|---|---|---|
+| startup | fast | 1197 s | 40 |
+| rx | fast | 843 s | 27 |
+| noise | fast | 489 s | 14 |
+| model | fast | 299 s | 11 |
+| ctrl | | 118 s | 6 |
+| lo_stop | | 106 s | 6 |
+| flow | | 80 s | 4 |
+| lo | | 53 s | 3 |
+| lo_gen (LO generator alone) | fast | 21 s | 1 |
+| aux_path (core alone) | fast | 7 s | 1 |
+| bias (reference alone), stab, loop, tia_op | | 3 s or less | 1 |
+
+The benches took longer than in the run of commit 056bf04 (startup 1197 against 787 s), because the extracted LO generator adds nodes to every receiver transient and the lo_stop bench and two more configurations share the machine. The time-outs were set at three times the earlier times and were not raised after this run, so the startup, rx, noise and model benches now have about twice their CI time. The receiver's bias bench has no row since the 1 ms ramp moved to the reference's own configuration, so signoff does not run it in CI. `make crossings` still runs it.
