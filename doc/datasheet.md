@@ -164,6 +164,6 @@ The drawn LO generator (`make plots`, doc/plots/lo_gen_layout.py): the counter r
 
 ![Layout of the drawn LO generator](plots/lo_gen_layout.png)
 
-The drawn bias reference (`make plots`, doc/plots/bias_layout.py): the interdigitated nMOS mirror row with dummies, the pMOS row in ABBA order above it, the segmented rsil with dummy segments, and the 3 pF switch-gate decoupling at the right. It is 96 × 48 µm and passes DRC and LVS in `signoff run signoff/bias.toml`.
+The drawn bias reference (`make plots`, doc/plots/bias_layout.py): the interdigitated nMOS mirror row with dummies, the pMOS row in ABBA order above it, the segmented rsil with dummy segments, and the 3 pF switch-gate decoupling at the right. It is 96 × 48 µm (4,564 µm² as the LVS figure of the CI run of commit 95f0ad3) and passes DRC and LVS in `signoff run signoff/bias.toml`.
 
 ![Layout of the drawn bias reference](plots/bias_layout.png)

@@ -893,6 +893,8 @@ At tt the four gaps at half supply are 66.8, 61.2, 65.8 and 62.0 ps extracted, a
 
 At slow, extracted, that first drawing dropped clock edges. Flip-flop 2 put out a 60 ps glitch on f2o at the clock's rising edge, and flip-flop 1 sampled it. Each of these loads alone broke slow on the schematic: 6 fF on d2 (4 fF passed), 5 fF on f1a and f2a with 4 fF on f1m and f2m, the extracted f1o and f2o loads (15.5 and 21.7 fF), or 0.3 times all the extracted counter loads.
 
+The same first drawing, extracted in the startup bench at fast, ran the LO at 798.82 MHz over the last 50 ns, so settle_ns read 1000 ns (signoff sim with a scratch copy of the receiver's configuration that named the LO generator's layout, on commit f49e8c0). With the fix below the startup bench gave 341.48 and 353.73 ns at slow and fast.
+
 The main cause was the clock, not the glitch. The single-finger clock buffer (7 and 17 µm devices) carries a large gate resistance in the kit's model, and at slow with the drawn load the clock was a triangle peaking at 0.78 to 0.88 V. Wider single fingers made it worse. With the buffer fingered (6/15 µm and 18/48 µm in two and four fingers) the clock reaches the supply in about 60 ps. The flip-flops were then sized for their wiring: f?b was not precharged within a low half-period, f?o took several cycles to fall and f?a missed setup. The precharge pMOS is now 6.2 µm, the f?b discharge pair 10 and 12.4 µm, the output pMOS 12.4 µm, the output nMOS stack 8.8 µm, the first-stage pMOS pair 10 µm each, the data nMOS 2.5 µm and the d2 inverter 3.1/7.6 µm, each wide device in fingers. The f2o track lay beside the clock track and coupled 8.4 fF to it, which kicked f2o down while only its keeper held it. A ground track between them brings that to 0.4 fF.
 
 The LO generator alone, extracted and on the schematic (lo_gen bench, signoff run signoff/lo_gen.toml and signoff sim --schematic on commit b8e77f8):
