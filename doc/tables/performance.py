@@ -42,7 +42,7 @@ ROWS = [
     ("lo_stop_current_high", "LO generator current, clock stopped high", "isaro", EXTRACTED, "≤ 20 µA", "{:.2f} µA"),
     ("lo_stop_current_low", "LO generator current, clock stopped low", "isaro", EXTRACTED, "≤ 20 µA", "{:.2f} µA"),
     ("tia_cm_transimpedance", "TIA common-mode transimpedance, 40 to 200 MHz", "isaro", "schematic", "≤ 200 Ω", "{:.1f} Ω"),
-    ("hpf_corner", "high-pass natural frequency, worst phase", "core", "extracted", "20 to 80 MHz", "{:.1f} MHz"),
+    ("hpf_corner", "high-pass natural frequency, one phase driven alone, worst phase", "core", "extracted", "20 to 80 MHz", "{:.1f} MHz"),
     ("model_agreement", "blocker improvement, model against transistors", "isaro", "model against the extracted blocks", "≤ 1.5 dB", "{:.2f} dB"),
     ("ctrl_bench", "failed checks of the register's bench", "isaro", "model and RTL", "0", "{:.0f}"),
     ("ctrl_reset", "outputs unknown after reset", "isaro", "RTL", "0", "{:.0f}"),

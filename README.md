@@ -1,6 +1,6 @@
 # ISARO
 
-ISARO is a blocker-tolerant receiver front-end for the sub-2 GHz band on IHP SG13G2, with every device an sg13_lv MOS at 1.2 V. An inverter LNTA with resistive shunt feedback turns the RF input into a current, a 25% four-phase passive switch mixer moves it to baseband, and inverter-based I and Q TIAs turn it into voltage. A band-limited aux path per phase (a two-pole rsil and cap_cmim high-pass into an inverter Gm) feeds each TIA input from the opposite output. Above its 40 MHz corner it lowers the baseband impedance, and through the mixer's transparency it also lowers an out-of-band blocker at the LNTA output.
+ISARO is a blocker-tolerant receiver front-end for the sub-2 GHz band on IHP SG13G2, with every device an sg13_lv MOS at 1.2 V. An inverter LNTA with resistive shunt feedback turns the RF input into a current, a 25% four-phase passive switch mixer moves it to baseband, and inverter-based I and Q TIAs turn it into voltage. A band-limited aux path per phase (a two-pole rsil and cap_cmim high-pass into an inverter Gm) feeds each TIA input from the opposite output. Above its corner it lowers the baseband impedance, and through the mixer's transparency it also lowers an out-of-band blocker at the LNTA output.
 
 ```
                        lnta             cc            core                                  tia_i / tia_q

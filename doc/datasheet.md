@@ -2,7 +2,7 @@
 
 ISARO is a blocker-tolerant receiver front-end for the sub-2 GHz band on IHP SG13G2, built from sg13_lv MOS at 1.2 V with the kit's rsil resistors and cap_cmim capacitors. It takes a 50 Ω RF input and a 3.2 GHz clock and gives I and Q baseband voltages around an 800 MHz LO. An inverter LNTA with resistive shunt feedback turns the RF input into a current, a four-phase passive switch mixer with 25% LO phases moves it to baseband, and two inverter-based TIAs turn it into voltage.
 
-A band-limited aux path per phase feeds each TIA input from the opposite output through a two-pole high-pass near 40 MHz and an inverter Gm. Above the corner it lowers the baseband impedance, and because the passive mixer is transparent, it also lowers an out-of-band blocker at the LNTA output. At the default code a blocker 80 MHz from the LO is 8.6 to 12.5 dB weaker at baseband with the aux path on than with it off, while the wanted signal 20 MHz from the LO changes by 1.3 dB or less at tt and slow and loses 3.9 dB at fast, where the high-pass corner falls to 31 MHz (rx and aux_path benches, drawn blocks extracted, CI run of commit 95f0ad3).
+A band-limited aux path per phase feeds each TIA input from the opposite output through a two-pole high-pass with its corner between the 20 and 80 MHz offsets and an inverter Gm. Above the corner it lowers the baseband impedance, and because the passive mixer is transparent, it also lowers an out-of-band blocker at the LNTA output. At the default code a blocker 80 MHz from the LO is 8.6 to 12.5 dB weaker at baseband with the aux path on than with it off, while the wanted signal 20 MHz from the LO changes by 1.3 dB or less at tt and slow and loses 3.9 dB at fast, where the high-pass corner is lowest (rx and aux_path benches, drawn blocks extracted, CI run of commit 95f0ad3).
 
 ```
                        lnta             cc            core (drawn)                          tia_i / tia_q
@@ -95,7 +95,7 @@ Each row of the specification at each corner. The receiver's analog rows run wit
 | lo_stop_current_high | LO generator current, clock stopped high | ≤ 20 µA | 0.03 µA | 0.00 µA | 0.99 µA | drawn blocks extracted |
 | lo_stop_current_low | LO generator current, clock stopped low | ≤ 20 µA | 0.02 µA | 0.00 µA | 0.98 µA | drawn blocks extracted |
 | tia_cm_transimpedance | TIA common-mode transimpedance, 40 to 200 MHz | ≤ 200 Ω | 74.3 Ω | 70.8 Ω | 78.4 Ω | schematic |
-| hpf_corner | high-pass natural frequency, worst phase | 20 to 80 MHz | 42.4 MHz | 58.9 MHz | 30.8 MHz | extracted |
+| hpf_corner | high-pass natural frequency, one phase driven alone, worst phase | 20 to 80 MHz | 42.4 MHz | 58.9 MHz | 30.8 MHz | extracted |
 | model_agreement | blocker improvement, model against transistors | ≤ 1.5 dB | 0.10 dB | 0.15 dB | 0.25 dB | model against the extracted blocks |
 | ctrl_bench | failed checks of the register's bench | 0 | 0 |  |  | model and RTL |
 | ctrl_reset | outputs unknown after reset | 0 | 0 |  |  | RTL |
@@ -114,7 +114,9 @@ Each row of the specification at each corner. The receiver's analog rows run wit
 Figures from the CI run of commit 95f0ad3.
 <!-- end of performance table -->
 
-The two stretch rows gate nothing. The in-band change misses at fast, where the wcs passives put the high-pass corner near 31 MHz, close to the wanted offset. A two-pole passive high-pass cannot hold the cancellation at slow and 1 dB of in-band change at fast over the corners' RC spread (doc/notes.md, In-band change). The noise figure misses at every corner, because the aux path's high-pass, gate feeds and devices add their noise at the TIA input in band. With the aux path off the same estimate is 7.7, 10.4 and 6.4 dB at tt, slow and fast (noise bench with `--at aux=0`, extracted core, signoff sim on commit 615244e). ngspice has no periodic noise analysis, so the figure is an estimate: the .noise of the frozen phase 0 gives the baseband noise current, which is referred to the source through the conversion gain and baseband transimpedance of receiver transients with the LO running.
+hpf_corner drives one phase at a time, so the shared vb node adds to the second shunt. With a pair driven differentially, as the TIA outputs drive it, the corner lies higher.
+
+The two stretch rows gate nothing. The in-band change misses at fast, where the wcs passives put the high-pass corner at its lowest, closest to the wanted offset. A two-pole passive high-pass cannot hold the cancellation at slow and 1 dB of in-band change at fast over the corners' RC spread (doc/notes.md, In-band change). The noise figure misses at every corner, because the aux path's high-pass, gate feeds and devices add their noise at the TIA input in band. With the aux path off the same estimate is 7.7, 10.4 and 6.4 dB at tt, slow and fast (noise bench with `--at aux=0`, extracted core, signoff sim on commit 615244e). ngspice has no periodic noise analysis, so the figure is an estimate: the .noise of the frozen phase 0 gives the baseband noise current, which is referred to the source through the conversion gain and baseband transimpedance of receiver transients with the LO running.
 
 ## Supply current by block
 

@@ -920,6 +920,12 @@ Layout failures met:
 - The keeper's clock switch at the outer end of the row stretched the clock net to 31.7 fF. Moving the long keepers outward brought it to 17 fF.
 - On the first cut the state wiring shifted the phase widths from 261, 233, 262 and 245 ps to 264, 239, 268 and 221 ps at tt. The monitor's dummy loads and shorter state wires evened them.
 
+## High-pass corner in the documents
+
+The datasheet and the README quoted hpf_corner, the aux_path bench's natural frequency, as the corner of the high-pass in the receiver ("near 40 MHz", and a corner that "falls to 31 MHz" at fast). The aux_path bench drives one phase's high-pass at a time. The second shunt of each high-pass returns to vb, the node that the four aux stages share in aux_bias, and with one phase driven vb's impedance sits in series with R2, so the corner falls. In the receiver the TIA outputs drive the two high-passes of a pair in antiphase, vb carries no differential signal, and the corner that acts on a differential blocker lies higher.
+
+Cause: the bench's single-phase drive was read as the receiver's. Fix: the row is labelled "one phase driven alone, worst phase", a sentence under the performance table says that a pair driven differentially has a higher corner, and the datasheet's opening and the README quote the specified band (a corner between the 20 and 80 MHz offsets) in place of a figure. No circuit, bench or limit changed. No bench of the project prints the corner under differential drive, so the documents give no figure for it.
+
 ## Time
 
 The first whole CI run with the model, the register and the flow (bash .ci/run on a fresh clone of commit f0b19f5 beside the shared lock, HOME empty, CI=true) passed in 39 min 10 s, while other simulations shared the machine. The run of commit 018c3f0, with the machine otherwise idle, passed in 34 min 34 s: 1.5 minutes of pytest, layout, extraction and the core's sign-off, 32.2 minutes of the receiver's benches and 1.3 minutes of its three faults. The startup bench was the last to finish, about 30 minutes at fast, after the aux stages' keepers had added 24 devices to the extracted core. It now runs with reltol 1e-3. Its settle times moved from 395.58, 452.65 and 389.98 ns to 395.57, 452.68 and 390.02 ns (signoff sim, startup bench, each corner), and its runs took 10.3, 7.6 and 12 minutes with the three corners side by side.
