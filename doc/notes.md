@@ -998,3 +998,7 @@ bash .ci/run on a fresh clone of commit 95f0ad3 beside the shared lock, HOME emp
 The benches took longer than in the run of commit 056bf04 (startup 1197 against 787 s), because the extracted LO generator adds nodes to every receiver transient and the lo_stop bench and two more configurations share the machine. The time-outs were set at three times the earlier times and were not raised after this run, so the startup, rx, noise and model benches now have about twice their CI time. The receiver's bias bench has no row since the 1 ms ramp moved to the reference's own configuration, so signoff does not run it in CI. `make crossings` still runs it.
 
 The run of commit c928f15, which changes only the documents, the pending list's figures and the LO generator's layout picture, passed set up the same way in 27 min 9 s with SIGNOFF PASS on all four configurations.
+
+### CI time on a slower machine
+
+bash .ci/run on a fresh clone of commit 1c9266a (documents only against commit 33caa53) beside the shared lock, HOME empty, CI=true, with the machine otherwise idle, failed after 49 min: the core, the LO generator and the bias reference gave SIGNOFF PASS and the three faults were caught, but the rx bench at tt and fast, the startup bench at tt and fast, the noise bench and the model bench at fast ran out of time, so the receiver gave SIGNOFF FAIL. The benches that finished took two to three times as long as in the CI run of commit 95f0ad3 (lo 145 against 53 s, lo_stop 267 against 106 s, the LO generator alone 36 against 21 s), the rx bench at slow took 1480 s and the startup bench at slow 2233 s. One Python thread here counts to 2·10⁷ in 3.2 s alone and in 3.6 to 4.5 s with eight side by side, so the machine is slower per thread and not short of cores. The time-outs had been three times the runs of commit 056bf04, which left about twice the runs of commit 95f0ad3. signoff/isaro.toml now sets patience = 3, which multiplies every time-out by 3. No bench, row or limit changed.
