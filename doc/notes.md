@@ -1016,4 +1016,4 @@ The CI run of commit e6364ee, set up the same way on the same machine, passed in
 | flow | | 216 s | 12 |
 | lo | fast | 141 s | 9 |
 
-So each time-out is now 2.4 to 3.3 times the run on this machine. The whole run misses the 30 minutes that the specification aims at on this machine; the startup bench at fast alone takes 49 minutes.
+So each time-out is now 2.1 (rx) to 4.5 (lo_stop) times the run on this machine, less than the three times of the earlier rule for rx, noise, model and startup. The whole run misses the 30 minutes that the specification aims at on this machine; the startup bench at fast alone takes 49 minutes.
