@@ -232,7 +232,7 @@ Review of the finished specification
    * - R31
      - CI did not fit its time-outs on a slower machine of the same kind: each 200 ns receiver transient took 12 to 18 minutes there, and the rx bench timed out at 40 minutes.
      - blocks landing
-     - The receiver transients (rx, the model bench's blocker runs and the noise bench's running deck) run at reltol 1e-3, which halves their CPU time and moves every figure by less than 0.05 dB. A larger step limit did not help, and the 150 ns of settling stay, because the aux-on run at fast still carries low-frequency components at 125 ns. Each bench's time-out is three times its run under CI's own load.
+     - The receiver transients (rx, the model bench's blocker runs and the noise bench's running deck) run at reltol 1e-3, which halves their CPU time and moves every figure by less than 0.05 dB. A larger step limit did not help, and the 150 ns of settling stay, because the aux-on run at fast still carries low-frequency components at 125 ns. Each bench's minutes are three times its run under CI's own load, and patience = 3 triples them for a slower machine of the same kind, where the benches ran two to three times longer.
      - CI wall time and each bench's run time in the design notes, from a clean clone (exists)
    * - R32
      - The documents quoted the one-phase aux_path corner as the receiver's; with a pair in antiphase, vb stays still and the corner is higher.

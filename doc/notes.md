@@ -995,7 +995,7 @@ bash .ci/run on a fresh clone of commit 95f0ad3 beside the shared lock, HOME emp
 | aux_path (core alone) | fast | 7 s | 1 |
 | bias (reference alone), stab, loop, tia_op | | 3 s or less | 1 |
 
-The benches took longer than in the run of commit 056bf04 (startup 1197 against 787 s), because the extracted LO generator adds nodes to every receiver transient and the lo_stop bench and two more configurations share the machine. The time-outs were set at three times the earlier times and were not raised after this run, so the startup, rx, noise and model benches now have about twice their CI time. The receiver's bias bench has no row since the 1 ms ramp moved to the reference's own configuration, so signoff does not run it in CI. `make crossings` still runs it.
+The benches took longer than in the run of commit 056bf04 (startup 1197 against 787 s), because the extracted LO generator adds nodes to every receiver transient and the lo_stop bench and two more configurations share the machine. The time-outs were set at three times the earlier times and were not raised after this run, so the startup, rx, noise and model benches had about twice their CI time (raised since, below). The receiver's bias bench has no row since the 1 ms ramp moved to the reference's own configuration, so signoff does not run it in CI. `make crossings` still runs it.
 
 The run of commit c928f15, which changes only the documents, the pending list's figures and the LO generator's layout picture, passed set up the same way in 27 min 9 s with SIGNOFF PASS on all four configurations.
 
